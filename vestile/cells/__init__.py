@@ -1,0 +1,26 @@
+"""Cells of the block"""
+
+from vestile.cells.base import Built
+
+
+def _bitcell8t():
+    from vestile.cells.bitcell8t import bitcell8t
+    return bitcell8t()
+
+
+def _bitcell8t_2x2():
+    from vestile.cells.bitcell8t import bitcell8t_array
+    return bitcell8t_array(2, 2)
+
+
+CELLS = {
+    "bitcell8t": _bitcell8t,
+    "bitcell8t_2x2": _bitcell8t_2x2,
+}
+
+
+def build(name: str) -> Built:
+    if name not in CELLS:
+        known = ", ".join(sorted(CELLS))
+        raise KeyError(f"unknown cell '{name}' (known cells: {known})")
+    return CELLS[name]()

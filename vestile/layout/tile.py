@@ -1,0 +1,54 @@
+"""Arrays by abutment"""
+
+import gdstk
+
+from vestile.cells.base import Built
+from vestile.tech import sky130
+from vestile.tech.sky130 import snap
+
+
+def _net(port, row, col, row_ports, column_ports, node_ports):
+    if port in row_ports:
+        return f"{port}{row}"
+    if port in column_ports:
+        return f"{port}{col}"
+    if port in node_ports:
+        return f"{port}_{row}_{col}"
+    return port
+
+
+def tile(cell: gdstk.Cell, spice: str, ports: list[str], pins: dict, width: float, height: float,
+         rows: int, cols: int, name: str, row_ports=(), column_ports=(), node_ports=()) -> Built:
+    """Place rows x cols copies by abutment, mirroring alternate rows about their shared edge."""
+    if rows < 1 or cols < 1:
+        raise ValueError(f"an array needs at least one row and one column, not {rows} x {cols}")
+    top = gdstk.Cell(name)
+    instances = []
+    labelled = set()
+    for row in range(rows):
+        mirrored = row % 2 == 1
+        y = snap((row + 1) * height) if mirrored else snap(row * height)
+        for col in range(cols):
+            x = snap(col * width)
+            top.add(gdstk.Reference(cell, (x, y), x_reflection=mirrored))
+            nets = [_net(p, row, col, row_ports, column_ports, node_ports) for p in ports]
+            instances.append(f"X{row}_{col} {' '.join(nets)} {cell.name}")
+
+            # copy each port shape once into the top cell with its array name
+            for port, net in zip(ports, nets):
+                if port in node_ports or net in labelled or port not in pins:
+                    continue
+                labelled.add(net)
+                shape = pins[port]
+                y0, y1 = (y - shape.y1, y - shape.y0) if mirrored else (y + shape.y0, y + shape.y1)
+                layer, datatype = sky130.LAYERS[shape.layer]
+                top.add(gdstk.rectangle((x + shape.x0, y0), (x + shape.x1, y1), layer=layer, datatype=datatype))
+                number, texttype = sky130.LABELS[shape.layer]
+                top.add(gdstk.Label(net, (x + shape.cx, (y0 + y1) / 2), layer=number, texttype=texttype))
+
+    top_ports = [f"{p}{r}" for p in row_ports for r in range(rows)]
+    top_ports += [f"{p}{c}" for p in column_ports for c in range(cols)]
+    top_ports += [p for p in ports if p not in row_ports and p not in column_ports and p not in node_ports]
+    netlist = spice + f".subckt {name} {' '.join(top_ports)}\n" + "\n".join(instances) + f"\n.ends {name}\n"
+    return Built(name, top, netlist, manifest={"cell": name, "rows": rows, "cols": cols,
+                                               "pitch_um": [width, height], "ports": top_ports})
