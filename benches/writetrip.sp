@@ -10,10 +10,13 @@ Vwwl wwl 0 pwl(0 0 {ramp} {vdd})
 Xone wwl 0 vdd 0 vdd q_one qb_one vdd 0 bitcell8t
 Xzero wwl vdd 0 0 vdd q_zero qb_zero vdd 0 bitcell8t
 
-* Start each cell in its stored value
+* Start each cell in its stored value. Only the port nets take an .ic, and
+* the run starts from an operating point (no uic) that settles the
+* extracted sub-nodes behind them.
 .ic v(q_one)={vdd} v(qb_one)=0 v(q_zero)=0 v(qb_zero)={vdd}
 
-.tran 1n {ramp + settle} 0 2n
+* Hold WWL at VDD after the ramp, so that a late flip completes
+.tran 1n {ramp + settle} 0 1n
 
 .control
 set wr_singlescale

@@ -55,8 +55,9 @@ def test_gate_count_and_finger_width():
     widths = sorted(round(y1 - y0, 3) for x0, y0, x1, y1 in found)
     lengths = {round(x1 - x0, 3) for x0, y0, x1, y1 in found}
     print("gate widths", widths)
+    sizes = Sizes()
     assert len(found) == 10
-    assert widths == [0.42] * 10
+    assert widths == sorted([sizes.pull_up] * 2 + [sizes.storage] * 4 + [sizes.read] * 4)
     assert lengths == {0.15}
 
 

@@ -58,6 +58,13 @@ def _parser() -> argparse.ArgumentParser:
                        help="folder that receives gds/, spice/ and manifest/ (default build)")
     build.set_defaults(run=_run_build)
 
+    datasheet = commands.add_parser("datasheet", help="write the bitcell datasheet from a sign-off run")
+    datasheet.add_argument("--run", dest="folder", default="build/signoff/col16", metavar="DIR",
+                           help="signoff's run folder (default build/signoff/col16)")
+    datasheet.add_argument("-o", "--output", default="doc/datasheet.rst", metavar="PATH",
+                           help="reStructuredText to write (default doc/datasheet.rst)")
+    datasheet.set_defaults(run=_run_datasheet)
+
     return parser
 
 
@@ -73,6 +80,18 @@ def _run_build(args) -> list[Path]:
     root = _check_root(Path(args.root))
     builts = [_build(name) for name in cells.CELLS]
     return _write(write_builds, builts, root)
+
+
+def _run_datasheet(args) -> list[Path]:
+    from vestile.views.datasheet import DatasheetError, write
+
+    output = Path(args.output)
+    if not output.parent.is_dir():
+        raise Failure(f"cannot write {output}: folder {output.parent} does not exist")
+    try:
+        return [write(Path.cwd(), Path(args.folder), output)]
+    except DatasheetError as error:
+        raise Failure(str(error)) from None
 
 
 def _check_kit():

@@ -16,7 +16,7 @@ class Sizes:
     """Diffusion heights of the three rows, which are the device widths."""
 
     pull_up: float = 0.42
-    storage: float = 0.42
+    storage: float = 0.64
     read: float = 0.42
     length: float = 0.15
 
@@ -75,7 +75,10 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float]:
     g4 = a3 + pitch_half
     a4 = g4 + pitch_half
     diff_x0, diff_x1 = a0 - diff_end, a4 + diff_end
-    p_x0, p_x1 = a1 - diff_end, a3 + diff_end
+    # The pull-up row takes its QB contact at the plain pitch from g3, so the
+    # n-well tap beside it sits closer in
+    a3_pull_up = g3 + pitch_half
+    p_x0, p_x1 = a1 - diff_end, a3_pull_up + diff_end
 
     # n-well tap beside the pull-up row
     tap_w = contact + 2 * rule("licon.5a")
@@ -153,10 +156,13 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float]:
         else:
             c.add("li", x - half, y - li_long, x + half, y + li_long, net)
 
+    # Pull the right-hand word-line pads in so that they keep poly.2 from the
+    # left-hand pads of the next cell in the row
+    word_right = min(a4, snap(width + a0 - 2 * pad_long - space_poly))
     poly_contact(a0, rwl_y, "RWL", True)
-    poly_contact(a4, rwl_y, "RWL", True)
+    poly_contact(word_right, rwl_y, "RWL", True)
     poly_contact(a0, wwl_y, "WWL", True)
-    poly_contact(a4, wwl_y, "WWL", True)
+    poly_contact(word_right, wwl_y, "WWL", True)
     poly_contact(g3, wwl_y, "Q", False)
 
     # QB pad left of the pull-up row, fed by a stub over the row
@@ -166,12 +172,14 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float]:
     c.add("poly", qb_x - pad_low, qb_y, qb_x + pad_low, stub_y1, "QB")
     c.add("poly", qb_x - pad_low, stub_y0, g2 + gate / 2, stub_y1, "QB")
 
+    # The word-line pads' npc runs to the cell edges and merges with the next
+    # cell's, because the pads of neighbours sit closer than npc.2
     npc = rule("npc.5")
-    for x, y in ((a0, rwl_y), (a4, rwl_y), (g3, wwl_y), (a4, wwl_y)):
-        c.box("npc", x, y, contact + 2 * npc, contact + 2 * npc)
-    # One npc over the WWL and QB pads, which sit closer than npc.2
-    c.add("npc", min(a0, qb_x) - half - npc, wwl_y - half - npc,
-          max(a0, qb_x) + half + npc, qb_y + half + npc)
+    c.box("npc", g3, wwl_y, contact + 2 * npc, contact + 2 * npc)
+    c.add("npc", 0, rwl_y - half - npc, a0 + half + npc, rwl_y + half + npc)
+    c.add("npc", word_right - half - npc, rwl_y - half - npc, width, rwl_y + half + npc)
+    c.add("npc", word_right - half - npc, wwl_y - half - npc, width, wwl_y + half + npc)
+    c.add("npc", 0, wwl_y - half - npc, max(a0, qb_x) + half + npc, qb_y + half + npc)
 
     # diffusion contacts
     def diff_contact(x, y, net, li=True, long_x=False):
@@ -193,7 +201,8 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float]:
     diff_contact(a3, n_mid, "QB", li=False)
     diff_contact(a1, p_low, "Q", li=False)
     diff_contact(a2, p_low, "VDD", long_x=True)
-    diff_contact(a3, p_low, "QB", li=False)
+    p_high = p1 - half - rule("licon.5c")
+    diff_contact(a3_pull_up, p_high, "QB", li=False)
     c.box("licon", (ntap_x0 + ntap_x1) / 2, p_mid, contact, contact, "VDD")
     c.add("li", ntap_x0 + tap_w / 2 - half, p_mid - li_long, ntap_x0 + tap_w / 2 + half, p_mid + li_long, "VDD")
 
@@ -222,6 +231,7 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float]:
     c.add("li", a1 - li_half, wwl_y - li_half, g3 + half, wwl_y + li_half, "Q")
     qb_li_y0 = p_low + li_long + rule("li.3")
     c.add("li", a3 - li_half, n_mid - li_long, a3 + li_half, qb_li_y0 + rule("li.1"), "QB")
+    c.add("li", a3_pull_up - half, p_high - li_long, a3 + li_half, qb_li_y0 + rule("li.1"), "QB")
     c.add("li", qb_x - half, qb_li_y0, a3 + li_half, qb_li_y0 + rule("li.1"), "QB")
     c.add("li", qb_x - half, qb_y, qb_x + half, qb_li_y0 + rule("li.1"), "QB")
 
@@ -235,7 +245,7 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float]:
 
     # word lines
     for y, net in ((rwl_y, "RWL"), (wwl_y, "WWL")):
-        for x in (a0, a4):
+        for x in (a0, word_right):
             mcon(x, y, net)
         line = c.add("met1", 0, y - half - m1_side, width, y + half + m1_side, net)
         c.pin("met1", net, line)
