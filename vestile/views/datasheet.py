@@ -86,6 +86,21 @@ def bitcell_table(table, unit_format="{:.3g}") -> list[str]:
     return lines
 
 
+def device_rows() -> list[str]:
+    from vestile.cells.bitcell8t import netlist
+
+    rows = []
+    for line in netlist().splitlines():
+        if not line.startswith("X"):
+            continue
+        fields = line.split()
+        values = dict(field.split("=") for field in fields[6:])
+        kind = "pfet" if "pfet" in fields[5] else "nfet"
+        rows += [f"   * - {fields[0][1:]}", f"     - {kind}", f"     - {values['w']} / {values['l']}",
+                 f"     - {values['nf']}"]
+    return rows
+
+
 def render(root: Path, folder: Path) -> str:
     report, table, stamp = read_run(folder)
     area = table.get(("bitcell_area", "the bounding box of bitcell8t"))
@@ -108,6 +123,21 @@ def render(root: Path, folder: Path) -> str:
         "----",
         "",
         f"The drawn bounding box, which is also the tiling pitch, is {area:.4f} um2 against a limit of 9 um2.",
+        "",
+        "Devices",
+        "-------",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - device",
+        "     - type",
+        "     - W / L (um)",
+        "     - fingers",
+        *device_rows(),
+        "",
+        "The storage row is wider than the pull-ups so that the cell can be written at fs_hot, where the",
+        "pass gates are slow and the pull-ups fast. That width is what the area limit leaves room for.",
         "",
         "Figures at each corner",
         "----------------------",
