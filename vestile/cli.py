@@ -78,7 +78,7 @@ def _run_cell(args) -> list[Path]:
 
 def _run_build(args) -> list[Path]:
     root = _check_root(Path(args.root))
-    builts = [_build(name) for name in cells.CELLS]
+    builts = [_build(name) for name in [*cells.CELLS, *cells.examples()]]
     return _write(write_builds, builts, root)
 
 

@@ -19,8 +19,14 @@ CELLS = {
 }
 
 
+def examples() -> dict:
+    from vestile.primitives.examples import EXAMPLES
+    return EXAMPLES
+
+
 def build(name: str) -> Built:
-    if name not in CELLS:
-        known = ", ".join(sorted(CELLS))
+    every = {**CELLS, **examples()}
+    if name not in every:
+        known = ", ".join(sorted(every))
         raise KeyError(f"unknown cell '{name}' (known cells: {known})")
-    return CELLS[name]()
+    return every[name]()
