@@ -4,7 +4,7 @@ VENV ?= .venv
 PYTHON ?= python3
 STAMP := $(VENV)/.installed
 
-.PHONY: venv build signoff test clean
+.PHONY: venv build signoff check test clean
 
 venv: $(STAMP)
 
@@ -20,8 +20,11 @@ build: $(STAMP)
 signoff: build
 	signoff run signoff/col16.toml
 
+check: build
+	$(VENV)/bin/vestile check --all
+
 # Exit status 5 means pytest collected no test, which counts as a failure.
-test: $(STAMP)
+test: check
 	@echo "$(VENV)/bin/python -m pytest -q tests"
 	@$(VENV)/bin/python -m pytest -q tests || { status=$$?; \
 	  if [ $$status -eq 5 ]; then echo "make: pytest collected no test" >&2; fi; \

@@ -1,19 +1,31 @@
 """The vestile command"""
 
 import argparse
+import inspect
+import json
 import os
+import re
 import sys
 import traceback
 from pathlib import Path
 
-from vestile import cells
+from vestile import cells, primitives
 from vestile.build import write_build, write_builds, write_cell
+
+BUILD = Path("build")
+CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class Failure(Exception):
     def __init__(self, message: str, status: int = 1):
         super().__init__(message)
         self.status = status
+
+
+class Parser(argparse.ArgumentParser):
+    # report usage errors on one line, as every other error is
+    def error(self, message):
+        self.exit(2, f"vestile: error: {message} (see {self.prog} --help)\n")
 
 
 def main(argv=None) -> int:
@@ -38,7 +50,7 @@ def main(argv=None) -> int:
 
 
 def _parser() -> argparse.ArgumentParser:
-    parser = argparse.ArgumentParser(
+    parser = Parser(
         prog="vestile",
         description="Draw SKY130 layouts and write their GDS, SPICE and manifest.",
     )
@@ -58,6 +70,15 @@ def _parser() -> argparse.ArgumentParser:
                        help="folder that receives gds/, spice/ and manifest/ (default build)")
     build.set_defaults(run=_run_build)
 
+    check = commands.add_parser("check", help="prove centroids and rings of built cells from their GDS")
+    check.add_argument("names", nargs="*", metavar="CELL", help="built cells to check")
+    check.add_argument("--all", action="store_true",
+                       help="check every built cell whose manifest names a matched group or a ring")
+    check.add_argument("--root", default="build", metavar="DIR",
+                       help="folder with gds/ and manifest/ (default build)")
+    check.add_argument("--layers", metavar="FILE", help="layer map of 'name layer/datatype' lines")
+    check.set_defaults(run=_run_check)
+
     datasheet = commands.add_parser("datasheet", help="write the bitcell datasheet from a sign-off run")
     datasheet.add_argument("--run", dest="folder", default="build/signoff/col16", metavar="DIR",
                            help="signoff's run folder (default build/signoff/col16)")
@@ -65,7 +86,61 @@ def _parser() -> argparse.ArgumentParser:
                            help="reStructuredText to write (default doc/datasheet.rst)")
     datasheet.set_defaults(run=_run_datasheet)
 
+    # add the pair and mirror commands
+    defaults = _defaults(primitives.pair)
+    pair = commands.add_parser(
+        "pair", help="draw a matched differential or cross pair",
+        description="Draw two matched devices A and B on a common centroid, with dummies and a guard ring.")
+    pair.add_argument("--kind", choices=["diffpair", "cross"], default=defaults["kind"],
+                      help="diffpair shares the source S, cross gives A and B their own sources "
+                           "(default %(default)s)")
+    pair.add_argument("--device", choices=["nfet", "pfet"], default=defaults["device"],
+                      help="device type (default %(default)s)")
+    _add_size(pair, defaults, "each device")
+    pair.add_argument("--ring", choices=["ptap", "ntap"],
+                      help=f"guard ring (default {defaults['ring']}, or ntap with --device pfet)")
+    _add_output(pair, "diffpair or crosspair")
+    pair.set_defaults(run=_run_pair)
+
+    defaults = _defaults(primitives.mirror)
+    mirror = commands.add_parser(
+        "mirror", help="draw a current mirror with a ratio",
+        description="Draw a diode-connected reference A and an output B scaled by the ratio, "
+                    "on a common centroid, with dummies and a guard ring.")
+    mirror.add_argument("--ratio", default=defaults["ratio"], metavar="A:B",
+                        help="reference to output width ratio (default %(default)s)")
+    mirror.add_argument("--kind", choices=["nfet", "pfet"], default=defaults["kind"],
+                        help="device type (default %(default)s)")
+    _add_size(mirror, defaults, "the reference A")
+    mirror.add_argument("--ring", choices=["ptap", "ntap"],
+                        help="guard ring (default ptap for nfet, ntap for pfet)")
+    _add_output(mirror, "mirror_AtoB, such as mirror_1to2")
+    mirror.set_defaults(run=_run_mirror)
+
     return parser
+
+
+def _defaults(function) -> dict:
+    return {name: parameter.default for name, parameter in inspect.signature(function).parameters.items()}
+
+
+def _add_size(parser, defaults, owner):
+    parser.add_argument("--w", type=float, default=defaults["w"], metavar="UM",
+                        help=f"width of {owner} over all its fingers, in um (default %(default)s)")
+    parser.add_argument("--l", type=float, default=defaults["l"], metavar="UM",
+                        help="gate length in um (default %(default)s)")
+    parser.add_argument("--nf", type=int, default=defaults["nf"],
+                        help=f"fingers of {owner}, an even number (default %(default)s)")
+    parser.add_argument("--pattern", default=defaults["pattern"],
+                        help="unit order along a row, one letter a unit (default %(default)s)")
+    parser.add_argument("--dummies", type=int, default=defaults["dummies"],
+                        help="dummy fingers at each end of a row (default %(default)s)")
+
+
+def _add_output(parser, default_name):
+    parser.add_argument("--name", help=f"cell name (default the stem of -o, else {default_name})")
+    parser.add_argument("-o", "--output", metavar="PATH.gds",
+                        help="GDS to write, with the SPICE and manifest beside it (default build/NAME.gds)")
 
 
 def _run_cell(args) -> list[Path]:
@@ -82,6 +157,37 @@ def _run_build(args) -> list[Path]:
     return _write(write_builds, builts, root)
 
 
+def _run_check(args) -> list[Path]:
+    from vestile.check import check, format_report
+
+    names = list(args.names)
+    if args.all:
+        folder = Path(args.root) / "manifest"
+        if not folder.is_dir():
+            raise Failure(f"no manifests in {folder}; run vestile build first")
+        for path in sorted(folder.glob("*.json")):
+            try:
+                manifest = json.loads(path.read_text())
+            except (OSError, ValueError):
+                names.append(path.stem)
+                continue
+            if manifest.get("groups") or manifest.get("rings"):
+                names.append(path.stem)
+    if not names:
+        raise Failure("name a cell to check, or give --all", 2)
+
+    # check each cell and report every proof
+    failed = []
+    for name in names:
+        report = check(name, args.root, args.layers)
+        print(format_report(report))
+        if not report.passed:
+            failed.append(name)
+    if failed:
+        raise Failure(f"layout check failed for {', '.join(failed)}")
+    return []
+
+
 def _run_datasheet(args) -> list[Path]:
     from vestile.views.datasheet import DatasheetError, write
 
@@ -94,6 +200,66 @@ def _run_datasheet(args) -> list[Path]:
         raise Failure(str(error)) from None
 
 
+def _run_pair(args) -> list[Path]:
+    ring = args.ring or ("ptap" if args.device == "nfet" else "ntap")
+    return _draw(args, primitives.pair, kind=args.kind, w=args.w, l=args.l, nf=args.nf,
+                 pattern=args.pattern, dummies=args.dummies, ring=ring, device=args.device,
+                 name=_cell_name(args))
+
+
+def _run_mirror(args) -> list[Path]:
+    return _draw(args, primitives.mirror, ratio=args.ratio, w=args.w, l=args.l, nf=args.nf,
+                 pattern=args.pattern, dummies=args.dummies, ring=args.ring, kind=args.kind,
+                 name=_cell_name(args))
+
+
+def _draw(args, builder, **options) -> list[Path]:
+    # check the target before drawing
+    output = Path(args.output) if args.output else None
+    if output is None:
+        _check_root(BUILD)
+    else:
+        _check_output(output, creatable=_is_build(output.parent))
+
+    # draw, reporting bad sizes, patterns and ratios as they are
+    try:
+        built = builder(**options)
+    except ValueError as error:
+        raise Failure(" ".join(str(error).split())) from error
+    except Exception as error:
+        raise Failure(f"{args.command} failed: {_describe(error)}") from error
+
+    # write, creating build/ if needed
+    output = output or BUILD / f"{built.name}.gds"
+    folder = output.parent
+    created = not folder.exists()
+    if created:
+        try:
+            folder.mkdir()
+        except OSError as error:
+            raise Failure(f"cannot write to {folder}: {_describe(error)}") from error
+    try:
+        return _write(write_cell, built, output)
+    except Failure:
+        if created:
+            try:
+                folder.rmdir()
+            except OSError:
+                pass
+        raise
+
+
+def _cell_name(args) -> str | None:
+    name = args.name or (Path(args.output).stem if args.output else None)
+    if name is not None and not CELL_NAME.fullmatch(name):
+        raise Failure(f"cell name '{name}' must be letters, digits and underscores (set it with --name)")
+    return name
+
+
+def _is_build(folder: Path) -> bool:
+    return folder.resolve() == BUILD.resolve()
+
+
 def _check_kit():
     pdk_root = os.environ.get("PDK_ROOT", "")
     if not pdk_root:
@@ -102,10 +268,13 @@ def _check_kit():
         raise Failure(f"PDK_ROOT has no sky130A folder ({pdk_root})", 2)
 
 
-def _check_output(path: Path) -> Path:
+def _check_output(path: Path, creatable=False) -> Path:
     if path.suffix != ".gds":
         raise Failure(f"output {path} must end in .gds")
     folder = path.parent
+    if creatable:
+        _check_root(folder)
+        return path
     if not folder.is_dir():
         raise Failure(f"cannot write {path}: folder {folder} does not exist")
     if not os.access(folder, os.W_OK | os.X_OK):

@@ -306,13 +306,21 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float]:
 
 def bitcell8t(sizes: Sizes = Sizes()) -> Built:
     canvas, width, height = draw(sizes)
+    devices = {}
+    for line in netlist(sizes).splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            values = dict(field.split("=") for field in fields[6:])
+            devices[fields[0][1:]] = {"class": "unmatched", "model": fields[5], "w": float(values["w"]),
+                                      "l": float(values["l"]), "nf": int(values["nf"]),
+                                      "terminals": dict(zip("dgsb", fields[1:5]))}
     manifest = {
         "cell": "bitcell8t",
         "grid_um": 0.005,
         "pitch_um": [width, height],
         "ports": PORTS,
-        "devices": {name: {"class": "unmatched"} for name in
-                    ("PU_L", "PU_R", "PD_L", "PD_R", "PG_L", "PG_R", "RA", "RD")},
+        "internal": ["N1"],
+        "devices": devices,
         "groups": [],
         "rings": [],
     }

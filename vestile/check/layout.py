@@ -77,6 +77,12 @@ def read_manifest(path) -> dict:
             raise CheckError(f"manifest {path}: device {name} has no d, g and s terminals")
         if device.get("class") not in ("matched", "unmatched", "dummy"):
             raise CheckError(f"manifest {path}: device {name} has class {device.get('class')!r}")
+    for ring in manifest["rings"]:
+        if ring.get("kind") not in ("ptap", "ntap"):
+            raise CheckError(f"manifest {path}: ring {ring.get('name')} has kind {ring.get('kind')!r}, "
+                             "not ptap or ntap")
+        if not isinstance(ring.get("encloses"), list):
+            raise CheckError(f"manifest {path}: ring {ring.get('name')} has no list of devices it encloses")
     return manifest
 
 
@@ -102,6 +108,7 @@ class Extraction:
             else:
                 regions[name] = self.l2n.make_layer(name)
         self.poly = regions["poly"]
+        self.tap = regions["tap"]
         self.gates = regions["poly"] & regions["diff"]
         self.sd = regions["diff"] - regions["poly"]
         self.l2n.register(self.gates, "gate")
@@ -154,8 +161,8 @@ def check(cell: str, root="build", layer_map=None) -> Report:
         for name in ("diff", "poly"):
             if name not in layers or layout.find_layer(*layers[name]) is None:
                 raise CheckError(f"{gds} has no {name} layer ({'/'.join(map(str, layers.get(name, ('?', '?'))))})")
-        if manifest["rings"] and (layout.find_layer(*layers["tap"]) is None):
-            raise CheckError(f"{gds} has no tap layer, but the manifest names rings")
+        if manifest["rings"] and "tap" not in layers:
+            raise CheckError("the layer map has no tap layer, but the manifest names rings")
         _check(report, manifest, layout, top, layers)
     except CheckError as error:
         report.fail(str(error))
@@ -170,6 +177,9 @@ def _check(report, manifest, layout, top, layers):
 
     # assign every gate to a device by its terminals
     assigned = {name: [] for name in manifest["devices"]}
+    internal = set(manifest.get("internal", []))
+    ports = set(manifest.get("ports", [])) - internal
+    bound = {}
     for polygon in gates.each():
         box = polygon.bbox()
         x0, y0, x1, y1 = _um(box, dbu)
@@ -177,24 +187,26 @@ def _check(report, manifest, layout, top, layers):
         gate_net = nets.net_at(nets.poly, cx, cy)
         sides = []
         for piece in sd.interacting(db.Region(polygon)).each():
-            inside = piece.bbox().center()
-            px, py = inside.x * dbu, inside.y * dbu
+            px, py = _inside(piece, dbu)
             sides.append((nets.net_at(nets.sd, px, py), piece))
         if len(sides) != 2:
             report.fail(f"gate at ({cx:.3f}, {cy:.3f}) has {len(sides)} diffusion sides, not 2")
             continue
         wanted = sorted(net or "" for net, _ in sides)
         matches = [name for name, device in manifest["devices"].items()
-                   if device["terminals"]["g"] == gate_net
-                   and sorted((device["terminals"]["d"], device["terminals"]["s"])) == wanted]
+                   if _fits(device["terminals"], gate_net, wanted, internal, bound, ports)]
         if not matches:
             report.fail(f"gate at ({cx:.3f}, {cy:.3f}) with gate {gate_net} and diffusions "
                         f"{wanted[0]}, {wanted[1]} belongs to no device of the manifest")
             continue
         # identical dummies share their gates in order
         name = min(matches, key=lambda candidate: len(assigned[candidate]))
+        _bind(manifest["devices"][name]["terminals"], gate_net, wanted, internal, bound, ports)
         assigned[name].append((polygon, x0, y0, x1, y1, sides))
 
+    gate_count = sum(len(found) for found in assigned.values())
+    if gate_count and gate_count == gates.count():
+        report.ok(f"{gate_count} gates belong to {len(manifest['devices'])} devices of the manifest")
     for name, device in manifest["devices"].items():
         found, wanted = len(assigned[name]), device.get("nf", len(assigned[name]))
         if found == 0:
@@ -206,7 +218,48 @@ def _check(report, manifest, layout, top, layers):
         _centroids(report, group, manifest, assigned, dbu)
         _drains(report, group, manifest, assigned, sd, nets, dbu)
     for ring in manifest["rings"]:
-        _ring(report, ring, manifest, assigned, layout, top, layers, dbu)
+        _ring(report, ring, manifest, assigned, layout, top, layers, dbu, nets)
+
+
+def _inside(polygon, dbu):
+    """A point inside a polygon, in um: its box centre, or else the centre of its first trapezoid."""
+    centre = polygon.bbox().center()
+    if polygon.inside(centre):
+        return centre.x * dbu, centre.y * dbu
+    for piece in db.Region(polygon).decompose_trapezoids_to_region().each():
+        point = piece.bbox().center()
+        if polygon.inside(point):
+            return point.x * dbu, point.y * dbu
+    raise CheckError(f"no point found inside the diffusion at {polygon.bbox()}")
+
+
+def _same(terminal, net, internal, bound, ports):
+    """A manifest net against an extracted one; an internal net binds to one unlabelled net."""
+    if terminal not in internal:
+        return terminal == net
+    return net not in ports and bound.get(terminal, net) == net
+
+
+def _fits(terminals, gate_net, sides, internal, bound, ports):
+    if not _same(terminals["g"], gate_net, internal, bound, ports):
+        return False
+    first, second = sides
+    d, s = terminals["d"], terminals["s"]
+    return ((_same(d, first, internal, bound, ports) and _same(s, second, internal, bound, ports))
+            or (_same(d, second, internal, bound, ports) and _same(s, first, internal, bound, ports)))
+
+
+def _bind(terminals, gate_net, sides, internal, bound, ports):
+    first, second = sides
+    d, s = terminals["d"], terminals["s"]
+    pairs = [(terminals["g"], gate_net)]
+    if _same(d, first, internal, bound, ports) and _same(s, second, internal, bound, ports):
+        pairs += [(d, first), (s, second)]
+    else:
+        pairs += [(d, second), (s, first)]
+    for terminal, net in pairs:
+        if terminal in internal:
+            bound.setdefault(terminal, net)
 
 
 def centroid(boxes):
@@ -239,6 +292,9 @@ def _centroids(report, group, manifest, assigned, dbu):
 def _drains(report, group, manifest, assigned, sd, nets, dbu):
     figures = {}
     for name in group["devices"]:
+        if not assigned.get(name):
+            report.fail(f"drains of {group['name']}: device {name} has no gate")
+            return
         drain = manifest["devices"][name]["terminals"]["d"]
         pieces = {}
         for *_, sides in assigned[name]:
@@ -259,10 +315,12 @@ def _drains(report, group, manifest, assigned, sd, nets, dbu):
         report.fail(line + ", not equal")
 
 
-def _ring(report, ring, manifest, assigned, layout, top, layers, dbu):
+def _ring(report, ring, manifest, assigned, layout, top, layers, dbu, nets):
     implant = "psdm" if ring["kind"] == "ptap" else "nsdm"
     other = "nsdm" if implant == "psdm" else "psdm"
-    tap = _region(layout, top, layers, "tap")
+    # Split tap that meets only at a corner, because a loop closed through a
+    # single point is not a closed ring.
+    tap = _region(layout, top, layers, "tap").merged(True, 0)
     loops = [polygon for polygon in tap.each() if polygon.holes() == 1]
     name = ring.get("name", "ring")
     members = ring["encloses"]
@@ -283,7 +341,8 @@ def _ring(report, ring, manifest, assigned, layout, top, layers, dbu):
             break
     if holder is None:
         if not loops:
-            report.fail(f"ring {name}: no closed loop of tap")
+            why = "the GDS has no tap at all" if tap.is_empty() else "no tap polygon has a hole"
+            report.fail(f"ring {name}: no closed loop of tap ({why})")
             return
         holes = db.Region()
         for polygon in loops:
@@ -303,7 +362,11 @@ def _ring(report, ring, manifest, assigned, layout, top, layers, dbu):
     x0, y0, x1, y1 = _um(box, dbu)
     line = (f"ring {name}: closed {ring['kind']} loop ({x0:.3f}, {y0:.3f}) ({x1:.3f}, {y1:.3f}), "
             f"encloses {len(members)} devices, {contacts.count()} contacts")
-    if not bare.is_empty():
+    px, py = _inside(holder, dbu)
+    tap_net = nets.net_at(nets.tap, px, py)
+    if tap_net != ring["net"]:
+        report.fail(line + f", on net {tap_net}, not {ring['net']}")
+    elif not bare.is_empty():
         report.fail(line + f", {implant} missing over {bare.area() * dbu * dbu:.3f} um2 of it")
     elif not wrong.is_empty():
         report.fail(line + f", {other} over part of it")

@@ -1,0 +1,263 @@
+"""Layout check tests"""
+
+import importlib.util
+import json
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from vestile import primitives
+from vestile.build import write_build, write_builds
+from vestile.check import layout
+from vestile.check.layout import centroid, check, format_report
+from vestile.primitives.examples import EXAMPLES
+
+spec = importlib.util.spec_from_file_location("check_cases", Path(__file__).parent / "cases" / "check_cases.py")
+cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(cases)
+
+# Gate pitch along a row: licon.11 on both sides of a 0.17 um contact
+CONTACTED = 2 * 0.055 + 0.17
+# Outer edge of the diffusion to the first gate's left edge: 0.04 + 0.17 + 0.055
+FIRST_GATE = 0.04 + 0.17 + 0.055
+
+
+def run(root, name, layer_map=None):
+    cases.write(root, name)
+    report = check(name, root, layer_map)
+    print(format_report(report))
+    return report
+
+
+def failed(report, text):
+    assert not report.passed
+    assert any(text in failure for failure in report.failures), report.failures
+
+
+def line_with(report, text):
+    return next(line for line in report.lines if text in line)
+
+
+def drain_figures(report):
+    line = line_with(report, "drains of matched")
+    return {name: float(area) for name, area in re.findall(r"(\w+) ([\d.]+) um2", line)}
+
+
+def assigned_gates(monkeypatch):
+    """Gates that the check assigned to each device, caught on their way to the centroid step."""
+    seen = {}
+    original = layout._centroids
+
+    def spy(report, group, manifest, assigned, dbu):
+        seen.update(assigned)
+        return original(report, group, manifest, assigned, dbu)
+
+    monkeypatch.setattr(layout, "_centroids", spy)
+    return seen
+
+
+def gate_centroid(gates):
+    return centroid([(x0, y0, x1, y1) for _, x0, y0, x1, y1, _ in gates])
+
+
+def reported_centroids(report):
+    line = line_with(report, "centroids of")
+    return {name: (float(x), float(y)) for name, x, y in re.findall(r"(\w+) \(([\d.-]+), ([\d.-]+)\)", line)}
+
+
+def test_common_centroid_pair_passes(tmp_path):
+    assert run(tmp_path, "pair").passed
+
+
+# centroids
+
+def test_centroids_one_step_apart_in_x_pass(tmp_path):
+    report = run(tmp_path, "offset_x_one_step")
+    assert report.passed
+    assert "spread (5.0, 0.0) nm" in line_with(report, "centroids of")
+
+
+def test_centroids_two_steps_apart_in_x_fail(tmp_path):
+    failed(run(tmp_path, "offset_x_two_steps"), "spread (10.0, 0.0) nm, more than 5 nm")
+
+
+def test_centroids_one_step_apart_in_y_pass(tmp_path):
+    report = run(tmp_path, "offset_y_one_step")
+    assert report.passed
+    assert "spread (0.0, 5.0) nm" in line_with(report, "centroids of")
+
+
+def test_centroids_two_steps_apart_in_y_fail(tmp_path):
+    failed(run(tmp_path, "offset_y_two_steps"), "spread (0.0, 10.0) nm, more than 5 nm")
+
+
+# drains
+
+def test_larger_drain_of_a_fails(tmp_path):
+    report = run(tmp_path, "drain_a_wider")
+    failed(report, "not equal")
+    figures = drain_figures(report)
+    assert figures["A"] > figures["B"]
+
+
+def test_larger_drain_of_b_fails(tmp_path):
+    report = run(tmp_path, "drain_b_wider")
+    failed(report, "not equal")
+    figures = drain_figures(report)
+    assert figures["B"] > figures["A"]
+
+
+# rings
+
+def test_ring_with_one_step_gap_fails(tmp_path):
+    failed(run(tmp_path, "ring_gap"), "ring ring: no closed loop of tap")
+
+
+def test_ring_closed_only_at_corners_fails(tmp_path):
+    failed(run(tmp_path, "ring_corner"), "ring ring: no closed loop of tap")
+
+
+def test_ring_without_implant_fails(tmp_path):
+    failed(run(tmp_path, "ring_bare"), "psdm missing")
+
+
+def test_ring_missing_one_of_its_devices_fails(tmp_path):
+    failed(run(tmp_path, "ring_misses"), "(C outside)")
+
+
+def test_unmatched_device_outside_ring_passes(tmp_path):
+    report = run(tmp_path, "ring_outside")
+    assert report.passed
+    assert "encloses 2 devices" in line_with(report, "ring ring")
+
+
+def test_unknown_ring_kind_fails(tmp_path):
+    cases.write(tmp_path, "pair")
+    path = tmp_path / "manifest" / "pair.json"
+    data = json.loads(path.read_text())
+    data["rings"][0]["kind"] = "pring"
+    path.write_text(json.dumps(data))
+    report = check("pair", tmp_path)
+    print(format_report(report))
+    failed(report, "has kind 'pring', not ptap or ntap")
+
+
+# dummies and extra gates
+
+def test_listed_dummies_pass(tmp_path):
+    assert run(tmp_path, "dummies").passed
+
+
+def test_unlisted_dummy_gates_fail(tmp_path):
+    report = run(tmp_path, "dummies_unlisted")
+    failed(report, "with gate VSS and diffusions S, S belongs to no device of the manifest")
+    assert len(report.failures) == 2
+
+
+def test_device_without_gates_fails_in_the_report(tmp_path):
+    report = run(tmp_path, "gate_renamed")
+    failed(report, "device B of the manifest has no gate")
+    failed(report, "drains of matched: device B has no gate")
+
+
+# unreadable inputs
+
+def test_missing_manifest_fails(tmp_path):
+    failed(run(tmp_path, "missing_manifest"), "cannot read manifest")
+
+
+@pytest.mark.parametrize("name, text", [("empty_gds", "cannot read"), ("no_cells", "has no cell 'no_cells'")])
+def test_empty_gds_fails(tmp_path, name, text):
+    failed(run(tmp_path, name), text)
+
+
+def test_complete_layer_map_passes(tmp_path):
+    assert run(tmp_path, "pair", cases.write_layer_map(tmp_path / "layers.map")).passed
+
+
+def test_layer_map_with_non_numeric_line_fails(tmp_path):
+    layer_map = cases.write_layer_map(tmp_path / "layers.map", bad_line="li sixtyseven/20")
+    failed(run(tmp_path, "pair", layer_map), "layer 'sixtyseven/20' is not two numbers")
+
+
+def test_layer_map_without_tap_fails(tmp_path):
+    layer_map = cases.write_layer_map(tmp_path / "layers.map", omit=["tap"])
+    failed(run(tmp_path, "pair", layer_map), "no tap layer")
+
+
+def test_gds_without_diffusion_fails(tmp_path):
+    failed(run(tmp_path, "no_diffusion"), "has no diff layer (65/20)")
+
+
+def test_manifest_naming_missing_cell_fails(tmp_path):
+    failed(run(tmp_path, "wrong_cell"), "has no cell 'pair_other' that the manifest names")
+
+
+# drawn centroids against the check
+
+@pytest.fixture(scope="module")
+def examples(tmp_path_factory):
+    root = tmp_path_factory.mktemp("examples")
+    builts = {name: make() for name, make in EXAMPLES.items()}
+    write_builds(builts.values(), root)
+    return root, builts
+
+
+@pytest.mark.parametrize("name", sorted(EXAMPLES))
+def test_check_centroids_equal_drawn_centroids(examples, name, monkeypatch):
+    root, builts = examples
+    seen = assigned_gates(monkeypatch)
+    report = check(name, root)
+    print(format_report(report))
+    assert report.passed
+    printed = reported_centroids(report)
+    for device, drawn in builts[name].centroids.items():
+        found = gate_centroid(seen[device])
+        print(f"{name} {device}: check ({found[0]:.6f}, {found[1]:.6f}), drawn {drawn}")
+        assert found == pytest.approx(drawn, abs=1e-6)
+        assert printed[device] == pytest.approx(found, abs=5e-5 + 1e-9)
+
+
+def test_abba_centroid_equals_hand_calculation(tmp_path, monkeypatch):
+    length = 0.5
+    built = primitives.diff_pair(w=2, l=length, nf=4, pattern="ABBA", dummies=1)
+    write_build(built, tmp_path)
+    seen = assigned_gates(monkeypatch)
+    report = check(built.name, tmp_path)
+    print(format_report(report))
+    assert report.passed
+
+    # read the one diffusion row from the GDS
+    drawn = db.Layout()
+    drawn.read(str(tmp_path / "gds" / f"{built.name}.gds"))
+    index = drawn.find_layer(65, 20)
+    row = db.Region(drawn.cell(built.name).begin_shapes_rec(index)).merged()
+    assert row.count() == 1
+    box = row.bbox()
+    left, bottom, right, top = (value * drawn.dbu for value in (box.left, box.bottom, box.right, box.top))
+
+    # dummy, then A A B B B B A A, then dummy
+    pitch = length + CONTACTED
+    gates = [left + FIRST_GATE + length / 2 + index * pitch for index in range(10)]
+    a = (gates[1] + gates[2] + gates[7] + gates[8]) / 4
+    b = sum(gates[3:7]) / 4
+    middle = (bottom + top) / 2
+    centre = (left + right) / 2
+    print(f"hand calculation A ({a:.6f}, {middle:.6f}) B ({b:.6f}, {middle:.6f}), row centre {centre:.6f}")
+    assert a == pytest.approx(centre, abs=1e-9)
+    assert b == pytest.approx(centre, abs=1e-9)
+    assert gate_centroid(seen["A"]) == pytest.approx((a, middle), abs=1e-6)
+    assert gate_centroid(seen["B"]) == pytest.approx((b, middle), abs=1e-6)
+
+
+def test_ring_on_another_net_fails(tmp_path):
+    cases.write(tmp_path, "pair")
+    path = tmp_path / "manifest" / "pair.json"
+    manifest = json.loads(path.read_text())
+    manifest["rings"][0]["net"] = "VDD"
+    path.write_text(json.dumps(manifest))
+    report = check("pair", tmp_path)
+    print(format_report(report))
+    failed(report, "on net VSS, not VDD")

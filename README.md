@@ -11,7 +11,7 @@ make signoff
 make test
 ```
 
-`make signoff` creates the virtual environment in `.venv`, builds every cell into `build/` and runs `signoff run signoff/col16.toml`. `make test` runs the tests with pytest. Set `VENV` to keep the virtual environment in another folder.
+`make signoff` creates the virtual environment in `.venv`, builds every cell into `build/` and runs `signoff run signoff/col16.toml`. `make test` builds, runs the layout check on every primitive and runs the tests with pytest. Set `VENV` to keep the virtual environment in another folder.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means the column is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the run still counts as open work.
 
@@ -21,11 +21,18 @@ Only a last line of `SIGNOFF PASS` from `signoff` means the column is signed off
 |---|---|
 | `vestile cell bitcell8t -o build/bc8t.gds` | draws one cell and writes `build/bc8t.gds`, `build/bc8t.spice` and `build/bc8t.json` |
 | `vestile cell bitcell8t` | draws one cell into `build/gds/bitcell8t.gds`, `build/spice/bitcell8t.spice` and `build/manifest/bitcell8t.json` |
-| `vestile build` | draws every cell into `build/gds`, `build/spice` and `build/manifest` (`--root DIR` writes elsewhere) |
+| `vestile build` | draws every cell and every primitive example into `build/gds`, `build/spice` and `build/manifest` (`--root DIR` writes elsewhere) |
+| `vestile pair --kind diffpair --w 2 --l 0.5 --nf 4 --pattern ABBA --dummies 1 --ring ptap -o build/sa_pair.gds` | draws a matched pair with its dummies and guard ring |
+| `vestile mirror --ratio 1:2 --pattern ABAB --dummies 1` | draws a current mirror into `build/` |
+| `vestile check sa_pair` | proves from the GDS that matched devices share a centroid and that every ring is closed |
+| `vestile check --all` | the same for every built cell whose manifest names a matched group or a ring |
+| `vestile datasheet` | writes `doc/datasheet.rst` from the last `signoff run signoff/col16.toml` |
 
-The command prints one line for every file that it writes. The folder given with `-o` must already exist, and the output name must end in `.gds`.
+Every drawing command prints one line for every file that it writes, and the output name must end in `.gds`. The folder given with `-o` must already exist, except `build/`, which is created.
 
-Each file is written to a temporary name in its folder and moved into place once all files of the run are ready. An unknown cell, a missing or read-only folder, a missing kit or a failing generator ends the command with a one-line `vestile: error:` message and a non-zero exit, and nothing is written. Add `--traceback` before the command (`vestile --traceback cell bitcell8t`) to see where a generator failed.
+Each file is written to a temporary name in its folder and moved into place once all files of the run are ready. An unknown cell, a missing or read-only folder, a missing kit, an input the generator refuses (an odd `nf`, a pattern that cannot place the units, a finger under 0.42 um) or a failing generator ends the command with a one-line `vestile: error:` message and a non-zero exit, and nothing is written. Add `--traceback` before the command (`vestile --traceback cell bitcell8t`) to see where a generator failed.
+
+`vestile check` prints one line for every proof, with the centroids, drain areas and ring boxes it found, and ends in `PASS` or `FAIL`. A file it cannot read, a missing layer, a gate that belongs to no device of the manifest or a device without a gate is a failure with its reason.
 
 ## Make targets
 
@@ -34,11 +41,12 @@ Each file is written to a temporary name in its folder and moved into place once
 | `make venv` | creates `.venv` and installs vestile with its test tools, once |
 | `make build` | runs `vestile build` |
 | `make signoff` | builds, then runs `signoff run signoff/col16.toml` |
-| `make test` | runs `pytest -q tests` |
+| `make check` | builds, then runs `vestile check --all` |
+| `make test` | runs `make check`, then `pytest -q tests` |
 | `make clean` | removes `build/` and the Python caches, and keeps `.venv` |
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, builds every cell from source, runs `make test` and runs `signoff run signoff/col16.toml` whole. It prints `signoff/pending` and the time of each stage. The run fails when the tests fail, when `signoff` exits non-zero, or when its last line is anything other than `SIGNOFF PASS` or `SIGNOFF OPEN`.
+`.ci/run` installs what it needs, builds every cell from source, runs `make test`, and runs `signoff run signoff/col16.toml` and `signoff run signoff/primitives.toml` whole. It prints `signoff/pending` and the time of each stage. The run fails when the tests fail, when `signoff` exits non-zero, or when its last line is anything other than `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 GDS, extraction output and waveforms stay in `build/` and are never committed.
