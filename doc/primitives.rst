@@ -158,13 +158,67 @@ Routing
 
 The fingers of each device are joined by a poly bar with one contact pad. A's pads are placed above
 the row and B's below it. Each device's drains leave on the side opposite its own gate pads, so A's
-drains go down and B's go up, and every source leaves upwards. Each net has its own metal 1 track
-on each side of a row where it is used, and the contacts reach it through local interconnect and
+drains go down and B's go up. A source leaves on the side of its own device's pads, so in a cross
+pair ``SA`` goes up and ``SB`` down through wires of the same length, and a common source goes up.
+Each net has its own metal 1 track on each side of a row where it is used, gate pads nearest the
+row, then drains, then sources, and the contacts reach the tracks through local interconnect and
 mcon. When a net has more than one track (on both sides of a row, or in two rows), the tracks are
 joined by a metal 2 column at the right of the cell. The port pins are on metal 1 tracks.
 
 In a mirror the gate of both devices is ``DA``, so the pads of A above the row and of B below it are
 joined through the ``DA`` tracks and a metal 2 column, which also makes A diode-connected.
+
+A source between two conducting fingers carries twice the current of a source at the end of a row,
+where the neighbour is an off dummy. Such a shared source therefore takes two contact columns side
+by side and an end source one, so that every finger sees the same drop through its contacts and
+risers. With a single column everywhere, ``sa_pair`` showed a systematic offset of -0.49 mV and the
+cross pair -0.67 mV in ``signoff run signoff/primitives.toml``, because in ``ABBA`` the device at the
+row ends owns the lightly loaded end sources.
+
+Matching
+--------
+
+``benches/match.sp`` measures every example after extraction with R and C and no mismatch. A pair's
+figure is the input difference, at 0.7 V common mode with a 20 uA tail and both drains held at
+0.6 V, that balances its drain currents. A mirror's figure is the error of its output current
+against the ratio times a 10 uA reference, with the output drain held at the reference's drain
+voltage. The rows hold every pair within 0.2 mV and every mirror within 0.5 % at tt, ss_hot and
+ff_cold. The worst figures of ``signoff run signoff/primitives.toml`` (signoff 1.6c, verdict PASS):
+
+.. list-table::
+   :header-rows: 1
+
+   * - example
+     - worst figure
+     - corner
+   * - ``sa_pair``
+     - -0.040 mV
+     - ss_hot
+   * - ``diffpair_nf2``
+     - -0.00002 mV
+     - ss_hot
+   * - ``diffpair_nf8``
+     - -0.046 mV
+     - ss_hot
+   * - ``crosspair``
+     - -0.066 mV
+     - ss_hot
+   * - ``mirror_1to1``
+     - -0.077 %
+     - ff_cold
+   * - ``mirror_1to2``
+     - -0.119 %
+     - ff_cold
+   * - ``mirror_1to3``
+     - -0.149 %
+     - ff_cold
+   * - ``pmirror_1to2``
+     - -0.108 %
+     - ff_cold
+
+The same bench on the schematic gives zero within the solver's tolerance, and a copy of the
+``sa_pair`` schematic with 20 ohm in A's source gives +0.244 mV, against I_A R (1 + gmb/gm) =
+0.242 mV from the operating point (``tests/test_match.py``).
 
 Limits and errors
 -----------------
@@ -199,7 +253,7 @@ kit, and every other error exits with status 1.
 Pictures
 --------
 
-The figures come from ``.venv/bin/vestile build`` with the primitives of commit 91e1b76, drawn as
+The pictures come from ``.venv/bin/vestile build`` of the same commit as this guide, drawn as
 in ``vestile/primitives/examples.py``, and rendered by KLayout with the kit's layer properties. You
 can draw them again with::
 

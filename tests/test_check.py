@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+from rowgeometry import gate_centres
 
 from vestile import primitives
 from vestile.build import write_build, write_builds
@@ -17,11 +18,6 @@ from vestile.primitives.examples import EXAMPLES
 spec = importlib.util.spec_from_file_location("check_cases", Path(__file__).parent / "cases" / "check_cases.py")
 cases = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cases)
-
-# Gate pitch along a row: licon.11 on both sides of a 0.17 um contact
-CONTACTED = 2 * 0.055 + 0.17
-# Outer edge of the diffusion to the first gate's left edge: 0.04 + 0.17 + 0.055
-FIRST_GATE = 0.04 + 0.17 + 0.055
 
 
 def run(root, name, layer_map=None):
@@ -238,9 +234,8 @@ def test_abba_centroid_equals_hand_calculation(tmp_path, monkeypatch):
     box = row.bbox()
     left, bottom, right, top = (value * drawn.dbu for value in (box.left, box.bottom, box.right, box.top))
 
-    # dummy, then A A B B B B A A, then dummy
-    pitch = length + CONTACTED
-    gates = [left + FIRST_GATE + length / 2 + index * pitch for index in range(10)]
+    # dummy, then A A B B B B A A, then dummy; shared sources take two columns
+    gates = gate_centres([1, 1, 1, 2, 1, 2, 1, 2, 1, 1, 1], length, left)
     a = (gates[1] + gates[2] + gates[7] + gates[8]) / 4
     b = sum(gates[3:7]) / 4
     middle = (bottom + top) / 2

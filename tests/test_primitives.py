@@ -3,15 +3,11 @@
 import re
 
 import pytest
+from rowgeometry import gate_centres
 
 from vestile import primitives
 from vestile.primitives.examples import EXAMPLES
 from vestile.primitives.pattern import PatternError, centred, parse_ratio, place
-
-# Gate pitch along a row: licon.11 on both sides of a 0.17 um contact
-CONTACTED = 2 * 0.055 + 0.17
-# Outer edge of the diffusion to the first gate's centre: 0.04 + 0.17 + 0.055
-FIRST_GATE = 0.04 + 0.17 + 0.055
 
 
 def diffusion_left(built):
@@ -20,15 +16,14 @@ def diffusion_left(built):
 
 def test_abba_centroids_match_hand_calculation():
     built = primitives.diff_pair(w=2, l=0.5, nf=4, pattern="ABBA", dummies=1, ring="ptap")
-    pitch = 0.5 + CONTACTED
-    first = FIRST_GATE + 0.5 / 2
-    # dummy, then A A B B B B A A, then dummy
-    gates = [first + index * pitch for index in range(10)]
+    # sources shared by two conducting fingers take two contact columns
+    gates = gate_centres([1, 1, 1, 2, 1, 2, 1, 2, 1, 1, 1], 0.5)
     a = (gates[1] + gates[2] + gates[7] + gates[8]) / 4
     b = sum(gates[3:7]) / 4
     left = diffusion_left(built)
     print(f"hand calculation A {a:.4f} B {b:.4f}, drawn {built.centroids}")
     assert a == pytest.approx(b)
+    assert a == pytest.approx((gates[0] + gates[9]) / 2)
     assert built.centroids["A"][0] - left == pytest.approx(a, abs=1e-6)
     assert built.centroids["B"][0] - left == pytest.approx(b, abs=1e-6)
     assert built.centroids["A"][1] == pytest.approx(built.centroids["B"][1], abs=1e-6)
@@ -37,12 +32,12 @@ def test_abba_centroids_match_hand_calculation():
 def test_two_row_mirror_centroids_at_array_centre():
     built = primitives.mirror("1:2", w=2, l=1, nf=4, pattern="ABAB", dummies=1)
     assert built.manifest["rows"] == [["A", "B", "B"], ["B", "B", "A"]]
-    pitch = 1 + CONTACTED
-    first = FIRST_GATE + 1 / 2
-    # each row: dummy, A A, B B B B, dummy; the second row reversed
-    gates = [first + index * pitch for index in range(8)]
-    row_a = [gates[1] + gates[2], gates[5] + gates[6]]
-    a = sum(row_a) / 4
+    # each row: dummy, A's unit, B's two units, dummy; sources between two
+    # conducting fingers take two contact columns
+    gates = gate_centres([1, 1, 1, 2, 1, 2, 1, 1, 1], 1.0)
+    a_first = (gates[1] + gates[2]) / 2
+    a_second = (gates[5] + gates[6]) / 2
+    a = (a_first + a_second) / 2
     centre = (gates[0] + gates[7]) / 2
     left = diffusion_left(built)
     diff_rows = sorted({(r.y0, r.y1) for r in built.canvas.rects if r.layer == "diff"})

@@ -23,6 +23,7 @@ class Terminals:
 class Node:
     net: str
     x: float = 0.0
+    columns: int = 1
 
 
 @dataclass
@@ -140,19 +141,32 @@ class RowDrawer:
         implant = "psdm" if self.kind == "pfet" else "nsdm"
         stack, span = self._stack(y0)
 
+        # A source shared by two conducting fingers takes two contact columns
+        # and an end source, beside an off dummy, one, so that every finger
+        # sees the same drop through its contacts and the pair has no offset.
+        for segment in segments:
+            for index, item in enumerate(segment):
+                if isinstance(item, Node):
+                    feeding = [segment[i] for i in (index - 1, index + 1) if 0 <= i < len(segment)
+                               and segment[i].device != "dummy" and devices[segment[i].device].source == item.net]
+                    item.columns = 2 if len(feeding) == 2 else 1
+
         # place along x
+        pitch = contact + rule("licon.2")
         x = 0.0
         for segment in segments:
             x0 = x
             x += self.diff_end
             for item in segment:
                 if isinstance(item, Node):
-                    item.x = snap(x + half)
-                    x += contact + self.gate_gap
+                    width = contact + (item.columns - 1) * pitch
+                    item.x = snap(x + width / 2)
+                    x += width + self.gate_gap
                 else:
                     item.x = snap(x + self.length / 2)
                     x += self.length + self.gate_gap
-            x1 = snap(segment[-1].x + half + self.diff_end)
+            last = segment[-1]
+            x1 = snap(last.x + (contact + (last.columns - 1) * pitch) / 2 + self.diff_end)
             c.add("diff", x0, y0, x1, y1)
             self.diffusion.append((x0, y0, x1, y1))
             x = x1 + rule("difftap.3")
@@ -167,9 +181,13 @@ class RowDrawer:
         for segment in segments:
             for item in segment:
                 if isinstance(item, Node):
+                    offsets = [(k - (item.columns - 1) / 2) * pitch for k in range(item.columns)]
                     for cy in stack:
-                        c.add("licon", item.x - half, cy, item.x + half, cy + contact, item.net)
-                    c.add("li", item.x - half, stack[0] - rule("li.5"), item.x + half,
+                        for offset in offsets:
+                            c.add("licon", item.x + offset - half, cy, item.x + offset + half, cy + contact,
+                                  item.net)
+                    reach = half + offsets[-1]
+                    c.add("li", item.x - reach, stack[0] - rule("li.5"), item.x + reach,
                           stack[-1] + contact + rule("li.5"), item.net)
 
         # group consecutive gates of one device into runs
@@ -231,19 +249,21 @@ class RowDrawer:
                 for gate in run:
                     self.drawn.dummies.append(gate)
             else:
-                self.pending.append((run[0].net, side, pad_x, True))
+                self.pending.append((run[0].net, side, pad_x, 0, 1))
 
-        # route nodes to their side: sources up, drains away from their own gate pads
+        # route drains away from their own gate pads and a source to its
+        # device's gate side, so that two sources of a cross pair see equal wires
         for segment in segments:
             for item in segment:
                 if not isinstance(item, Node):
                     continue
                 owner = self._drain_owner(item, segment, devices)
                 if owner is not None:
-                    side = "bottom" if devices[owner].side == "top" else "top"
+                    side, kind = ("bottom" if devices[owner].side == "top" else "top"), 1
                 else:
-                    side = "top"
-                self.pending.append((item.net, side, item.x, False))
+                    sides = {t.side for t in devices.values() if t.source == item.net}
+                    side, kind = (sides.pop() if len(sides) == 1 else "top"), 2
+                self.pending.append((item.net, side, item.x, kind, item.columns))
                 if owner is not None:
                     self.drawn.drains.setdefault(owner, []).append(
                         (item.x - half - self.gate_gap, y0, item.x + half + self.gate_gap, y1))
@@ -270,26 +290,30 @@ class RowDrawer:
         return None
 
     def route(self, row_bottom, row_top):
-        """Give each net of the row's connections a track above or below and wire it."""
+        """Give each net of the row a track above or below, gate pads nearest, then drains, then sources."""
         c, half = self.c, self.half
         pending, self.pending = self.pending, []
         middle = (row_bottom + row_top) / 2
+        mcon_pitch = rule("ct.1") + rule("ct.2")
         for side, pad_y, step in (("top", row_top + self.pad_offset, 1), ("bottom", row_bottom - self.pad_offset, -1)):
             items = [item for item in pending if item[1] == side]
             order = []
-            for net, _, _, is_pad in sorted(items, key=lambda item: not item[3]):
+            for net, _, _, kind, _ in sorted(items, key=lambda item: item[3]):
                 if net not in order:
                     order.append(net)
-            if sum(1 for net in order if any(item[0] == net and item[3] for item in items)) > 1:
+            if len({item[0] for item in items if item[3] == 0}) > 1:
                 raise RuntimeError(f"two gate nets share the {side} side of a row")
             levels = {net: snap(pad_y + step * index * self.track_pitch) for index, net in enumerate(order)}
             points = {}
-            for net, _, x, is_pad in items:
+            for net, _, x, kind, columns in items:
                 y = levels[net]
-                if not is_pad:
-                    c.add("li", x - half, min(middle, y - half), x + half, max(middle, y + half), net)
-                c.add("mcon", x - half, y - half, x + half, y + half, net)
-                points.setdefault(net, []).append(x)
+                offsets = [(k - (columns - 1) / 2) * mcon_pitch for k in range(columns)]
+                if kind:
+                    reach = half + offsets[-1]
+                    c.add("li", x - reach, min(middle, y - half), x + reach, max(middle, y + half), net)
+                for offset in offsets:
+                    c.add("mcon", x + offset - half, y - half, x + offset + half, y + half, net)
+                    points.setdefault(net, []).append(x + offset)
             for net in order:
                 self.tracks.append([net, levels[net], min(points[net]), max(points[net])])
 
