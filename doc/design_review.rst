@@ -17,7 +17,7 @@ First review
    * - R1
      - CI over 60 minutes on two cores
      - ``.ci/run`` prints each stage's time; one run of it pinned to two cores (``taskset -c 0,1``) is recorded in the closing note of the bitcell issue
-     - open while cells are added; CI runs ``col16.toml`` only, and ``sense.toml`` is left to the sizing smoke run
+     - shown for the cells built so far; CI runs ``col16.toml`` and ``primitives.toml``, and ``sense.toml`` is left to the sizing smoke run, so the bound is measured again as cells are added
    * - R2
      - sizing run over its budget
      - the sizing issue's timed run of ``vestile size sense --pop 8 --gen 3``
@@ -32,12 +32,12 @@ First review
      - open, ``vestile:fault:half_width_pair`` and ``vestile:fault:narrow_read_pulldown``
    * - R5
      - primitives short at pattern and dummy edges; wrong width convention
-     - width convention: LVS of the two-finger RA and RD of ``bitcell8t`` (``w`` total, ``nf=2``) in ``signoff run signoff/col16.toml``; patterns and dummies: ``signoff/primitives.toml``
-     - width convention shown; primitives open, ``vestile:primitives``
+     - width convention: LVS of the two-finger RA and RD of ``bitcell8t`` (``w`` total, ``nf=2``) in ``signoff run signoff/col16.toml``; patterns, ratios, finger counts, dummies and rings: every example of ``signoff/primitives.toml`` clean in DRC and LVS with sizes; unequal drains: ``tests/test_check.py`` (A larger, then B larger)
+     - shown
    * - R6
      - the layout check fails the clean sense amplifier
-     - ``vestile check sense_latch`` on the clean build, and the two layout faults caught
-     - open, ``vestile:check``
+     - a ring around a pair with another device outside it passes and listed dummies pass (``tests/test_check.py``); ``deleted_ring`` and ``broken_centroid`` caught on ``sa_pair`` by ``signoff run signoff/primitives.toml``; ``vestile check sense_latch`` on the clean build
+     - shown on ``sa_pair`` and the test cases; the sense amplifier's part open until it is drawn, ``vestile:cell:sense_latch``
    * - R7
      - parallel sizing candidates share one report folder
      - a sizing test that runs two candidates at once

@@ -1,23 +1,18 @@
 """Standby leakage tests"""
 
 import re
-import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
+from signoffsim import figures, signoff_sim
 
 from vestile.measure import MeasureError
 from vestile.measure.leakage import leakage_file, worse
 
 ROOT = Path(__file__).parent.parent
 VDD = 1.2
-BENCHES = {
-    "leakage": 'deck = "benches/leakage.sp"\npost = "python3 benches/leakage.py leakage.txt"\n',
-    "leakage_devices": 'deck = "tests/cases/leakage_devices.sp"\n',
-}
 
 
 def write_run(folder, one, zero, name="leakage.txt"):
@@ -30,9 +25,6 @@ def post(folder, name="leakage.txt"):
     return subprocess.run([sys.executable, str(ROOT / "benches" / "leakage.py"), name],
                           env={"SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
 
-
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
 
 
 @pytest.mark.parametrize("one, zero", [(7.4e-12, 9.1e-12), (9.1e-12, 7.4e-12)])
@@ -86,32 +78,6 @@ def test_current_not_drawn_fails(tmp_path, one, zero):
     print(result.stderr.strip())
     assert result.returncode != 0
     assert "leak_pa" not in result.stdout
-
-
-def signoff_sim(tmp_path, bench, *options):
-    """Figures of every run of one bench, by run folder, from a scratch configuration."""
-    signoff = shutil.which("signoff")
-    assert signoff, "signoff is not on PATH"
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert (ROOT / "build" / "gds" / "bitcell8t.gds").is_file(), "run vestile build first"
-
-    # add the bench unless the project's configuration already has it
-    text = (ROOT / "signoff" / "col16.toml").read_text()
-    if bench not in {entry["name"] for entry in tomllib.loads(text).get("bench", [])}:
-        text += f'\n[[bench]]\nname = "{bench}"\n{BENCHES[bench]}'
-    config = tmp_path / f"scratch_{bench}.toml"
-    config.write_text(text)
-    out = tmp_path / f"out_{bench}"
-
-    print(f"signoff sim {bench} {' '.join(options)}")
-    result = subprocess.run([signoff, "sim", str(config), bench, "--out", str(out), *options],
-                            cwd=ROOT, capture_output=True, text=True, timeout=300)
-    print(result.stdout.strip())
-    runs = {}
-    for folder in sorted((out / "spec" / bench).iterdir()):
-        log = folder / "post.log" if (folder / "post.log").is_file() else folder / "run.log"
-        runs[folder.name] = figures(log.read_text())
-    return runs
 
 
 def test_off_devices_carry_the_supply_current(tmp_path):

@@ -2,23 +2,18 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
+from signoffsim import figures, signoff_sim
 
 from vestile.measure import MeasureError
 from vestile.measure.retention import FLOOR, is_open, lobe_scan, retention_voltage, scan_file
 
 ROOT = Path(__file__).parent.parent
 CORNERS = ["tt", "ss_hot", "ff_cold", "fs_hot", "sf_cold"]
-BENCHES = {
-    "retention": 'deck = "benches/retention.sp"\npost = "python3 benches/retention.py retention.txt"\n',
-    "butterfly": 'deck = "benches/butterfly.sp"\npost = "python3 benches/snm.py butterfly.txt"\n',
-}
 
 
 def supplies(top=0.40, bottom=0.20):
@@ -48,9 +43,6 @@ def post(folder, name="retention.txt"):
     return subprocess.run([sys.executable, str(ROOT / "benches" / "retention.py"), name],
                           env={"SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
 
-
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
 
 
 @pytest.mark.parametrize("zero, one, expected", [
@@ -124,31 +116,6 @@ def test_bad_run_file_fails(tmp_path, content, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert "drv_v" not in result.stdout
-
-
-def signoff_sim(tmp_path, bench, *options):
-    """Figures of every run of one bench, by run folder, from a scratch configuration."""
-    signoff = shutil.which("signoff")
-    assert signoff, "signoff is not on PATH"
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert (ROOT / "build" / "gds" / "bitcell8t.gds").is_file(), "run vestile build first"
-
-    # add the bench unless the project's configuration already has it
-    text = (ROOT / "signoff" / "col16.toml").read_text()
-    if bench not in {entry["name"] for entry in tomllib.loads(text).get("bench", [])}:
-        text += f'\n[[bench]]\nname = "{bench}"\n{BENCHES[bench]}'
-    config = tmp_path / f"scratch_{bench}.toml"
-    config.write_text(text)
-    out = tmp_path / f"out_{bench}_{len(list(tmp_path.glob('out_*')))}"
-
-    print(f"signoff sim {bench} {' '.join(options)}")
-    result = subprocess.run([signoff, "sim", str(config), bench, "--out", str(out), *options],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    print(result.stdout.strip())
-    runs = {}
-    for folder in sorted((out / "spec" / bench).iterdir()):
-        runs[folder.name] = figures((folder / "post.log").read_text())
-    return runs
 
 
 def test_butterflies_either_side_of_the_figure(tmp_path):
