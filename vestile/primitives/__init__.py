@@ -5,7 +5,7 @@ from vestile.layout.shapes import Canvas
 from vestile.netlist import Device, subckt
 from vestile.primitives.pattern import PatternError, Placement, parse_ratio, place
 from vestile.primitives.rows import MODELS, RINGS, RowDrawer, Terminals, check_size, guard_ring_shapes
-from vestile.tech.sky130 import snap
+from vestile.tech.sky130 import rule, snap
 
 __all__ = ["PatternError", "diff_pair", "pair", "mirror", "guard_ring"]
 
@@ -60,7 +60,7 @@ def _build(name, device, finger, l, placement, terminals, dummies, ring, ports, 
     left, bottom_edge, _, _ = canvas.bbox()
     if device == "pfet":
         well = ring_info["outer"]
-        grow = 0.18
+        grow = rule("difftap.10")
         canvas.add("nwell", well[0] - grow, well[1] - grow, well[2] + grow, well[3] + grow, bulk)
         left, bottom_edge, _, _ = canvas.bbox()
     shifted = Canvas(name)

@@ -357,9 +357,13 @@ class RowDrawer:
             raise RuntimeError(f"ports {missing} have no track")
 
         # ring clear of every drawn shape
-        spacing = {"diff": rule("difftap.3"), "poly": rule("licon.14") + rule("licon.5a"), "li": 0.11,
-                   "met1": 0.11, "met2": 0.0, "licon": rule("licon.14"), "npc": 0.03, "mcon": 0.0,
-                   "via": 0.0, "nsdm": 0.0, "psdm": 0.0}
+        # The ring's li sits licon.5c and its metal 1 a little less inside the
+        # tap's inner edge, so other wires need that much less than li.3 and met1.2.
+        inset_li = rule("licon.5c")
+        inset_met1 = rule("licon.5c") - rule("met1.4")
+        spacing = {"diff": rule("difftap.3"), "poly": rule("licon.14") + rule("licon.5a"),
+                   "li": rule("li.3") - inset_li, "met1": rule("met1.2") - inset_met1,
+                   "licon": rule("licon.14"), "npc": rule("npc.4") - rule("licon.5c")}
         x0 = min(r.x0 - spacing.get(r.layer, 0) for r in c.rects if not r.layer.endswith(".pin"))
         y0 = min(r.y0 - spacing.get(r.layer, 0) for r in c.rects if not r.layer.endswith(".pin"))
         x1 = max(r.x1 + spacing.get(r.layer, 0) for r in c.rects if not r.layer.endswith(".pin"))
