@@ -6,12 +6,19 @@ bitcell8t datasheet
 ``bitcell8t`` is an 8T cell: a 6T storage latch with a two-transistor read port (RA on RWL in series
 with RD on QB), drawn under the kit's logic rules. Reading never disturbs the storage nodes. Every
 figure below comes from the extracted cell (Magic, R and C) simulated by the project's benches in
-the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 05:27 UTC, commit 820c434, sources 4e94d1a93855).
+the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 05:52 UTC, commit 0cf6019 with uncommitted changes, sources 58583407bbb7).
 
 Size
 ----
 
 The drawn bounding box, which is also the tiling pitch, is 8.9656 um2 against a limit of 9 um2.
+The cell holds its own n-well tap and substrate tap. Rows are mirrored about their shared rails,
+VDD at the top edge and VSS at the bottom, and the word lines WWL and RWL run across on metal 1.
+WBL, WBLB and RBL run along the column on metal 2, beside a VSS and a VDD strap that join the rails
+of every row pair.
+
+.. image:: bitcell/bitcell8t.png
+   :width: 320
 
 Devices
 -------

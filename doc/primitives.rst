@@ -258,7 +258,7 @@ in ``vestile/primitives/examples.py``, and rendered by KLayout with the kit's la
 can draw them again with::
 
    .venv/bin/vestile build
-   $PYTHON_EXE doc/primitives_pictures.py
+   $PYTHON_EXE doc/layout_pictures.py
 
 The script reads ``build/gds`` and writes ``doc/primitives/NAME.png``. It fails with a message if a
 GDS is missing.

@@ -1,4 +1,4 @@
-"""Pictures of the primitive examples"""
+"""Pictures of built cells"""
 
 import argparse
 import os
@@ -15,7 +15,9 @@ WIDTHS = (400, 900)
 
 def main() -> int:
     parser = argparse.ArgumentParser(
-        description="Draw PNG pictures of the primitive examples from the GDS of vestile build.")
+        description="Draw PNG pictures of built cells from the GDS of vestile build.")
+    parser.add_argument("--cells", nargs="+", default=PICTURES,
+                        help=f"cells to draw (default {' '.join(PICTURES)})")
     parser.add_argument("--gds", default="build/gds", help="folder with the built GDS (default build/gds)")
     parser.add_argument("-o", "--output", default="doc/primitives", help="folder for the PNG (default doc/primitives)")
     args = parser.parse_args()
@@ -23,18 +25,18 @@ def main() -> int:
     # find the kit's layer colours
     pdk_root = os.environ.get("PDK_ROOT", "")
     if not pdk_root:
-        print("primitives_pictures: PDK_ROOT is not set", file=sys.stderr)
+        print("layout_pictures: PDK_ROOT is not set", file=sys.stderr)
         return 1
     properties = Path(pdk_root) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
     if not properties.is_file():
-        print(f"primitives_pictures: no layer properties at {properties}", file=sys.stderr)
+        print(f"layout_pictures: no layer properties at {properties}", file=sys.stderr)
         return 1
 
     # check every GDS before drawing any
-    sources = {name: Path(args.gds) / f"{name}.gds" for name in PICTURES}
+    sources = {name: Path(args.gds) / f"{name}.gds" for name in args.cells}
     missing = [str(path) for path in sources.values() if not path.is_file()]
     if missing:
-        print(f"primitives_pictures: missing {', '.join(missing)}; run .venv/bin/vestile build first",
+        print(f"layout_pictures: missing {', '.join(missing)}; run .venv/bin/vestile build first",
               file=sys.stderr)
         return 1
 
@@ -60,7 +62,7 @@ def main() -> int:
         picture = output / f"{name}.png"
         view.save_image(str(picture), width, HEIGHT)
         if not picture.is_file():
-            print(f"primitives_pictures: KLayout wrote no {picture}", file=sys.stderr)
+            print(f"layout_pictures: KLayout wrote no {picture}", file=sys.stderr)
             return 1
         print(f"wrote {picture} ({width}x{HEIGHT}) from {source}")
     return 0
