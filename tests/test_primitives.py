@@ -109,3 +109,18 @@ def test_refused_pattern_says_what_would_work():
     with pytest.raises(PatternError, match="never places B"):
         place("AAAA", {"A": 2, "B": 2})
     assert parse_ratio("2:4") == (1, 2)
+
+
+def test_package_draws_the_users_pair_as_written():
+    import vestile
+
+    built = vestile.diff_pair(w=2, l=0.5, nf=4, pattern='ABBA', dummies=1, ring='ptap')
+    print(built.spice.splitlines()[0], built.centroids)
+    assert built.manifest["rings"][0]["kind"] == "ptap"
+    assert built.centroids["A"] == built.centroids["B"]
+
+
+def test_pfet_pair_takes_an_ntap_ring_by_default():
+    built = primitives.pair("cross", device="pfet")
+    assert built.manifest["rings"][0]["kind"] == "ntap"
+    assert built.manifest["ports"][-1] == "VDD"

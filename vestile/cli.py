@@ -98,7 +98,7 @@ def _parser() -> argparse.ArgumentParser:
                       help="device type (default %(default)s)")
     _add_size(pair, defaults, "each device")
     pair.add_argument("--ring", choices=["ptap", "ntap"],
-                      help=f"guard ring (default {defaults['ring']}, or ntap with --device pfet)")
+                      help="guard ring (default ptap, or ntap with --device pfet)")
     _add_output(pair, "diffpair or crosspair")
     pair.set_defaults(run=_run_pair)
 

@@ -126,13 +126,14 @@ def _build(name, device, finger, l, placement, terminals, dummies, ring, ports, 
     return built
 
 
-def pair(kind="diffpair", w=2.0, l=0.5, nf=4, pattern="ABBA", dummies=1, ring="ptap", device="nfet",
+def pair(kind="diffpair", w=2.0, l=0.5, nf=4, pattern="ABBA", dummies=1, ring=None, device="nfet",
          name=None, kit="sky130") -> Built:
     """Two matched devices: a differential pair on a common source, or a cross pair with its own sources."""
     if kind not in ("diffpair", "cross"):
         raise ValueError(f"pair kind '{kind}' must be diffpair or cross")
     _check_device(device)
     check_size(w, l, nf, kit)
+    ring = ring or ("ptap" if device == "nfet" else "ntap")
     _check_ring(ring, device)
     if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
         raise ValueError(f"dummies={dummies} must be a whole number of at least 0")
@@ -157,7 +158,7 @@ def pair(kind="diffpair", w=2.0, l=0.5, nf=4, pattern="ABBA", dummies=1, ring="p
     return _build(name, device, snap(w / nf), l, placement, terminals, dummies, ring, ports, single)
 
 
-def diff_pair(w=2.0, l=0.5, nf=4, pattern="ABBA", dummies=1, ring="ptap", device="nfet", name=None,
+def diff_pair(w=2.0, l=0.5, nf=4, pattern="ABBA", dummies=1, ring=None, device="nfet", name=None,
               kit="sky130") -> Built:
     return pair("diffpair", w, l, nf, pattern, dummies, ring, device, name or "diffpair", kit)
 
