@@ -6,7 +6,7 @@ bitcell8t datasheet
 ``bitcell8t`` is an 8T cell: a 6T storage latch with a two-transistor read port (RA on RWL in series
 with RD on QB), drawn under the kit's logic rules. Reading never disturbs the storage nodes. Every
 figure below comes from the extracted cell (Magic, R and C) simulated by the project's benches in
-the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 05:52 UTC, commit 0cf6019 with uncommitted changes, sources 58583407bbb7).
+the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 05:52 UTC, commit d2bf104 with uncommitted changes, sources 0c97e9e90d4d).
 
 Size
 ----
@@ -110,6 +110,30 @@ Leakage is specified at tt only, so the other corners are not run.
      - 0.15
      - 0.43
      - 0.35
+
+Leakage at every corner
+-----------------------
+
+The specification states leakage at tt only. The run
+``signoff sim signoff/col16.toml leakage --corner tt,ss_hot,ff_cold,fs_hot,sf_cold`` gives it at every corner,
+worse of the two stored values. At fs_hot the fast pull-ups conduct in subthreshold, so a
+column of 256 cells draws about 256 times the figure below in standby.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - leakage (pA)
+   * - tt
+     - 7.54
+   * - ss_hot
+     - 43.1
+   * - ff_cold
+     - 0.244
+   * - fs_hot
+     - 3.54e+03
+   * - sf_cold
+     - 0.019
 
 Butterfly curves
 ----------------

@@ -52,3 +52,17 @@ def test_missing_area_fails(tmp_path):
     folder = run_folder(tmp_path, [("hold_snm", "tt", 500)])
     with pytest.raises(DatasheetError, match="bitcell_area"):
         render(ROOT, folder)
+
+
+def test_leakage_of_every_corner_comes_from_its_own_run(tmp_path):
+    from vestile.views.datasheet import characterisation
+
+    missing = characterisation(tmp_path / "col16.sim.leakage", "col16")
+    assert any("tt only" in line for line in missing)
+    folder = tmp_path / "col16.sim.leakage" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\nleakage,fs_hot,3544.6,pA,layout\n")
+    lines = characterisation(tmp_path / "col16.sim.leakage", "col16")
+    print("\n".join(lines))
+    assert "     - 3.54e+03" in lines
+    assert lines.count("     - not run") == 4

@@ -101,6 +101,26 @@ def device_rows() -> list[str]:
     return rows
 
 
+def characterisation(folder: Path, name: str) -> list[str]:
+    """Standby leakage at every corner from a signoff sim run, where one was made."""
+    lines = ["", "Leakage at every corner", "-----------------------", ""]
+    path = folder / "spec" / "values.csv"
+    if not path.is_file():
+        return lines + ["Leakage has been characterised at tt only for this datasheet, because no",
+                        f"``signoff sim signoff/{name}.toml leakage`` run of the other corners was found."]
+    with open(path) as handle:
+        values = {row["where"]: float(row["value"]) for row in csv.DictReader(handle) if row["row"] == "leakage"}
+    lines += ["The specification states leakage at tt only. The run",
+              f"``signoff sim signoff/{name}.toml leakage --corner {','.join(CORNERS)}`` gives it at every corner,",
+              "worse of the two stored values. At fs_hot the fast pull-ups conduct in subthreshold, so a",
+              "column of 256 cells draws about 256 times the figure below in standby.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - corner", "     - leakage (pA)"]
+    for corner in CORNERS:
+        value = values.get(corner)
+        lines += [f"   * - {corner}", f"     - {'not run' if value is None else f'{value:.3g}'}"]
+    return lines
+
+
 def render(root: Path, folder: Path) -> str:
     report, table, stamp = read_run(folder)
     area = table.get(("bitcell_area", "the bounding box of bitcell8t"))
@@ -154,6 +174,7 @@ def render(root: Path, folder: Path) -> str:
         "",
     ]
     lines += bitcell_table(table)
+    lines += characterisation(folder.parent / f"{folder.name}.sim.leakage", report["name"])
     lines += [
         "",
         "Butterfly curves",
