@@ -5,18 +5,12 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from vestile.measure import MeasureError  # noqa: E402
+from vestile.measure import run_post  # noqa: E402
 from vestile.measure.write import figure, worse, writetrip_file  # noqa: E402
 
 
-def main() -> int:
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, sys.argv[1] if len(sys.argv) > 1 else "writetrip.txt")
-    try:
-        one_to_zero, zero_to_one, top = writetrip_file(path)
-    except MeasureError as error:
-        print(f"writetrip: {error}", file=sys.stderr)
-        return 1
+def figures(path):
+    one_to_zero, zero_to_one, top = writetrip_file(path)
 
     # name a direction that never flipped
     for stored, value in ((1, one_to_zero), (0, zero_to_one)):
@@ -26,11 +20,9 @@ def main() -> int:
 
     # report both directions and the worse one
     one_to_zero, zero_to_one = figure(one_to_zero, top), figure(zero_to_one, top)
-    print(f"trip_1to0_v = {one_to_zero:.4f}")
-    print(f"trip_0to1_v = {zero_to_one:.4f}")
-    print(f"trip_v = {worse(one_to_zero, zero_to_one):.4f}")
-    return 0
+    return [("trip_1to0_v", f"{one_to_zero:.4f}"), ("trip_0to1_v", f"{zero_to_one:.4f}"),
+            ("trip_v", f"{worse(one_to_zero, zero_to_one):.4f}")]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_post("writetrip", "writetrip.txt", figures))

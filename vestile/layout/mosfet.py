@@ -39,7 +39,7 @@ def _grid_ceil(value: float) -> float:
     return snap(math.ceil(value / GRID - 1e-6) * GRID)
 
 
-def _validate(kind, w, l, nf, name, kit):
+def validate(kind, w, l, nf, name, kit):
     if kit != sky130.KIT:
         raise ValueError(f"{name}: kit '{kit}' is not supported, only '{sky130.KIT}'")
     if kind not in MODELS:
@@ -67,7 +67,7 @@ def mosfet(kind: str, w: float, l: float, nf: int, name: str = "M",
     Columns run S G D G S ... from the left, so an even nf has sources at both
     ends. nets renames the roles D, G, S and B.
     """
-    _validate(kind, w, l, nf, name, kit)
+    validate(kind, w, l, nf, name, kit)
     names = {role: role for role in ROLES}
     if nets:
         unknown = set(nets) - set(ROLES)

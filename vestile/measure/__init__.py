@@ -1,6 +1,8 @@
 """Bench figures computed outside ngspice"""
 
 import math
+import os
+import sys
 
 
 class MeasureError(ValueError):
@@ -31,3 +33,21 @@ def read_columns(path, columns: int, min_rows: int = 1) -> list[list[float]]:
     if len(rows) < min_rows:
         raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} expected")
     return rows
+
+
+def run_post(name: str, default: str, figures) -> int:
+    """Body of a bench post script: figures(path) gives (name, text) pairs for the run's file.
+
+    Every figure is computed before any is printed, so a run that fails prints
+    no figure, only its reason.
+    """
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, sys.argv[1] if len(sys.argv) > 1 else default)
+    try:
+        lines = list(figures(path))
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, text in lines:
+        print(f"{figure} = {text}")
+    return 0

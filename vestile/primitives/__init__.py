@@ -132,7 +132,7 @@ def pair(kind="diffpair", w=2.0, l=0.5, nf=4, pattern="ABBA", dummies=1, ring=No
     if kind not in ("diffpair", "cross"):
         raise ValueError(f"pair kind '{kind}' must be diffpair or cross")
     _check_device(device)
-    check_size(w, l, nf, kit)
+    check_size(w, l, nf, kit, device, name or kind)
     ring = ring or ("ptap" if device == "nfet" else "ntap")
     _check_ring(ring, device)
     if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
@@ -169,7 +169,7 @@ def mirror(ratio="1:2", w=4.0, l=1.0, nf=8, pattern="ABAB", dummies=1, ring=None
     _check_device(kind)
     ring = ring or ("ptap" if kind == "nfet" else "ntap")
     a, b = parse_ratio(ratio)
-    check_size(w, l, nf, kit)
+    check_size(w, l, nf, kit, kind, name or "mirror")
     _check_ring(ring, kind)
     if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
         raise ValueError(f"dummies={dummies} must be a whole number of at least 0")

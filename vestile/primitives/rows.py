@@ -2,8 +2,9 @@
 
 from dataclasses import dataclass, field
 
+from vestile.layout.mosfet import validate
 from vestile.layout.shapes import Canvas
-from vestile.tech.sky130 import MIN_FINGER_W, MIN_L, NFET, PFET, on_grid, rule, snap
+from vestile.tech.sky130 import NFET, PFET, rule, snap
 
 MODELS = {"nfet": NFET, "pfet": PFET}
 RINGS = {"ptap": ("psdm", "nfet"), "ntap": ("nsdm", "pfet")}
@@ -42,22 +43,11 @@ class Drawn:
     ports: list = field(default_factory=list)
 
 
-def check_size(w, l, nf, kit="sky130"):
-    if kit != "sky130":
-        raise ValueError(f"kit '{kit}' is not supported, only 'sky130'")
-    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 2 or nf % 2:
-        raise ValueError(f"nf={nf} must be even, because a unit is two fingers that share one drain")
-    for name, value in (("w", w), ("l", l)):
-        if not on_grid(value):
-            raise ValueError(f"{name}={value} um is off the 5 nm grid")
-    finger = w / nf
-    if not on_grid(finger):
-        raise ValueError(f"finger width w/nf={w}/{nf} um is off the 5 nm grid")
-    if finger < MIN_FINGER_W - 1e-9:
-        raise ValueError(f"finger width w/nf={finger:.3f} um is under {MIN_FINGER_W} um (difftap.2), "
-                         "where the kit has no model")
-    if l < MIN_L - 1e-9:
-        raise ValueError(f"length l={l} um is under {MIN_L} um (poly.1a)")
+def check_size(w, l, nf, kit="sky130", kind="nfet", name="row"):
+    """The sizes of a matched device: those of any MOSFET, with an even nf."""
+    if isinstance(nf, int) and not isinstance(nf, bool) and nf % 2:
+        raise ValueError(f"{name}: nf={nf} must be even, because a unit is two fingers that share one drain")
+    validate(kind, w, l, nf, name, kit)
 
 
 def _row_items(units, devices, dummies, bulk, single=False):
