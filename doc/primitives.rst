@@ -243,7 +243,7 @@ A bad option ends the command with a one-line ``vestile: error:`` message and a 
 nothing is written (not even ``build/``). For example, a pair of 6 fingers cannot be centred::
 
    $ vestile pair --w 3 --nf 6
-   vestile: error: pattern 'ABBA' cannot place 3 units of A and 3 units of B on a common centroid; no pattern can, because every device needs an even number of units (nf a multiple of 4)
+   vestile: error: pattern 'ABBA' cannot place 3 units of A and 3 units of B on a common centroid; no pattern can, because A and B need an even number of units (nf a multiple of 4)
 
 The same happens for a ratio such as ``2:0``, ``1:x`` or ``0:1``, a pattern letter other than A and
 B, a ring that does not match the device and an unknown ``--kind``. A value that the option parser

@@ -112,7 +112,8 @@ def _describe(units):
 
 
 def _suggest(units, sizes):
-    for candidate in ("ABBA", "ABAB", "AB"):
-        if _try(candidate, units, sizes) is not None:
-            return f"try pattern {candidate}"
-    return "no pattern can, because every device needs an even number of units (nf a multiple of 4)"
+    # Any pattern that names both devices places even units on a common
+    # centroid through the two-row fallback, so only odd units are refused.
+    odd = sorted(device for device in units if (units[device] // sizes[device]) % 2)
+    who = f"{odd[0]} needs" if len(odd) == 1 else f"{' and '.join(odd) or 'every device'} need"
+    return f"no pattern can, because {who} an even number of units (nf a multiple of 4)"
