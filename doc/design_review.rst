@@ -68,6 +68,12 @@ Second review
 
 These cases were found by reading the plan. None of the parts they concern is built yet, so each is written here as the rule that the part must follow and stands in ``signoff/pending``.
 
+The first two were simulated on the extracted ``bitcell8t``, and both held for the plan:
+
+* Case 1. ``signoff sim signoff/col16.toml review_rbl_droop`` reads a 1 from a cell that held 0 before it was written, so that its N1 is discharged, on a read bitline shared with fifteen cells that hold 0. The bitline falls by 8.0 mV within 1 ns of the read word line and by 9.4 mV within 2 ns at ss_hot (4.6 and 5.5 mV at ff_cold). With VREF at the unread high level less 30 mV and the access bench raising it by 30 mV for a read of 1, the sense amplifier would see its inputs the wrong way round by that much.
+* Case 2. ``signoff sim signoff/col16.toml review_write_pulse`` finds the shortest word-line pulse that writes the cell through ideal bitline drivers: 39 ps at tt, 54 ps at ss_hot, 70 ps at fs_hot, 26 ps at ff_cold and 22 ps at sf_cold. A pulse that just writes at tt is too short at fs_hot, before the drivers and the bitline's resistance and capacitance are added, so the pulse width must be a design value set at the slowest corner.
+* Case 3 concerns the sizing loop and the sense amplifier, neither of which is built, and was not simulated.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 44 26 24
@@ -79,11 +85,11 @@ These cases were found by reading the plan. None of the parts they concern is bu
    * - 1
      - The VREF and ``t_sae`` budget must leave the offset limit of 30 mV plus a stated decision overdrive on both sides of VREF. The high level of RBL is taken with RWL on and N1 discharged, so charge sharing is in it. The access bench also reads a cell six sigma weak at ss_hot.
      - the access bench on col16, with the weak-cell read
-     - not built yet, ``vestile:review2:vref_budget``
+     - held in simulation; not built yet, ``vestile:review2:vref_budget``
    * - 2
      - The write pulse width and the order of D, WE and WWL are design values beside ``t_sae``, printed in the datasheet. The access bench writes both values through the write drivers with that timing at every corner, and a lost write counts as a wrong read.
      - the access bench on col16 at five corners
-     - not built yet, ``vestile:review2:write_timing``
+     - held in simulation; not built yet, ``vestile:review2:write_timing``
    * - 3
      - The sizing loop drives INP from a floating RBL capacitance in its delay bench and constrains the swing at ``t_sae`` with the candidate's own input load. A member is marked signed off only after the access bench has passed with it in col16.
      - the sizing tests and the final sign-off of the Pareto members
