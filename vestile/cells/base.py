@@ -15,6 +15,8 @@ class Built:
     pins: dict = field(default_factory=dict)
     manifest: dict = field(default_factory=dict)
     centroids: dict = field(default_factory=dict)
+    drains: dict = field(default_factory=dict)
+    canvas: object = None
 
     def library(self) -> gdstk.Library:
         library = gdstk.Library(unit=1e-6, precision=1e-9)

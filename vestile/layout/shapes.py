@@ -74,6 +74,20 @@ class Canvas:
     def place(self, cell: gdstk.Cell, origin, x_reflection=False):
         self.instances.append((cell, (snap(origin[0]), snap(origin[1])), x_reflection))
 
+    def moved(self, dx, dy) -> "Canvas":
+        """A copy with every shape, label and pin moved by (dx, dy)."""
+        copy = Canvas(self.name)
+
+        def shift(shape):
+            return Rect(shape.layer, snap(shape.x0 + dx), snap(shape.y0 + dy), snap(shape.x1 + dx),
+                        snap(shape.y1 + dy), shape.net)
+
+        copy.rects = [shift(shape) for shape in self.rects]
+        copy.labels = [(layer, text, snap(x + dx), snap(y + dy)) for layer, text, x, y in self.labels]
+        copy.pins = {text: shift(shape) for text, shape in self.pins.items()}
+        copy.instances = [(cell, (snap(x + dx), snap(y + dy)), reflect) for cell, (x, y), reflect in self.instances]
+        return copy
+
     def on(self, layer):
         return [r for r in self.rects if r.layer == layer]
 

@@ -63,22 +63,7 @@ def _build(name, device, finger, l, placement, terminals, dummies, ring, ports, 
         grow = rule("difftap.10")
         canvas.add("nwell", well[0] - grow, well[1] - grow, well[2] + grow, well[3] + grow, bulk)
         left, bottom_edge, _, _ = canvas.bbox()
-    shifted = Canvas(name)
-    for shape in canvas.rects:
-        layer = shape.layer
-        if layer.endswith(".pin"):
-            from vestile.layout.shapes import Rect
-            shifted.rects.append(Rect(layer, snap(shape.x0 - left), snap(shape.y0 - bottom_edge),
-                                      snap(shape.x1 - left), snap(shape.y1 - bottom_edge), shape.net))
-        else:
-            shifted.add(layer, shape.x0 - left, shape.y0 - bottom_edge, shape.x1 - left, shape.y1 - bottom_edge,
-                        shape.net)
-    for layer, text, x, y in canvas.labels:
-        shifted.label(layer, text, x - left, y - bottom_edge)
-    for text, shape in canvas.pins.items():
-        from vestile.layout.shapes import Rect
-        shifted.pins[text] = Rect(shape.layer, snap(shape.x0 - left), snap(shape.y0 - bottom_edge),
-                                  snap(shape.x1 - left), snap(shape.y1 - bottom_edge), text)
+    shifted = canvas.moved(-left, -bottom_edge)
 
     def moved(boxes):
         return [(x0 - left, y0_ - bottom_edge, x1 - left, y1 - bottom_edge) for x0, y0_, x1, y1 in boxes]
@@ -120,10 +105,8 @@ def _build(name, device, finger, l, placement, terminals, dummies, ring, ports, 
         manifest["devices"][f"DUMMY{index}"] = {"class": "dummy", "model": model, "w": finger, "l": l, "nf": 1,
                                                 "terminals": {"d": end, "g": bulk, "s": end, "b": bulk}}
 
-    built = Built(name, shifted.cell(), spice, pins=shifted.pins, manifest=manifest, centroids=_centroids(gates))
-    built.drains = drains
-    built.canvas = shifted
-    return built
+    return Built(name, shifted.cell(), spice, pins=shifted.pins, manifest=manifest, centroids=_centroids(gates),
+                 drains=drains, canvas=shifted)
 
 
 def pair(kind="diffpair", w=2.0, l=0.5, nf=4, pattern="ABBA", dummies=1, ring=None, device="nfet",

@@ -192,8 +192,6 @@ class RowDrawer:
                         if run:
                             runs.append(run)
                         run = [item]
-                elif run and item is segment[-1]:
-                    pass
             if run:
                 runs.append(run)
 
