@@ -46,9 +46,9 @@ def assigned_gates(monkeypatch):
     seen = {}
     original = layout._centroids
 
-    def spy(report, group, manifest, assigned, dbu):
+    def spy(report, group, assigned):
         seen.update(assigned)
-        return original(report, group, manifest, assigned, dbu)
+        return original(report, group, assigned)
 
     monkeypatch.setattr(layout, "_centroids", spy)
     return seen
@@ -69,24 +69,18 @@ def test_common_centroid_pair_passes(tmp_path):
 
 # centroids
 
-def test_centroids_one_step_apart_in_x_pass(tmp_path):
-    report = run(tmp_path, "offset_x_one_step")
+@pytest.mark.parametrize("case, spread", [("offset_x_one_step", "(5.0, 0.0)"),
+                                          ("offset_y_one_step", "(0.0, 5.0)")])
+def test_centroids_one_step_apart_pass(tmp_path, case, spread):
+    report = run(tmp_path, case)
     assert report.passed
-    assert "spread (5.0, 0.0) nm" in line_with(report, "centroids of")
+    assert f"spread {spread} nm" in line_with(report, "centroids of")
 
 
-def test_centroids_two_steps_apart_in_x_fail(tmp_path):
-    failed(run(tmp_path, "offset_x_two_steps"), "spread (10.0, 0.0) nm, more than 5 nm")
-
-
-def test_centroids_one_step_apart_in_y_pass(tmp_path):
-    report = run(tmp_path, "offset_y_one_step")
-    assert report.passed
-    assert "spread (0.0, 5.0) nm" in line_with(report, "centroids of")
-
-
-def test_centroids_two_steps_apart_in_y_fail(tmp_path):
-    failed(run(tmp_path, "offset_y_two_steps"), "spread (0.0, 10.0) nm, more than 5 nm")
+@pytest.mark.parametrize("case, spread", [("offset_x_two_steps", "(10.0, 0.0)"),
+                                          ("offset_y_two_steps", "(0.0, 10.0)")])
+def test_centroids_two_steps_apart_fail(tmp_path, case, spread):
+    failed(run(tmp_path, case), f"spread {spread} nm, more than 5 nm")
 
 
 # drains

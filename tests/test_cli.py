@@ -33,14 +33,6 @@ def files_under(folder: Path) -> list[Path]:
 
 
 @pytest.fixture
-def kit(monkeypatch, tmp_path_factory):
-    pdk_root = tmp_path_factory.mktemp("pdk")
-    (pdk_root / "sky130A").mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(pdk_root))
-    return pdk_root
-
-
-@pytest.fixture
 def stubs(monkeypatch):
     monkeypatch.setattr(cells, "CELLS", {
         "stub": stub_cell,

@@ -215,8 +215,8 @@ def _check(report, manifest, layout, top, layers):
             report.fail(f"device {name} has {found} gates, the manifest says nf={wanted}")
 
     for group in manifest["groups"]:
-        _centroids(report, group, manifest, assigned, dbu)
-        _drains(report, group, manifest, assigned, sd, nets, dbu)
+        _centroids(report, group, assigned)
+        _drains(report, group, manifest, assigned, dbu)
     for ring in manifest["rings"]:
         _ring(report, ring, manifest, assigned, layout, top, layers, dbu, nets)
 
@@ -270,7 +270,7 @@ def centroid(boxes):
             sum((y0 + y1) / 2 * (x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in boxes) / area)
 
 
-def _centroids(report, group, manifest, assigned, dbu):
+def _centroids(report, group, assigned):
     points = {}
     for name in group["devices"]:
         if not assigned.get(name):
@@ -289,7 +289,7 @@ def _centroids(report, group, manifest, assigned, dbu):
         report.fail(line + f", more than {GRID * 1000:.0f} nm")
 
 
-def _drains(report, group, manifest, assigned, sd, nets, dbu):
+def _drains(report, group, manifest, assigned, dbu):
     figures = {}
     for name in group["devices"]:
         if not assigned.get(name):
