@@ -53,12 +53,36 @@ def test_eight_devices_with_total_width():
 def test_gate_count_and_finger_width():
     found = gates(bitcell8t().cell)
     widths = sorted(round(y1 - y0, 3) for x0, y0, x1, y1 in found)
-    lengths = {round(x1 - x0, 3) for x0, y0, x1, y1 in found}
-    print("gate widths", widths)
+    lengths = sorted(round(x1 - x0, 3) for x0, y0, x1, y1 in found)
+    print("gate widths", widths, "lengths", lengths)
     sizes = Sizes()
     assert len(found) == 10
     assert widths == sorted([sizes.pull_up] * 2 + [sizes.storage] * 4 + [sizes.read] * 4)
-    assert lengths == {0.15}
+    assert lengths == sorted([sizes.length] * 8 + [sizes.pull_up_length] * 2)
+
+
+def test_pull_up_length_follows_netlist():
+    built = bitcell8t(Sizes(pull_up_length=0.2))
+    assert "XPU_L Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1" in built.spice
+    lengths = sorted(round(x1 - x0, 3) for x0, y0, x1, y1 in gates(built.cell))
+    assert lengths.count(0.2) == 2
+
+
+@pytest.mark.parametrize("length", [0.145, 0.1825])
+def test_pull_up_length_off_rule_refused(length):
+    with pytest.raises(ValueError, match="pull-up length"):
+        bitcell8t(Sizes(pull_up_length=length))
+
+
+def test_open_cell_brings_gates_out():
+    built = bitcell8t(open_loop=True)
+    lines = {line.split()[0]: line.split() for line in built.spice.splitlines() if line.startswith("X")}
+    print(built.spice)
+    assert built.spice.startswith(".subckt bitcell8t_open WWL WBL WBLB RWL RBL Q QB QG QBG VDD VSS")
+    assert lines["XPU_R"][2] == lines["XPD_R"][2] == "QG"
+    assert lines["XPU_L"][2] == lines["XPD_L"][2] == lines["XRD"][2] == "QBG"
+    assert set(built.pins) >= {"Q", "QB", "QG", "QBG"}
+    assert built.manifest["pitch_um"] == bitcell8t().manifest["pitch_um"]
 
 
 def test_wider_read_row_follows_netlist():

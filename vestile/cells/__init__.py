@@ -8,6 +8,11 @@ def _bitcell8t():
     return bitcell8t()
 
 
+def _bitcell8t_open():
+    from vestile.cells.bitcell8t import bitcell8t
+    return bitcell8t(open_loop=True)
+
+
 def _bitcell8t_2x2():
     from vestile.cells.bitcell8t import bitcell8t_array
     return bitcell8t_array(2, 2)
@@ -15,6 +20,7 @@ def _bitcell8t_2x2():
 
 CELLS = {
     "bitcell8t": _bitcell8t,
+    "bitcell8t_open": _bitcell8t_open,
     "bitcell8t_2x2": _bitcell8t_2x2,
 }
 

@@ -1,5 +1,7 @@
 """SKY130 technology data"""
 
+import math
+
 KIT = "sky130"
 GRID = 0.005
 
@@ -61,6 +63,7 @@ RULES = {
     "poly.1a": 0.15,    # width
     "poly.2": 0.21,     # spacing
     "poly.4": 0.075,    # spacing to diffusion
+    "poly.5": 0.055,    # spacing to tap
     "poly.7": 0.25,     # diffusion extension past the gate
     "poly.8": 0.13,     # gate extension past diffusion
     # implants
@@ -110,6 +113,14 @@ RULES = {
     "met2.4": 0.055,    # enclosure of via
     "met2.5": 0.085,    # enclosure of via, one direction
     "met2.6": 0.0676,   # area
+    # via2
+    "via2.1a": 0.20,    # size
+    "via2.4": 0.04,     # met2 enclosure
+    "via2.4a": 0.085,   # met2 enclosure, one direction
+    # metal 3
+    "met3.1": 0.30,     # width
+    "met3.2": 0.30,     # spacing
+    "met3.4": 0.065,    # enclosure of via2
 }
 
 
@@ -123,6 +134,12 @@ def rule(name: str) -> float:
 def snap(value: float) -> float:
     """Nearest grid point, in um."""
     return round(round(value / GRID) * GRID, 6)
+
+
+def snap_up(value: float) -> float:
+    """Next grid point at or above the value, in um."""
+    steps = value / GRID
+    return round(math.ceil(steps - 1e-6) * GRID, 6)
 
 
 def on_grid(value: float) -> bool:
