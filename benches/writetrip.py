@@ -18,10 +18,11 @@ def figures(path):
             print(f"writetrip: the cell holding {stored} did not flip with WWL up to {top:.3f} V, "
                   f"printed as {figure(value, top):.3f} V", file=sys.stderr)
 
-    # report both directions and the worse one
+    # report both directions and the worse one, to 1 uV so that no rounding
+    # brings a trip just past a limit back inside it
     one_to_zero, zero_to_one = figure(one_to_zero, top), figure(zero_to_one, top)
-    return [("trip_1to0_v", f"{one_to_zero:.4f}"), ("trip_0to1_v", f"{zero_to_one:.4f}"),
-            ("trip_v", f"{worse(one_to_zero, zero_to_one):.4f}")]
+    return [("trip_1to0_v", f"{one_to_zero:.6f}"), ("trip_0to1_v", f"{zero_to_one:.6f}"),
+            ("trip_v", f"{worse(one_to_zero, zero_to_one):.6f}")]
 
 
 if __name__ == "__main__":

@@ -88,7 +88,7 @@ def test_off_devices_carry_the_supply_current(tmp_path):
 
     # compare in the same operating point, then against the extracted bench
     for value in ("one", "zero"):
-        off = devices[f"devices_{value}_pa"]
-        assert off == pytest.approx(devices[f"supply_{value}_pa"], rel=0.05)
+        off = devices[f"devices_{value}_pa"] + devices[f"junction_{value}_pa"]
+        assert off == pytest.approx(devices[f"supply_{value}_pa"], rel=0.01)
         assert 0.8 < off / bench[f"leak_{value}_pa"] < 1.25
     assert bench["leak_pa"] == max(bench["leak_one_pa"], bench["leak_zero_pa"])

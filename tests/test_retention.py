@@ -33,9 +33,13 @@ def step_scan(trip_right, trip_left, points=1001):
     return rows
 
 
-def write_run(folder, rows, name="retention.txt"):
+def write_run(folder, rows, name="retention.txt", forced=None):
+    """A retention file and, unless given other rows, the same rows as its forced-port file."""
     path = folder / name
     path.write_text("".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows))
+    forced_path = folder / name.replace(".txt", "_forced.txt")
+    forced_path.write_text("".join(" ".join(f"{value:.10e}" for value in row) + "\n"
+                                   for row in (rows if forced is None else forced)))
     return path
 
 
@@ -74,6 +78,20 @@ def test_first_closing_lobe_sets_the_figure(tmp_path, trip_right, trip_left, clo
     print(result.stderr.strip())
     assert result.returncode == 0
     assert figures(result.stdout)["drv_v"] == pytest.approx(0.26)
+    assert figures(result.stdout)["drv_forced_v"] == pytest.approx(0.26)
+
+
+@pytest.mark.parametrize("opened, forced, expected", [
+    ((0.15, 0.25), (0.15, 0.20), (0.26, 0.21)),
+    ((0.15, 0.20), (0.15, 0.25), (0.21, 0.26)),
+])
+def test_forced_scan_gives_its_own_figure(tmp_path, opened, forced, expected):
+    write_run(tmp_path, step_scan(*opened), forced=step_scan(*forced))
+    result = post(tmp_path)
+    printed = figures(result.stdout)
+    print(f"opened trips {opened}, forced trips {forced}: {printed}")
+    assert result.returncode == 0, result.stderr
+    assert (printed["drv_v"], printed["drv_forced_v"]) == pytest.approx(expected)
 
 
 def test_closed_at_the_top_fails():
@@ -103,23 +121,27 @@ def test_scan_that_never_closes_fails(tmp_path):
     ("0 0.3 0.3 0.3\n0.15 0.3 0.1 0.1\n0.3 0.3 0 0\n0 0.4 0.4 0.4\n0.2 0.4 0.2 0.2\n0.4 0.4 0 0\n",
      "supply rises"),
 ])
-def test_bad_run_file_fails(tmp_path, content, message):
-    path = tmp_path / "retention.txt"
+@pytest.mark.parametrize("bad", ["retention.txt", "retention_forced.txt"])
+def test_bad_run_file_fails(tmp_path, content, message, bad):
+    write_run(tmp_path, step_scan(0.15, 0.25))
+    path = tmp_path / bad
+    path.unlink()
     if content is not None:
         path.write_text(content)
     with pytest.raises(MeasureError, match=message):
         lobe_scan(scan_file(path))
 
-    # check the post script gives no figure
+    # check the post script gives no figure at all
     result = post(tmp_path)
     print(result.stderr.strip())
     assert result.returncode != 0
-    assert message in result.stderr
-    assert "drv_v" not in result.stdout
+    assert message in result.stderr and bad in result.stderr
+    assert " = " not in result.stdout
 
 
 def test_butterflies_either_side_of_the_figure(tmp_path):
-    cores = str(min(len(CORNERS), os.cpu_count() or 1))
+    # the machine is shared, so two cores at most
+    cores = str(min(2, os.cpu_count() or 1))
     scans = signoff_sim(tmp_path, "retention", "--corner", ",".join(CORNERS), "-j", cores)
     assert sorted(scans) == sorted(CORNERS), f"retention gave no figure at {set(CORNERS) - set(scans)}"
 

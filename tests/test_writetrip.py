@@ -1,9 +1,12 @@
 """Write-trip tests"""
 
+import math
 import re
 import shutil
 import subprocess
+import statistics
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -123,6 +126,78 @@ def test_bad_run_file_fails(tmp_path, content, message):
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.startswith("writetrip: ")
+
+
+def mismatch_row():
+    """The write_trip_mismatch row of signoff/col16.toml."""
+    rows = tomllib.loads((ROOT / "signoff" / "col16.toml").read_text()).get("spec", [])
+    found = [row for row in rows if row["name"] == "write_trip_mismatch"]
+    assert len(found) == 1, "signoff/col16.toml has no single write_trip_mismatch row"
+    return found[0]
+
+
+def crossing_rows(crossing):
+    """Ramp rows of 1 mV steps for two cells that both cross at `crossing`."""
+    below = math.ceil(round(crossing * 1000, 9)) - 1
+    fraction = crossing * 1000 - below
+    rows = []
+    for i in range(1201):
+        # Q - QB of the cell holding 1 steps from +10 mV so that it crosses at `crossing`
+        gap = 0.01 if i <= below else (0.01 - 0.01 / fraction if i == below + 1 else -VDD)
+        rows.append((i * 1e-9, i / 1000, (VDD + gap) / 2, (VDD - gap) / 2, (VDD - gap) / 2, (VDD + gap) / 2))
+    return rows
+
+
+def sample_figure(folder, rows):
+    """trip_v that the post script prints for one sample's run."""
+    folder.mkdir()
+    write_run(folder, rows)
+    result = post(folder)
+    assert result.returncode == 0, result.stderr
+    return figures(result.stdout)["trip_v"]
+
+
+def row_statistic(values):
+    """abs(mean) + 3 sigma, the larger of the sample and the population sigma."""
+    sigma = max(statistics.stdev(values), statistics.pstdev(values))
+    return abs(statistics.fmean(values)) + 3 * sigma
+
+
+def test_sample_just_past_the_limit_prints_past_it(tmp_path):
+    row = mismatch_row()
+    assert row["max"] == 0.95 and row["statistic"] == "3sigma" and row["samples"] == 40
+
+    # a sample 50 uV past the limit must not round back inside it
+    printed = sample_figure(tmp_path / "past", crossing_rows(0.95005))
+    print(f"printed {printed}")
+    assert printed == pytest.approx(0.95005, abs=2e-6)
+    assert printed > row["max"]
+
+
+def test_samples_just_past_the_limit_fail_the_row(tmp_path):
+    row = mismatch_row()
+
+    # forty samples whose abs(mean) + 3 sigma lands 1 mV either side of the limit
+    offsets = [(-1) ** i * 0.02 for i in range(row["samples"])]
+    for label, centre, fails in (("inside", 0.95 - 0.001 - 0.06, False), ("past", 0.95 + 0.001 - 0.06, True)):
+        values = [sample_figure(tmp_path / f"{label}{i}", crossing_rows(centre + offset))
+                  for i, offset in enumerate(offsets)]
+        statistic = row_statistic(values)
+        low = abs(statistics.fmean(values)) + 3 * min(statistics.stdev(values), statistics.pstdev(values))
+        print(f"{label}: abs(mean) + 3 sigma {low:.6f} to {statistic:.6f} V")
+        assert (low > row["max"]) == fails
+        assert (statistic > row["max"]) == fails
+
+
+def test_one_sample_that_never_flips_fails_the_row(tmp_path):
+    row = mismatch_row()
+
+    # 39 samples well inside the limit and one that keeps its value
+    values = [sample_figure(tmp_path / "flips", crossing_rows(0.80))] * (row["samples"] - 1)
+    values.append(sample_figure(tmp_path / "holds", ramp_run(None, 0.80)))
+    print(f"never flips: printed {values[-1]}, abs(mean) + 3 sigma {row_statistic(values):.4f} V")
+    assert values[-1] == pytest.approx(VDD + UNWRITTEN_MARGIN_V)
+    assert abs(statistics.fmean(values)) + 3 * statistics.pstdev(values) > row["max"]
 
 
 def signoff_sim(config, bench, out, *settings):

@@ -18,5 +18,9 @@ Rleft q_out 0 1meg
 .control
 run
 wrdata butterfly.txt v(qb_out) v(q_out)
+
+* An ideal inverter draws no current at its input, so a forced port would
+* give the same curves
+wrdata butterfly_forced.txt v(qb_out) v(q_out)
 .endc
 .end

@@ -25,6 +25,28 @@ op
 let devices_one_pa = 1e12 * (abs(@m.xone.xpu_r.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xone.xpd_l.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xone.xpg_r.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xone.xra.msky130_fd_pr__nfet_01v8[id]))
 let devices_zero_pa = 1e12 * (abs(@m.xzero.xpu_l.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xzero.xpd_r.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xzero.xpg_l.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xzero.xra.msky130_fd_pr__nfet_01v8[id]))
 
+* add the junction and GIDL currents of every device, each drawn from a rail,
+* a bitline or a storage node; the two junctions on N1 are left out, because
+* the off XRA feeds them and its drain current holds them already
+let junction_one_pa = 0
+let junction_one_pa = junction_one_pa + 1e12 * (abs(@m.xone.xpu_l.msky130_fd_pr__pfet_01v8[ibd]) + abs(@m.xone.xpu_l.msky130_fd_pr__pfet_01v8[ibs]) + abs(@m.xone.xpu_l.msky130_fd_pr__pfet_01v8[igidl]) + abs(@m.xone.xpu_l.msky130_fd_pr__pfet_01v8[igisl]))
+let junction_one_pa = junction_one_pa + 1e12 * (abs(@m.xone.xpu_r.msky130_fd_pr__pfet_01v8[ibd]) + abs(@m.xone.xpu_r.msky130_fd_pr__pfet_01v8[ibs]) + abs(@m.xone.xpu_r.msky130_fd_pr__pfet_01v8[igidl]) + abs(@m.xone.xpu_r.msky130_fd_pr__pfet_01v8[igisl]))
+let junction_one_pa = junction_one_pa + 1e12 * (abs(@m.xone.xpd_l.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xone.xpd_l.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xone.xpd_l.msky130_fd_pr__nfet_01v8[igidl]) + abs(@m.xone.xpd_l.msky130_fd_pr__nfet_01v8[igisl]))
+let junction_one_pa = junction_one_pa + 1e12 * (abs(@m.xone.xpd_r.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xone.xpd_r.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xone.xpd_r.msky130_fd_pr__nfet_01v8[igidl]) + abs(@m.xone.xpd_r.msky130_fd_pr__nfet_01v8[igisl]))
+let junction_one_pa = junction_one_pa + 1e12 * (abs(@m.xone.xpg_l.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xone.xpg_l.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xone.xpg_l.msky130_fd_pr__nfet_01v8[igidl]) + abs(@m.xone.xpg_l.msky130_fd_pr__nfet_01v8[igisl]))
+let junction_one_pa = junction_one_pa + 1e12 * (abs(@m.xone.xpg_r.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xone.xpg_r.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xone.xpg_r.msky130_fd_pr__nfet_01v8[igidl]) + abs(@m.xone.xpg_r.msky130_fd_pr__nfet_01v8[igisl]))
+let junction_one_pa = junction_one_pa + 1e12 * (abs(@m.xone.xra.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xone.xra.msky130_fd_pr__nfet_01v8[igidl]) + abs(@m.xone.xra.msky130_fd_pr__nfet_01v8[igisl]))
+let junction_one_pa = junction_one_pa + 1e12 * (abs(@m.xone.xrd.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xone.xrd.msky130_fd_pr__nfet_01v8[igidl]) + abs(@m.xone.xrd.msky130_fd_pr__nfet_01v8[igisl]))
+let junction_zero_pa = 0
+let junction_zero_pa = junction_zero_pa + 1e12 * (abs(@m.xzero.xpu_l.msky130_fd_pr__pfet_01v8[ibd]) + abs(@m.xzero.xpu_l.msky130_fd_pr__pfet_01v8[ibs]) + abs(@m.xzero.xpu_l.msky130_fd_pr__pfet_01v8[igidl]) + abs(@m.xzero.xpu_l.msky130_fd_pr__pfet_01v8[igisl]))
+let junction_zero_pa = junction_zero_pa + 1e12 * (abs(@m.xzero.xpu_r.msky130_fd_pr__pfet_01v8[ibd]) + abs(@m.xzero.xpu_r.msky130_fd_pr__pfet_01v8[ibs]) + abs(@m.xzero.xpu_r.msky130_fd_pr__pfet_01v8[igidl]) + abs(@m.xzero.xpu_r.msky130_fd_pr__pfet_01v8[igisl]))
+let junction_zero_pa = junction_zero_pa + 1e12 * (abs(@m.xzero.xpd_l.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xzero.xpd_l.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xzero.xpd_l.msky130_fd_pr__nfet_01v8[igidl]) + abs(@m.xzero.xpd_l.msky130_fd_pr__nfet_01v8[igisl]))
+let junction_zero_pa = junction_zero_pa + 1e12 * (abs(@m.xzero.xpd_r.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xzero.xpd_r.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xzero.xpd_r.msky130_fd_pr__nfet_01v8[igidl]) + abs(@m.xzero.xpd_r.msky130_fd_pr__nfet_01v8[igisl]))
+let junction_zero_pa = junction_zero_pa + 1e12 * (abs(@m.xzero.xpg_l.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xzero.xpg_l.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xzero.xpg_l.msky130_fd_pr__nfet_01v8[igidl]) + abs(@m.xzero.xpg_l.msky130_fd_pr__nfet_01v8[igisl]))
+let junction_zero_pa = junction_zero_pa + 1e12 * (abs(@m.xzero.xpg_r.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xzero.xpg_r.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xzero.xpg_r.msky130_fd_pr__nfet_01v8[igidl]) + abs(@m.xzero.xpg_r.msky130_fd_pr__nfet_01v8[igisl]))
+let junction_zero_pa = junction_zero_pa + 1e12 * (abs(@m.xzero.xra.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xzero.xra.msky130_fd_pr__nfet_01v8[igidl]) + abs(@m.xzero.xra.msky130_fd_pr__nfet_01v8[igisl]))
+let junction_zero_pa = junction_zero_pa + 1e12 * (abs(@m.xzero.xrd.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xzero.xrd.msky130_fd_pr__nfet_01v8[igidl]) + abs(@m.xzero.xrd.msky130_fd_pr__nfet_01v8[igisl]))
+
 * sum the currents drawn from the supply and bitlines
 let supply_one_pa = -1e12 * (i(vdd_one) + i(vwbl_one) + i(vwblb_one) + i(vrbl_one))
 let supply_zero_pa = -1e12 * (i(vdd_zero) + i(vwbl_zero) + i(vwblb_zero) + i(vrbl_zero))
@@ -32,6 +54,6 @@ let supply_zero_pa = -1e12 * (i(vdd_zero) + i(vwbl_zero) + i(vwblb_zero) + i(vrb
 * check the stored values
 let q_one_v = v(q_one)
 let q_zero_v = v(q_zero)
-print devices_one_pa devices_zero_pa supply_one_pa supply_zero_pa q_one_v q_zero_v
+print devices_one_pa devices_zero_pa junction_one_pa junction_zero_pa supply_one_pa supply_zero_pa q_one_v q_zero_v
 .endc
 .end

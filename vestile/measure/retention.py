@@ -46,9 +46,9 @@ def retention_voltage(steps, floor=FLOOR):
 def scan_file(path):
     """Butterfly of every supply step of a retention run, in falling supply.
 
-    Each row of the file holds the forced node, the supply, QB of the cell
-    driven by Q and Q of the cell driven by QB. Returns (supply, right, left)
-    with the curves as for lobes().
+    Each row of the file holds the driven node, the supply, QB of the
+    inverter driven by Q and Q of the inverter driven by QB. Returns
+    (supply, right, left) with the curves as for lobes().
     """
     rows = read_columns(path, 4, min_rows=3)
     groups = []
@@ -61,10 +61,10 @@ def scan_file(path):
     for supply, group in groups:
         if scan and supply >= scan[-1][0]:
             raise MeasureError(f"{path}: the supply rises from {scan[-1][0]:.4f} V to {supply:.4f} V")
-        forced = [row[0] for row in group]
-        if len(group) < 3 or abs(forced[0]) > 1e-9 or abs(forced[-1] - supply) > 1e-6 * max(supply, 1):
+        driven = [row[0] for row in group]
+        if len(group) < 3 or abs(driven[0]) > 1e-9 or abs(driven[-1] - supply) > 1e-6 * max(supply, 1):
             raise MeasureError(
-                f"{path}: the sweep at {supply:.4f} V runs from {forced[0]:.4g} V to {forced[-1]:.4g} V "
+                f"{path}: the sweep at {supply:.4f} V runs from {driven[0]:.4g} V to {driven[-1]:.4g} V "
                 f"in {len(group)} points, not from 0 to the supply"
             )
         right = [(row[0], row[2]) for row in group]

@@ -1,6 +1,7 @@
 """Largest-square noise margin"""
 
 import math
+import os
 from bisect import bisect_left
 
 from vestile.measure import MeasureError, read_columns
@@ -61,8 +62,14 @@ def hold_snm(right, left) -> float:
 
 
 def butterfly_file(path):
-    """Both curves of a butterfly bench, from wrdata of v(qb_out) and v(q_out) against the forced node."""
+    """Both curves of a butterfly bench, from wrdata of QB and of Q against the driven node."""
     rows = read_columns(path, 4, min_rows=3)
     right = [(row[0], row[1]) for row in rows]
     left = [(row[3], row[2]) for row in rows]
     return right, left
+
+
+def forced_file(path):
+    """File of the forced-port curves that a bench writes beside `path` (butterfly.txt: butterfly_forced.txt)."""
+    stem, extension = os.path.splitext(str(path))
+    return f"{stem}_forced{extension}"

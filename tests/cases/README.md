@@ -2,8 +2,13 @@
 
 | file | what it is | made by |
 |---|---|---|
-| `ideal_butterfly.sp` | two tanh inverters with set trip points, whose largest squares follow from the trip points; a test of the SNM method, not a block | written for the tests |
-| `butterfly_bitcell8t_tt.txt` | hold butterfly of the extracted `bitcell8t` at tt, as the butterfly bench writes it | copied from `build/signoff/col16/spec/butterfly/tt/butterfly.txt` after `signoff run signoff/col16.toml` |
+| `ideal_butterfly.sp` | two tanh inverters with set trip points, whose largest squares follow from the trip points; a test of the SNM method, not a block. It writes the same curves as `butterfly.txt` and `butterfly_forced.txt`, because an ideal inverter draws no current at its input | written for the tests |
+| `ideal_seevinck.sp` | the same tanh inverters with their loop closed through two series noise sources, in the control section of `seevinck_bitcell8t.sp`. Each lobe must flip within 1 mV below the step inverters' answer | written for the tests |
+| `seevinck_bitcell8t.sp` | the second method for the hold SNM, which closes the loop of the extracted `bitcell8t_open` through two series noise sources (Seevinck, List and Lohstroh, IEEE JSSC 1987) and sweeps them up to the flip of each lobe. It is the bench `seevinck` of `signoff/col16.toml` | written for the tests |
+| `butterfly_bitcell8t_tt.txt` | hold butterfly of the extracted `bitcell8t_open` at tt, as the butterfly bench writes it | copied from `OUT/spec/butterfly/tt/butterfly.txt` after `signoff sim signoff/col16.toml butterfly --corner tt --out OUT` |
+| `butterfly_forced_bitcell8t_tt.txt` | forced-port butterfly of the extracted `bitcell8t` at tt from the same run | copied from `OUT/spec/butterfly/tt/butterfly_forced.txt` of the same run |
 | `leakage_devices.sp` | standby operating point of the schematic cell that prints the current of every device, for the leakage cross-check | written for the tests |
+| `read_discharge.sp` | the cells of `benches/read_current.sp` with RBL on a capacitor charged to VDD (100 and 200 fF for the read, 10 and 20 fF for the leakage), whose C dV/dt over the first 50 mV or 10 mV must give the bench's read current and leakage | written for the tests |
 | `sa_pair_source_r.spice` | the `sa_pair` schematic with 20 ohm in series with the source of A, whose offset the match bench must give as I_A R (1 + gmbs/gm) | written for the tests |
 | `check_cases.py` | writes the GDS and manifest of small synthetic pairs and rings, each drawn to pass or to fail one rule of `vestile check`, into `ROOT/gds` and `ROOT/manifest` (`python tests/cases/check_cases.py ROOT [NAME ...]`) | written for the tests |
+| `crossings_run/` | a run folder of `signoff run signoff/crossings.toml` with made-up figures (`report.json`, `spec/values.csv`) and `table.rst`, the table that `vestile crossings` must write from it | written for the tests |
