@@ -84,7 +84,20 @@ def _parser() -> argparse.ArgumentParser:
                            help="signoff's run folder (default build/signoff/col16)")
     datasheet.add_argument("-o", "--output", default="doc/datasheet.rst", metavar="PATH",
                            help="reStructuredText to write (default doc/datasheet.rst)")
+    datasheet.add_argument("--characterised", default="build/characterise", metavar="DIR",
+                           help="folder of the make characterise runs (default build/characterise)")
+    datasheet.add_argument("--crossings", default="build/signoff/crossings", metavar="DIR",
+                           help="signoff's run folder of the crossings (default build/signoff/crossings)")
     datasheet.set_defaults(run=_run_datasheet)
+
+    crossings = commands.add_parser("crossings", help="write the crossings page from a crossings run")
+    crossings.add_argument("--run", dest="folder", default="build/signoff/crossings", metavar="DIR",
+                           help="signoff's run folder (default build/signoff/crossings)")
+    crossings.add_argument("--config", default="signoff/crossings.toml", metavar="FILE",
+                           help="the configuration of that run (default signoff/crossings.toml)")
+    crossings.add_argument("-o", "--output", default="doc/crossings.rst", metavar="PATH",
+                           help="reStructuredText to write (default doc/crossings.rst)")
+    crossings.set_defaults(run=_run_crossings)
 
     # add the pair and mirror commands
     defaults = _defaults(primitives.pair)
@@ -195,9 +208,23 @@ def _run_datasheet(args) -> list[Path]:
     if not output.parent.is_dir():
         raise Failure(f"cannot write {output}: folder {output.parent} does not exist")
     try:
-        return [write(Path.cwd(), Path(args.folder), output)]
+        return [write(Path.cwd(), Path(args.folder), output, Path(args.characterised), Path(args.crossings))]
     except DatasheetError as error:
         raise Failure(str(error)) from None
+
+
+def _run_crossings(args) -> list[Path]:
+    from vestile.views.crossings import CrossingsError, write
+
+    output = Path(args.output)
+    if not output.parent.is_dir():
+        raise Failure(f"cannot write {output}: folder {output.parent} does not exist")
+    try:
+        return [write(Path.cwd(), Path(args.folder), Path(args.config), output)]
+    except CrossingsError as error:
+        raise Failure(str(error)) from None
+    except OSError as error:
+        raise Failure(f"cannot write {output}: {error.strerror}") from None
 
 
 def _run_pair(args) -> list[Path]:

@@ -41,6 +41,8 @@ Each file is written to a temporary name in its folder and moved into place once
 | `make venv` | creates `.venv` and installs vestile with its test tools, once |
 | `make build` | runs `vestile build` |
 | `make signoff` | builds, then runs `signoff run signoff/col16.toml` |
+| `make crossings` | builds, runs `signoff run signoff/crossings.toml -j 2` on the bitcell at the corner crossings, and writes `doc/crossings.rst` from that run with `vestile crossings` |
+| `make characterise` | builds, then runs with `signoff sim` the `leakage` bench nominal at every corner, and the `read_current` and `writetrip` benches with 40 mismatch samples and a nominal run at every corner, into `build/characterise/BENCH/CORNER` and `build/characterise/BENCH/nominal`, which `vestile datasheet` reads |
 | `make check` | builds, then runs `vestile check --all` |
 | `make test` | runs `make check`, then `pytest -q tests` |
 | `make clean` | removes `build/` and the Python caches, and keeps `.venv` |
