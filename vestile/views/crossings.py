@@ -1,14 +1,12 @@
 """Crossings page from a sign-off run"""
 
 import csv
-import json
 import math
 import tomllib
-from datetime import datetime, timezone
 from pathlib import Path
 from typing import NamedTuple
 
-from vestile.views.datasheet import commit
+from vestile.views.datasheet import commit, read_report
 
 CROSSINGS = ["ss_cold", "ff_hot_slow_wires", "ss_hot_fast_wires", "fs_cold", "sf_hot", "tt",
              "ff_hot_1v08", "fs_hot_1v08"]
@@ -65,17 +63,8 @@ def read_config(path: Path):
 
 def read_run(folder: Path):
     """Report, the printed values under each (row, where), and the date of one run folder."""
-    report_path, values_path = folder / "report.json", folder / "spec" / "values.csv"
-    try:
-        report = json.loads(report_path.read_text())
-        text = values_path.read_text()
-    except OSError as error:
-        raise CrossingsError(f"cannot read the run in {folder}: {error.strerror} ({error.filename})") from None
-    except json.JSONDecodeError as error:
-        raise CrossingsError(f"{report_path} is not JSON: {error}") from None
-    for field in ("version", "name", "verdict"):
-        if field not in report:
-            raise CrossingsError(f"{report_path} has no '{field}'")
+    report, text, stamp = read_report(folder, CrossingsError)
+    values_path = folder / "spec" / "values.csv"
 
     # read every line, refusing short or unparsed ones
     lines = text.splitlines()
@@ -96,7 +85,6 @@ def read_run(folder: Path):
         if not math.isfinite(number_value):
             raise CrossingsError(f"{values_path}:{number}: '{value}' is not a finite number")
         values.setdefault((row, where), []).append(value)
-    stamp = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return report, values, stamp
 
 

@@ -52,27 +52,36 @@ def commit(root: Path) -> str:
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def read_run(folder: Path):
-    """The report and the per-corner values of one signoff run folder."""
+def read_report(folder: Path, error=None):
+    """The report, the text of values.csv and the date of one signoff run folder.
+
+    `error` is the exception class to raise, DatasheetError by default.
+    """
+    error = error or DatasheetError
     report_path, values_path = folder / "report.json", folder / "spec" / "values.csv"
     try:
         report = json.loads(report_path.read_text())
-        with open(values_path) as handle:
-            values = list(csv.DictReader(handle))
-    except OSError as error:
-        raise DatasheetError(f"cannot read the run in {folder}: {error.strerror} ({error.filename})") from None
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{report_path} is not JSON: {error}") from None
+        text = values_path.read_text()
+    except OSError as problem:
+        raise error(f"cannot read the run in {folder}: {problem.strerror} ({problem.filename})") from None
+    except json.JSONDecodeError as problem:
+        raise error(f"{report_path} is not JSON: {problem}") from None
     for field in ("version", "name", "verdict"):
         if field not in report:
-            raise DatasheetError(f"{report_path} has no '{field}'")
+            raise error(f"{report_path} has no '{field}'")
+    stamp = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return report, text, stamp
+
+
+def read_run(folder: Path):
+    """The report and the per-corner values of one signoff run folder."""
+    report, text, stamp = read_report(folder)
     table = {}
-    for row in values:
+    for row in csv.DictReader(text.splitlines()):
         try:
             table[(row["row"], row["where"])] = float(row["value"])
-        except (KeyError, ValueError):
-            raise DatasheetError(f"{values_path}: unreadable line {row}") from None
-    stamp = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"{folder / 'spec' / 'values.csv'}: unreadable line {row}") from None
     return report, table, stamp
 
 
