@@ -192,13 +192,13 @@ def test_crossing_missing_from_the_run_fails(run, row, where):
                                               (0.8791084277494627, 1.0429515722505374, "**1.04295** (missed)")])
 def test_statistic_shows_the_bound_nearer_its_limit(run, low, high, shown):
     path = values_path(run)
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("write_trip_mismatch,")]
+    lines = [line for line in path.read_text().splitlines() if not line.startswith('write_trip_mismatch,"fs_cold')]
     lines += [f'write_trip_mismatch,"fs_cold, 3sigma of 40 samples",{value},V,layout' for value in (low, high)]
     path.write_text("\n".join(lines) + "\n")
     cells = figure_cells(render(ROOT, run, CONFIG), TITLES["write_trip_mismatch"])
     print(f"bounds {low} and {high}: {cells}")
     assert cells[4] == shown
-    assert cells.count("not run") == 7
+    assert cells.count("not run") == 2
 
 
 @pytest.mark.parametrize("trips", [(0.91, 0.93, 0.92), (0.93, 0.92, 0.91)])
@@ -206,7 +206,12 @@ def test_every_sample_row_shows_its_worst_sample(run, tmp_path, trips):
     config = tmp_path / "crossings.toml"
     text = CONFIG.read_text()
     assert 'samples = 40\nstatistic = "3sigma"\n' in text
-    config.write_text(text.replace('samples = 40\nstatistic = "3sigma"\n', "samples = 3\n"))
+    # narrow the mismatch row to fs_cold, the one crossing that the case gives samples
+    head, row = text.split('name = "write_trip_mismatch"\n', 1)
+    corners = row[row.index("corners = "):].split("\n", 1)[0]
+    row = row.replace(corners, 'corners = ["fs_cold"]', 1)
+    config.write_text((head + 'name = "write_trip_mismatch"\n' + row)
+                      .replace('samples = 40\nstatistic = "3sigma"\n', "samples = 3\n"))
     path = values_path(run)
     lines = [line for line in path.read_text().splitlines() if not line.startswith("write_trip_mismatch,")]
     lines += [f"write_trip_mismatch,fs_cold sample {index},{trip},V,layout" for index, trip in enumerate(trips, 1)]
@@ -224,7 +229,7 @@ def test_every_sample_row_shows_its_worst_sample(run, tmp_path, trips):
 def test_missing_statistic_fails(run):
     path = values_path(run)
     path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
-                            if not line.startswith("write_trip_mismatch,")))
+                            if not line.startswith('write_trip_mismatch,"fs_cold')))
     with pytest.raises(CrossingsError, match="no value of write_trip_mismatch at fs_cold, 3sigma of 40") as error:
         render(ROOT, run, CONFIG)
     print(error.value)

@@ -181,7 +181,8 @@ def write_trip_section(characterised: Path) -> list[str]:
              "The sigma is the sample standard deviation (n - 1), and the worst sample is the highest trip.",
              "The specification holds the nominal trip at every corner to at most 0.95 V. The project's row",
              "``write_trip_mismatch`` also holds abs(mean) + 3 sigma of the 40 samples at fs_hot to 0.95 V, and",
-             "``write_trip_fs_cold`` holds the nominal trip of section fs at -40 C to the same limit.", ""]
+             "``write_trip_fs_cold`` and ``write_trip_mismatch_fs_cold`` hold the nominal trip and abs(mean) + 3 sigma",
+             "of section fs at -40 C to the same limit.", ""]
     rows = []
     for corner in CORNERS:
         summary = summaries[("trip_v", corner)]
