@@ -6,16 +6,16 @@ bitcell8t datasheet
 ``bitcell8t`` is an 8T cell: a 6T storage latch with a two-transistor read port (RA on RWL in series
 with RD on QB), drawn under the kit's logic rules. Reading never disturbs the storage nodes. Every
 figure below comes from the extracted cell (Magic, R and C) simulated by the project's benches in
-the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 06:09 UTC, commit b522ff3, sources e023701498fb).
+the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 09:02 UTC, commit 62072e9, sources 1c26917f0e9c).
 
 Size
 ----
 
-The drawn bounding box, which is also the tiling pitch, is 8.9656 um2 against a limit of 9 um2.
+The drawn bounding box, which is also the tiling pitch, is 8.9775 um2 against a limit of 9 um2.
 The cell holds its own n-well tap and substrate tap. Rows are mirrored about their shared rails,
-VDD at the top edge and VSS at the bottom, and the word lines WWL and RWL run across on metal 1.
-WBL, WBLB and RBL run along the column on metal 2, beside a VSS and a VDD strap that join the rails
-of every row pair.
+VDD on metal 1 at the top edge and VSS on metal 3 at the bottom, and the word lines WWL and RWL run
+across on metal 1. WBL, WBLB and RBL run along the column on metal 2, beside a VSS and a VDD strap
+that join the rails of every row pair.
 
 .. image:: bitcell/bitcell8t.png
    :width: 320
@@ -32,27 +32,27 @@ Devices
      - fingers
    * - PU_L
      - pfet
-     - 0.42 / 0.15
+     - 0.42 / 0.18
      - 1
    * - PU_R
      - pfet
-     - 0.42 / 0.15
+     - 0.42 / 0.18
      - 1
    * - PD_L
      - nfet
-     - 0.64 / 0.15
+     - 0.95 / 0.15
      - 1
    * - PD_R
      - nfet
-     - 0.64 / 0.15
+     - 0.95 / 0.15
      - 1
    * - PG_L
      - nfet
-     - 0.64 / 0.15
+     - 0.95 / 0.15
      - 1
    * - PG_R
      - nfet
-     - 0.64 / 0.15
+     - 0.95 / 0.15
      - 1
    * - RA
      - nfet
@@ -63,14 +63,16 @@ Devices
      - 0.84 / 0.15
      - 2
 
-The storage row is wider than the pull-ups so that the cell can be written at fs_hot, where the
-pass gates are slow and the pull-ups fast. That width is what the area limit leaves room for.
+The storage row, which gives the pass gates and pull-downs their width, is as wide as the area
+limit leaves room for, and the pull-ups are drawn longer than the minimum. Both let the cell be
+written at fs_hot, where the pass gates are slow and the pull-ups fast.
 
 Figures at each corner
 ----------------------
 
 All corners are at VDD 1.2 V. tt is tt, 27 C, nominal wires. ss_hot is ss, 85 C, high R and C. ff_cold is ff, -40 C, low R and C. fs_hot is fs (slow NMOS, fast PMOS), 85 C. sf_cold is sf (fast NMOS, slow PMOS), -40 C.
-Leakage is specified at tt only, so the other corners are not run.
+Leakage is specified at tt only, so the sign-off run gives it at tt alone. Leakage at every
+corner is given in its own section below.
 
 .. list-table::
    :header-rows: 1
@@ -84,38 +86,39 @@ Leakage is specified at tt only, so the other corners are not run.
      - sf_cold
    * - Hold static noise margin (mV)
      - at least 200
-     - 536
-     - 529
-     - 538
-     - 453
-     - 441
+     - 513
+     - 519
+     - 495
+     - 489
+     - 417
    * - Write trip, WWL voltage (V)
      - at most 0.95
-     - 0.835
-     - 0.848
-     - 0.813
-     - 0.937
-     - 0.703
+     - 0.788
+     - 0.799
+     - 0.772
+     - 0.868
+     - 0.685
    * - Standby leakage (stretch) (pA)
      - at most 100
-     - 7.54
+     - 1.3
      - not run
      - not run
      - not run
      - not run
    * - Data retention voltage (stretch) (V)
      - at most 0.5
-     - 0.19
-     - 0.2
-     - 0.15
-     - 0.43
-     - 0.35
+     - 0.12
+     - 0.16
+     - 0.23
+     - 0.33
+     - 0.4
 
 Leakage at every corner
 -----------------------
 
 The specification states leakage at tt only. The run
-``signoff sim signoff/col16.toml leakage --corner tt,ss_hot,ff_cold,fs_hot,sf_cold`` gives it at every corner,
+``signoff sim signoff/col16.toml leakage --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --out build/characterise/leakage/nominal``,
+run by ``make characterise``, gives it at every corner,
 worse of the two stored values. At fs_hot the fast pull-ups conduct in subthreshold, so a
 column of 256 cells draws about 256 times the figure below in standby.
 
@@ -125,21 +128,278 @@ column of 256 cells draws about 256 times the figure below in standby.
    * - corner
      - leakage (pA)
    * - tt
-     - 7.54
+     - 1.3
    * - ss_hot
-     - 43.1
+     - 16.5
    * - ff_cold
-     - 0.244
+     - 0.033
    * - fs_hot
-     - 3.54e+03
+     - 797
    * - sf_cold
-     - 0.019
+     - 0.025
+
+Write trip under mismatch
+-------------------------
+
+The write trip of 40 mismatch samples of one cell at each corner, from
+``signoff sim signoff/col16.toml writetrip --corner C --samples 40 --out build/characterise/writetrip/C`` at every corner C, with the nominal values from ``signoff sim signoff/col16.toml writetrip --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --out build/characterise/writetrip/nominal``, both run by ``make characterise``.
+The sigma is the sample standard deviation (n - 1), and the worst sample is the highest trip.
+The specification holds the nominal trip at every corner to at most 0.95 V. The project's row
+``write_trip_mismatch`` also holds abs(mean) + 3 sigma of the 40 samples at fs_hot to 0.95 V, and
+``write_trip_fs_cold`` and ``write_trip_mismatch_fs_cold`` hold the nominal trip and abs(mean) + 3 sigma
+of section fs at -40 C to the same limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - nominal (V)
+     - mean (V)
+     - sigma (mV)
+     - mean + 3 sigma (V)
+     - worst sample (V)
+   * - tt
+     - 0.7876
+     - 0.7953
+     - 17.6
+     - 0.8480
+     - 0.8408
+   * - ss_hot
+     - 0.7987
+     - 0.8069
+     - 17.5
+     - 0.8595
+     - 0.8527
+   * - ff_cold
+     - 0.7722
+     - 0.7799
+     - 17.4
+     - 0.8320
+     - 0.8258
+   * - fs_hot
+     - 0.8684
+     - 0.8770
+     - 17.0
+     - 0.9280
+     - 0.9212
+   * - sf_cold
+     - 0.6854
+     - 0.6939
+     - 18.2
+     - 0.7484
+     - 0.7398
+
+Each direction on its own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - written
+     - nominal (V)
+     - mean (V)
+     - sigma (mV)
+     - mean + 3 sigma (V)
+     - worst sample (V)
+   * - tt
+     - 1 to 0
+     - 0.7868
+     - 0.7825
+     - 18.2
+     - 0.8371
+     - 0.8216
+   * - tt
+     - 0 to 1
+     - 0.7876
+     - 0.7883
+     - 19.5
+     - 0.8467
+     - 0.8408
+   * - ss_hot
+     - 1 to 0
+     - 0.7976
+     - 0.7939
+     - 18.3
+     - 0.8488
+     - 0.8335
+   * - ss_hot
+     - 0 to 1
+     - 0.7987
+     - 0.7997
+     - 19.7
+     - 0.8587
+     - 0.8527
+   * - ff_cold
+     - 1 to 0
+     - 0.7706
+     - 0.7671
+     - 18.1
+     - 0.8213
+     - 0.8060
+   * - ff_cold
+     - 0 to 1
+     - 0.7722
+     - 0.7729
+     - 19.5
+     - 0.8312
+     - 0.8258
+   * - fs_hot
+     - 1 to 0
+     - 0.8684
+     - 0.8646
+     - 17.6
+     - 0.9176
+     - 0.9020
+   * - fs_hot
+     - 0 to 1
+     - 0.8684
+     - 0.8698
+     - 19.4
+     - 0.9278
+     - 0.9212
+   * - sf_cold
+     - 1 to 0
+     - 0.6836
+     - 0.6792
+     - 19.7
+     - 0.7381
+     - 0.7218
+   * - sf_cold
+     - 0 to 1
+     - 0.6854
+     - 0.6863
+     - 20.6
+     - 0.7480
+     - 0.7398
+
+Read current under mismatch
+---------------------------
+
+The read current flows into RBL at VDD through RA and RD of a cell holding 0 with RWL at VDD.
+It is taken from 40 mismatch samples of one cell at each corner, from
+``signoff sim signoff/col16.toml read_current --corner C --samples 40 --out build/characterise/read_current/C`` at every corner C, with the nominal values from ``signoff sim signoff/col16.toml read_current --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --out build/characterise/read_current/nominal``, both run by ``make characterise``.
+The sigma is the sample standard deviation (n - 1). The sense delay ``t_sae`` is set from the
+six-sigma-low current, mean - 6 sigma, which is lowest at fs_hot (10.2 uA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - nominal (uA)
+     - mean (uA)
+     - sigma (uA)
+     - mean - 6 sigma (uA)
+     - least sample (uA)
+   * - tt
+     - 55.13
+     - 55.31
+     - 5.47
+     - 22.52
+     - 40.38
+   * - ss_hot
+     - 35.91
+     - 36.10
+     - 3.80
+     - 13.28
+     - 25.77
+   * - ff_cold
+     - 79.15
+     - 79.14
+     - 7.33
+     - 35.16
+     - 59.12
+   * - fs_hot
+     - 34.67
+     - 34.88
+     - 4.11
+     - 10.22
+     - 23.83
+   * - sf_cold
+     - 84.78
+     - 84.85
+     - 7.15
+     - 41.97
+     - 65.14
+
+The same runs give the leakage into RBL at VDD of a selected cell holding 1 (RWL at VDD) and
+of an unselected cell holding 0 (RWL at 0). Fifteen unselected cells share RBL with the read cell.
+Even if all fifteen leaked as much as the greatest sample of any corner, they would draw 42.1 pA,
+4.1 ppm of the lowest six-sigma-low read current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - selected 1, nominal (fA)
+     - selected 1, mean (fA)
+     - selected 1, greatest (fA)
+     - unselected 0, nominal (fA)
+     - unselected 0, mean (fA)
+     - unselected 0, greatest (fA)
+   * - tt
+     - 31.3
+     - 97.1
+     - 481
+     - 39.4
+     - 138
+     - 1379
+   * - ss_hot
+     - 1062
+     - 1141
+     - 1590
+     - 586
+     - 699
+     - 2080
+   * - ff_cold
+     - 0.777
+     - 3.78
+     - 25.5
+     - 1.05
+     - 6.80
+     - 91.7
+   * - fs_hot
+     - 1110
+     - 1241
+     - 1904
+     - 654
+     - 830
+     - 2810
+   * - sf_cold
+     - 1.97
+     - 11.4
+     - 84.5
+     - 2.58
+     - 20.8
+     - 303
+
+Low supply
+----------
+
+The specification fixes the supply at 1.2 V, so the figures at 1.08 V bind nothing. They come from
+the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict PASS, 2026-12-25 08:57 UTC), made by ``make crossings``, on the extracted cell with
+nominal wires at 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff, 85 C, 1.08 V
+     - fs, 85 C, 1.08 V
+   * - Hold static noise margin (mV)
+     - 452
+     - 426
+   * - Write trip, WWL voltage (V)
+     - 0.738
+     - 0.832
 
 Butterfly curves
 ----------------
 
 The hold butterflies of the same run, word lines low and bitlines at VDD, one pair of curves for
-each corner. The plot is drawn by ``doc/butterfly.py``.
+each corner. They are taken from ``bitcell8t_open``, the same drawing with its storage loop cut
+inside the cell, so that one source drives both gates of an inverter and no inverter fights it.
+The project's tests check the smaller lobe against Seevinck's series-source method on the same
+cell to 3 mV at tt and sf_cold. The plot is drawn by ``doc/butterfly.py``.
 
 .. image:: butterfly.png
    :width: 480
