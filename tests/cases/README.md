@@ -7,7 +7,7 @@
 | `seevinck_bitcell8t.sp` | the second method for the hold SNM, which closes the loop of the extracted `bitcell8t_open` through two series noise sources (Seevinck, List and Lohstroh, IEEE JSSC 1987) and sweeps them up to the flip of each lobe. It is the bench `seevinck` of `signoff/col16.toml` | written for the tests |
 | `butterfly_bitcell8t_tt.txt` | hold butterfly of the extracted `bitcell8t_open` at tt, as the butterfly bench writes it | copied from `OUT/spec/butterfly/tt/butterfly.txt` after `signoff sim signoff/col16.toml butterfly --corner tt --out OUT` |
 | `butterfly_forced_bitcell8t_tt.txt` | forced-port butterfly of the extracted `bitcell8t` at tt from the same run | copied from `OUT/spec/butterfly/tt/butterfly_forced.txt` of the same run |
-| `leakage_devices.sp` | standby operating point of the schematic cell that prints the current of every device, for the leakage cross-check | written for the tests |
+| `leakage_devices.sp` | standby operating point of the schematic cell that prints the drain current of every off device and the junction and GIDL currents of every device, for the leakage cross-check | written for the tests |
 | `read_discharge.sp` | the cells of `benches/read_current.sp` with RBL on a capacitor charged to VDD (100 and 200 fF for the read, 10 and 20 fF for the leakage), whose C dV/dt over the first 50 mV or 10 mV must give the bench's read current and leakage | written for the tests |
 | `sa_pair_source_r.spice` | the `sa_pair` schematic with 20 ohm in series with the source of A, whose offset the match bench must give as I_A R (1 + gmbs/gm) | written for the tests |
 | `check_cases.py` | writes the GDS and manifest of small synthetic pairs and rings, each drawn to pass or to fail one rule of `vestile check`, into `ROOT/gds` and `ROOT/manifest` (`python tests/cases/check_cases.py ROOT [NAME ...]`) | written for the tests |
