@@ -31,3 +31,19 @@ def signoff_sim(tmp_path, bench, *options, config="signoff/col16.toml"):
         log = folder / "post.log" if (folder / "post.log").is_file() else folder / "run.log"
         runs[folder.name] = figures(log.read_text())
     return runs
+
+
+def pointed_config(path, layout=None, schematic=None):
+    """A copy of signoff/col16.toml at `path` whose cells come from other folders.
+
+    `layout` and `schematic` are folders holding CELL.gds and CELL.spice; a
+    missing one keeps the build's own.
+    """
+    config = (ROOT / "signoff" / "col16.toml").read_text()
+    for key, folder, suffix in (("layout", layout, "gds"), ("schematic", schematic, "spice")):
+        line = f'{key} = "build/{suffix}/{{cell}}.{suffix}"'
+        assert line in config, f"signoff/col16.toml has no line {line}"
+        if folder is not None:
+            config = config.replace(line, f'{key} = "{folder}/{{cell}}.{suffix}"')
+    path.write_text(config)
+    return path

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 import pytest
-from signoffsim import figures, signoff_sim
+from signoffsim import figures, pointed_config, signoff_sim
 
 from vestile.measure import MeasureError
 from vestile.measure.read import read_current_file
@@ -267,15 +267,11 @@ def test_split_fingers_keeps_every_other_line():
                    "netlists that signoff judges hold single fingers (vestile:misses:schematic_fingers)")
 def test_schematic_fingers_read_as_single_devices(tmp_path):
     # write the schematic twice, with the read port's fingers joined and apart
-    config = (ROOT / "signoff" / "col16.toml").read_text()
-    line = 'schematic = "build/spice/{cell}.spice"'
-    assert line in config, f"signoff/col16.toml has no line {line}"
     (tmp_path / "spice").mkdir()
     for cell in ("bitcell8t", "bitcell8t_open", "bitcell8t_2x2"):
         text = (ROOT / "build" / "spice" / f"{cell}.spice").read_text()
         (tmp_path / "spice" / f"{cell}.spice").write_text(split_fingers(text))
-    scratch = tmp_path / "split.toml"
-    scratch.write_text(config.replace(line, f'schematic = "{tmp_path}/spice/{{cell}}.spice"'))
+    scratch = pointed_config(tmp_path / "split.toml", schematic=tmp_path / "spice")
 
     # compare the read current of both at tt and fs_hot
     joined = signoff_sim(tmp_path, "read_current", "--corner", "tt,fs_hot", "--schematic")

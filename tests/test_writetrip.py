@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from signoffsim import pointed_config
+
 from vestile.cli import main
 from vestile.measure import MeasureError
 from vestile.measure.write import UNWRITTEN_MARGIN_V, figure, trip, worse, writetrip_file
@@ -222,17 +224,13 @@ def test_held_writes_bracket_the_trip(tmp_path):
     assert (build / "gds" / "bitcell8t.gds").exists(), "vestile build wrote no bitcell8t.gds"
 
     # point a copy of the sign-off configuration at them, with both benches
-    config = (ROOT / "signoff" / "col16.toml").read_text()
-    for key, folder in (("layout", "gds/{cell}.gds"), ("schematic", "spice/{cell}.spice")):
-        line = f'{key} = "build/{folder}"'
-        assert line in config, f"signoff/col16.toml has no line {line}"
-        config = config.replace(line, f'{key} = "{build}/{folder}"')
+    scratch = pointed_config(tmp_path / "scratch.toml", layout=build / "gds", schematic=build / "spice")
+    config = scratch.read_text()
     for bench in ('\n[[bench]]\nname = "writetrip"\ndeck = "benches/writetrip.sp"\n'
                   'post = "python3 benches/writetrip.py writetrip.txt"\n',
                   '\n[[bench]]\nname = "writetrip_check"\ndeck = "benches/writetrip_check.sp"\n'):
         if bench.split("\n")[2] not in config:
             config += bench
-    scratch = tmp_path / "scratch.toml"
     scratch.write_text(config)
 
     # measure both trips, then write 20 mV above and below each

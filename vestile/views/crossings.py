@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
-from vestile.views.datasheet import commit, read_report
+from vestile.views.datasheet import commit, read_report, replace_page
 
 CROSSINGS = ["ss_cold", "ff_hot_slow_wires", "ss_hot_fast_wires", "fs_cold", "sf_hot", "tt",
              "ff_hot_1v08", "fs_hot_1v08"]
@@ -270,8 +270,4 @@ def render(root: Path, folder: Path, config_path: Path) -> str:
 
 
 def write(root: Path, folder: Path, config_path: Path, output: Path) -> Path:
-    text = render(root, folder, config_path)
-    temporary = output.with_name(output.name + ".tmp")
-    temporary.write_text(text)
-    temporary.replace(output)
-    return output
+    return replace_page(output, render(root, folder, config_path))

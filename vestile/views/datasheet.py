@@ -348,9 +348,13 @@ def render(root: Path, folder: Path, characterised: Path, crossings: Path | None
     return "\n".join(lines)
 
 
-def write(root: Path, folder: Path, output: Path, characterised: Path, crossings: Path | None = None) -> Path:
-    text = render(root, folder, characterised, crossings)
+def replace_page(output: Path, text: str) -> Path:
+    """Write a page beside its old copy and move it into place, so no reader sees half of it."""
     temporary = output.with_name(output.name + ".tmp")
     temporary.write_text(text)
     temporary.replace(output)
     return output
+
+
+def write(root: Path, folder: Path, output: Path, characterised: Path, crossings: Path | None = None) -> Path:
+    return replace_page(output, render(root, folder, characterised, crossings))
