@@ -11,6 +11,8 @@ from rowgeometry import gate_centres
 
 from vestile import primitives
 from vestile.build import write_build, write_builds
+from vestile.cells.bitcell8t import bitcell8t, bitcell8t_array
+from vestile.cli import main
 from vestile.check import layout
 from vestile.check.layout import centroid, check, format_report
 from vestile.primitives.examples import EXAMPLES
@@ -134,7 +136,22 @@ def test_unknown_ring_kind_fails(tmp_path):
     failed(report, "has kind 'pring', not ptap or ntap")
 
 
+def test_group_of_devices_on_the_same_nets_fails(tmp_path):
+    report = run(tmp_path, "pair_alike")
+    failed(report, "group matched: devices A, B have the same terminals, so their gates cannot be told apart")
+    assert "8 gates belong to 2 devices" in line_with(report, "gates belong")
+    assert not any("centroids of" in line for line in report.lines)
+
+
 # dummies and extra gates
+
+@pytest.mark.parametrize("case", ["two_pairs", "two_pairs_right_first"])
+def test_tied_dummies_stay_in_the_ring_of_their_pair(tmp_path, case):
+    report = run(tmp_path, case)
+    assert report.passed
+    assert "20 gates belong to 8 devices" in line_with(report, "gates belong")
+    for side in "LR":
+        assert "encloses 4 devices" in line_with(report, f"ring {side}_ring")
 
 def test_listed_dummies_pass(tmp_path):
     assert run(tmp_path, "dummies").passed
@@ -183,6 +200,104 @@ def test_gds_without_diffusion_fails(tmp_path):
 
 def test_manifest_naming_missing_cell_fails(tmp_path):
     failed(run(tmp_path, "wrong_cell"), "has no cell 'pair_other' that the manifest names")
+
+
+def test_manifest_without_devices_fails(tmp_path):
+    report = run(tmp_path, "no_devices")
+    failed(report, "lists no devices, so the check has nothing to prove")
+    assert len(report.failures) == 1
+
+
+def test_device_without_terminals_fails(tmp_path):
+    failed(run(tmp_path, "no_terminals"), "device B has no d, g and s terminals")
+
+
+def test_layer_map_without_metal_3_fails(tmp_path):
+    layer_map = cases.write_layer_map(tmp_path / "layers.map", omit=["met3"])
+    failed(run(tmp_path, "pair", layer_map), "the layer map has no 'met3'")
+
+
+# instances and internal nets
+
+def test_instances_with_their_own_internal_nets_pass(tmp_path):
+    report = run(tmp_path, "units_apart")
+    assert report.passed
+    assert "2 gates belong to 2 devices" in line_with(report, "gates belong")
+
+
+def test_internal_nets_of_two_instances_joined_fail(tmp_path):
+    report = run(tmp_path, "units_joined")
+    failed(report, "with gate G1 and diffusions")
+    failed(report, "device X1_A of the manifest has no gate")
+
+
+def test_instances_on_one_gate_net_pass(tmp_path):
+    report = run(tmp_path, "units_one_gate")
+    assert report.passed
+    assert "2 gates belong to 2 devices" in line_with(report, "gates belong")
+
+
+def test_instances_on_one_gate_net_with_joined_drains_fail(tmp_path):
+    report = run(tmp_path, "units_one_gate_joined")
+    failed(report, "device X0_A has 2 gates, the manifest says nf=1")
+    failed(report, "device X1_A of the manifest has no gate")
+
+
+def test_internal_net_on_a_labelled_net_fails(tmp_path):
+    cases.write(tmp_path, "pair")
+    path = tmp_path / "manifest" / "pair.json"
+    data = json.loads(path.read_text())
+    data["internal"] = ["S"]
+    path.write_text(json.dumps(data))
+    report = check("pair", tmp_path)
+    print(format_report(report))
+    failed(report, "with gate GA and diffusions DA, S belongs to no device of the manifest")
+
+
+def test_manifest_with_a_garbled_internal_list_fails(tmp_path):
+    cases.write(tmp_path, "pair")
+    path = tmp_path / "manifest" / "pair.json"
+    data = json.loads(path.read_text())
+    data["internal"] = "S"
+    path.write_text(json.dumps(data))
+    failed(check("pair", tmp_path), "'internal' is not a list of nets")
+
+
+@pytest.mark.parametrize("make", [lambda: bitcell8t(), lambda: bitcell8t(open_loop=True)])
+def test_bitcell_with_vss_labelled_on_metal_3_passes(tmp_path, make):
+    built = make()
+    write_build(built, tmp_path)
+    report = check(built.name, tmp_path)
+    print(format_report(report))
+    assert report.passed
+    assert "10 gates belong to 8 devices" in line_with(report, "gates belong")
+
+
+def test_tile_proves_every_placed_device(tmp_path):
+    built = bitcell8t_array(2, 2)
+    write_build(built, tmp_path)
+    report = check(built.name, tmp_path)
+    print(format_report(report))
+    assert report.passed
+    assert "40 gates belong to 32 devices of the manifest" in line_with(report, "gates belong")
+
+
+def test_check_all_takes_every_manifest(tmp_path, kit, capsys):
+    for name in ("pair", "units_apart", "no_devices"):
+        cases.write(tmp_path, name)
+    status = main(["check", "--all", "--root", str(tmp_path)])
+    out, err = capsys.readouterr()
+    print(out, err)
+    assert status == 1
+    assert [line for line in out.splitlines() if line.startswith("vestile check")] == [
+        "vestile check no_devices", "vestile check pair", "vestile check units_apart"]
+    assert "layout check failed for no_devices" in err
+
+
+def test_check_all_without_manifests_fails(tmp_path, kit, capsys):
+    (tmp_path / "manifest").mkdir()
+    assert main(["check", "--all", "--root", str(tmp_path)]) == 1
+    assert "no manifests in" in capsys.readouterr().err
 
 
 # drawn centroids against the check

@@ -2,7 +2,6 @@
 
 import argparse
 import inspect
-import json
 import os
 import re
 import sys
@@ -70,10 +69,11 @@ def _parser() -> argparse.ArgumentParser:
                        help="folder that receives gds/, spice/ and manifest/ (default build)")
     build.set_defaults(run=_run_build)
 
-    check = commands.add_parser("check", help="prove centroids and rings of built cells from their GDS")
+    check = commands.add_parser("check",
+                                help="prove the devices, centroids and rings of built cells from their GDS")
     check.add_argument("names", nargs="*", metavar="CELL", help="built cells to check")
     check.add_argument("--all", action="store_true",
-                       help="check every built cell whose manifest names a matched group or a ring")
+                       help="check every built cell of the manifest folder")
     check.add_argument("--root", default="build", metavar="DIR",
                        help="folder with gds/ and manifest/ (default build)")
     check.add_argument("--layers", metavar="FILE", help="layer map of 'name layer/datatype' lines")
@@ -176,16 +176,10 @@ def _run_check(args) -> list[Path]:
     names = list(args.names)
     if args.all:
         folder = Path(args.root) / "manifest"
-        if not folder.is_dir():
+        manifests = sorted(folder.glob("*.json")) if folder.is_dir() else []
+        if not manifests:
             raise Failure(f"no manifests in {folder}; run vestile build first")
-        for path in sorted(folder.glob("*.json")):
-            try:
-                manifest = json.loads(path.read_text())
-            except (OSError, ValueError):
-                names.append(path.stem)
-                continue
-            if manifest.get("groups") or manifest.get("rings"):
-                names.append(path.stem)
+        names += [path.stem for path in manifests]
     if not names:
         raise Failure("name a cell to check, or give --all", 2)
 

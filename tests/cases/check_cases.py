@@ -6,6 +6,7 @@ from pathlib import Path
 
 import gdstk
 
+from vestile.layout.manifest import union
 from vestile.layout.shapes import Canvas
 from vestile.tech import sky130
 
@@ -213,6 +214,85 @@ def _without(layer):
     return case
 
 
+UNIT_SPACING = 2.0
+
+
+def _units(name, joined=False, shared_gate=False):
+    """Two instances of a one-device cell whose drain is labelled only inside it, as the bitcell's Q is."""
+    child = Canvas("unit")
+    columns, pads = [{"node": "S"}, {"gate": "A"}, {"node": "DA", "owner": "A"}], [("A", [1], 1)]
+    _row(child, columns, pads)
+    drain_x = columns[2]["x"]
+
+    # keep the drain label in the unit and move the gate and source labels up to the top cell
+    gates = ["G", "G"] if shared_gate else ["G0", "G1"]
+    lifted = [label for label in child.labels if label[1] != "DA"]
+    child.labels = [label for label in child.labels if label[1] == "DA"]
+    unit = child.cell()
+    top = Canvas(name)
+    for index in range(2):
+        x = index * UNIT_SPACING
+        top.place(unit, (x, 0.0))
+        for layer, text, lx, ly in lifted:
+            top.label(layer, gates[index] if text == "GA" else text, lx + x, ly)
+
+    # join the two drains under the row, which no manifest of two units allows
+    if joined:
+        low, high = -0.6, -0.45
+        for x in (drain_x, drain_x + UNIT_SPACING):
+            top.add("li", x - HALF, low, x + HALF, FINGER / 2)
+        top.add("li", drain_x - HALF, low, drain_x + UNIT_SPACING + HALF, high)
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top.cell(), unit)
+    unit_manifest = {"cell": "unit", "grid_um": STEP, "ports": ["DA", "GA", "S"],
+                     "devices": {"A": {"class": "unmatched", "nf": 1,
+                                       "terminals": {"d": "DA", "g": "GA", "s": "S", "b": "VSS"}}},
+                     "groups": [], "rings": []}
+    placed = [(unit_manifest, f"X{index}_", {"GA": gates[index], "S": "S"}) for index in range(2)]
+    return library, union(name, [*sorted(set(gates)), "S"], placed)
+
+
+def _alike(name):
+    """The pair with B on the nets of A, so that the two devices of the group cannot be told apart."""
+    canvas = draw(name)
+    renamed = {"DB": "DA", "GB": "GA"}
+    canvas.labels = [(layer, renamed.get(text, text), x, y) for layer, text, x, y in canvas.labels]
+    data = manifest(name)
+    data["devices"]["B"]["terminals"] = dict(data["devices"]["A"]["terminals"])
+    return canvas, data
+
+
+def _two_pairs(name, right_first=False):
+    """Two ringed pairs side by side whose tied dummies have the same terminals in both."""
+    canvas = Canvas(name)
+    placed = []
+    for index, side in enumerate("LR"):
+        part = draw(name, dummies=True)
+        width = part.bbox()[2] - part.bbox()[0]
+        part = part.moved(index * (width + 1.0), 0.0)
+        nets = {net: f"{net}{index}" for net in ("DA", "DB", "GA", "GB")}
+        canvas.rects += part.rects
+        canvas.labels += [(layer, nets.get(text, text), x, y) for layer, text, x, y in part.labels]
+        placed.append((manifest(name, dummies=True), f"{side}_", {**nets, "S": "S", "VSS": "VSS"}))
+    if right_first:
+        placed.reverse()
+    ports = [f"{net}{index}" for index in range(2) for net in ("DA", "DB", "GA", "GB")] + ["S", "VSS"]
+    return canvas, union(name, ports, placed)
+
+
+def _emptied(name):
+    data = manifest(name)
+    data["devices"], data["groups"], data["rings"] = {}, [], []
+    return draw(name), data
+
+
+def _garbled(name):
+    data = manifest(name)
+    del data["devices"]["B"]["terminals"]
+    return draw(name), data
+
+
 CASES = {
     "pair": _pair,
     "offset_x_one_step": lambda name: _pair(name, offset={"B": (STEP, 0.0)}),
@@ -234,6 +314,15 @@ CASES = {
     "empty_gds": lambda name: (None, manifest(name)),
     "no_cells": lambda name: (gdstk.Library(), manifest(name)),
     "wrong_cell": lambda name: (draw(name), manifest(name, cell="pair_other")),
+    "pair_alike": _alike,
+    "two_pairs": _two_pairs,
+    "two_pairs_right_first": lambda name: _two_pairs(name, right_first=True),
+    "no_devices": _emptied,
+    "no_terminals": _garbled,
+    "units_apart": _units,
+    "units_joined": lambda name: _units(name, joined=True),
+    "units_one_gate": lambda name: _units(name, shared_gate=True),
+    "units_one_gate_joined": lambda name: _units(name, joined=True, shared_gate=True),
 }
 
 

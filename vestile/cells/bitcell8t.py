@@ -374,7 +374,8 @@ def bitcell8t(sizes: Sizes = Sizes(), open_loop: bool = False) -> Built:
 
 
 def bitcell8t_array(rows: int, cols: int, sizes: Sizes = Sizes()) -> Built:
-    canvas, width, height = draw(sizes)
-    return tile(canvas.cell(), netlist(sizes), PORTS, canvas.pins, width, height, rows, cols,
+    cell = bitcell8t(sizes)
+    width, height = cell.manifest["pitch_um"]
+    return tile(cell.cell, cell.spice, PORTS, cell.pins, width, height, rows, cols,
                 name=f"bitcell8t_{rows}x{cols}", row_ports=["WWL", "RWL"],
-                column_ports=["WBL", "WBLB", "RBL"], node_ports=["Q", "QB"])
+                column_ports=["WBL", "WBLB", "RBL"], node_ports=["Q", "QB"], manifest=cell.manifest)

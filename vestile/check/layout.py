@@ -1,6 +1,7 @@
 """Centroid and ring proof from the GDS"""
 
 import json
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -9,10 +10,12 @@ import klayout.db as db
 from vestile.tech import sky130
 
 GRID = sky130.GRID
-DRAWN = ["diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "nsdm", "psdm", "nwell"]
-TEXT = {"li": [sky130.LABELS["li"], sky130.PINS["li"]],
-        "met1": [sky130.LABELS["met1"], sky130.PINS["met1"]],
-        "met2": [sky130.LABELS["met2"], sky130.PINS["met2"]]}
+DRAWN = ["diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "nsdm", "psdm",
+         "nwell"]
+CONDUCTORS = ["sd", "poly", "tap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3"]
+STACK = [("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"),
+         ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3")]
+TEXT = {name: [sky130.LABELS[name], sky130.PINS[name]] for name in ("li", "met1", "met2", "met3")}
 
 
 class CheckError(Exception):
@@ -68,9 +71,15 @@ def read_manifest(path) -> dict:
         raise CheckError(f"cannot read manifest {path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise CheckError(f"manifest {path} is not JSON: {error}") from None
+    if not isinstance(manifest, dict):
+        raise CheckError(f"manifest {path} is not a JSON object")
     for key in ("cell", "devices", "groups", "rings"):
         if key not in manifest:
             raise CheckError(f"manifest {path} has no '{key}'")
+    if not isinstance(manifest["devices"], dict) or not manifest["devices"]:
+        raise CheckError(f"manifest {path} lists no devices, so the check has nothing to prove")
+    if not isinstance(manifest.get("internal", []), list):
+        raise CheckError(f"manifest {path}: 'internal' is not a list of nets")
     for name, device in manifest["devices"].items():
         terminals = device.get("terminals")
         if not isinstance(terminals, dict) or not {"d", "g", "s"} <= set(terminals):
@@ -95,36 +104,57 @@ def _region(layout, top, layers, name):
     return db.Region(top.begin_shapes_rec(index)).merged()
 
 
+@dataclass(frozen=True)
+class Net:
+    """An extracted net: a label of the top cell names it, or else klayout's name tells it apart."""
+
+    name: str
+    labelled: bool
+
+
 class Extraction:
-    """Nets of the flattened cell, with net names from the labels."""
+    """Nets of the flattened cell, named only by the labels of its top cell."""
 
     def __init__(self, layout, top, layers):
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        self.dbu = layout.dbu
-        regions = {}
+        # Copy the cell flat and keep only the top cell's own texts, because a
+        # label inside an instance names one instance's net, and every other
+        # instance would carry the same name.
+        flat = db.Layout()
+        flat.dbu = layout.dbu
+        cell = flat.create_cell(top.name)
         for name in DRAWN:
             if name in layers and layout.find_layer(*layers[name]) is not None:
-                regions[name] = self.l2n.make_layer(layout.find_layer(*layers[name]), name)
-            else:
-                regions[name] = self.l2n.make_layer(name)
-        self.poly = regions["poly"]
-        self.tap = regions["tap"]
-        self.gates = regions["poly"] & regions["diff"]
-        self.sd = regions["diff"] - regions["poly"]
-        self.l2n.register(self.gates, "gate")
-        self.l2n.register(self.sd, "sd")
-
-        # connect the stack from diffusion and poly up to metal 2
-        chain = [("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"),
-                 ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
-        named = {"sd": self.sd, **regions}
-        for name in ("sd", "poly", "tap", "licon", "li", "mcon", "met1", "via", "met2"):
-            self.l2n.connect(named[name])
-        for a, b in chain:
-            self.l2n.connect(named[a], named[b])
-        for conductor, purposes in TEXT.items():
+                index = layout.find_layer(*layers[name])
+                cell.shapes(flat.layer(*layers[name])).insert(db.Region(top.begin_shapes_rec(index)))
+        for purposes in TEXT.values():
             for layer, datatype in purposes:
                 index = layout.find_layer(layer, datatype)
+                if index is not None:
+                    target = cell.shapes(flat.layer(layer, datatype))
+                    for shape in top.shapes(index).each(db.Shapes.STexts):
+                        target.insert(shape)
+        self.flat = flat
+
+        # register the layers and the device regions
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, cell, []))
+        regions = {}
+        for name in DRAWN:
+            index = flat.find_layer(*layers[name]) if name in layers else None
+            regions[name] = self.l2n.make_layer(index, name) if index is not None else self.l2n.make_layer(name)
+        self.poly = regions["poly"]
+        self.tap = regions["tap"]
+        self.sd = regions["diff"] - regions["poly"]
+        self.l2n.register(self.sd, "sd")
+
+        # connect the stack from diffusion and poly up to metal 3
+        named = {"sd": self.sd, **regions}
+        for name in CONDUCTORS:
+            self.l2n.connect(named[name])
+        for lower, upper in STACK:
+            self.l2n.connect(named[lower], named[upper])
+        for conductor, purposes in TEXT.items():
+            for layer, datatype in purposes:
+                index = flat.find_layer(layer, datatype)
                 if index is not None:
                     text = self.l2n.make_text_layer(index, f"{conductor}_{layer}_{datatype}")
                     self.l2n.connect(named[conductor], text)
@@ -134,7 +164,73 @@ class Extraction:
         net = self.l2n.probe_net(region, db.DPoint(x, y))
         if net is None:
             return None
-        return net.expanded_name()
+        return Net(net.expanded_name(), bool(net.name))
+
+
+class Binding:
+    """Internal nets of the manifest, each bound to one unlabelled extracted net and never two to one."""
+
+    def __init__(self, internal):
+        self.internal = set(internal)
+        self.bound = {}
+        self.owner = {}
+
+    def fit(self, pairs):
+        """The new bindings that pairs of manifest and extracted nets need, or None if they conflict."""
+        bound, owner = {}, {}
+        for terminal, net in pairs:
+            if net is None:
+                return None
+            if terminal not in self.internal:
+                if not (net.labelled and net.name == terminal):
+                    return None
+                continue
+            if net.labelled:
+                return None
+            have = self.bound.get(terminal, bound.get(terminal))
+            holder = self.owner.get(net, owner.get(net))
+            if have is None and holder is None:
+                bound[terminal], owner[net] = net, terminal
+            elif have != net or holder != terminal:
+                return None
+        return bound
+
+    def device(self, terminals, gate_net, sides):
+        """New bindings that place a device on a gate with these nets, or None if it does not fit."""
+        first, second = sides
+        for drain, source in ((first, second), (second, first)):
+            bound = self.fit([(terminals["g"], gate_net), (terminals["d"], drain), (terminals["s"], source)])
+            if bound is not None:
+                return bound
+        return None
+
+    def net(self, terminal):
+        """The extracted net of a manifest net, or None for an internal net not yet bound."""
+        if terminal in self.internal:
+            return self.bound.get(terminal)
+        return Net(terminal, True)
+
+    def commit(self, bound):
+        for terminal, net in bound.items():
+            self.bound[terminal] = net
+            self.owner[net] = terminal
+
+
+@dataclass
+class Gate:
+    polygon: object
+    box: tuple
+    net: Net | None
+    sides: list
+
+    @property
+    def centre(self):
+        x0, y0, x1, y1 = self.box
+        return (x0 + x1) / 2, (y0 + y1) / 2
+
+    @property
+    def side_nets(self):
+        return [net for net, _ in self.sides]
 
 
 def _um(box, dbu):
@@ -163,6 +259,9 @@ def check(cell: str, root="build", layer_map=None) -> Report:
                 raise CheckError(f"{gds} has no {name} layer ({'/'.join(map(str, layers.get(name, ('?', '?'))))})")
         if manifest["rings"] and "tap" not in layers:
             raise CheckError("the layer map has no tap layer, but the manifest names rings")
+        for name in CONDUCTORS:
+            if name != "sd" and name not in layers:
+                raise CheckError(f"the layer map has no '{name}', so the nets cannot be traced")
         _check(report, manifest, layout, top, layers)
     except CheckError as error:
         report.fail(str(error))
@@ -175,34 +274,105 @@ def _check(report, manifest, layout, top, layers):
     sd = _region(layout, top, layers, "diff") - _region(layout, top, layers, "poly")
     gates = _region(layout, top, layers, "poly") & _region(layout, top, layers, "diff")
 
-    # assign every gate to a device by its terminals
-    assigned = {name: [] for name in manifest["devices"]}
-    internal = set(manifest.get("internal", []))
-    ports = set(manifest.get("ports", [])) - internal
-    bound = {}
+    # find the nets of every gate
+    measured = []
     for polygon in gates.each():
-        box = polygon.bbox()
-        x0, y0, x1, y1 = _um(box, dbu)
-        cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
-        gate_net = nets.net_at(nets.poly, cx, cy)
-        sides = []
+        gate = Gate(polygon, _um(polygon.bbox(), dbu), None, [])
+        cx, cy = gate.centre
+        gate.net = nets.net_at(nets.poly, cx, cy)
         for piece in sd.interacting(db.Region(polygon)).each():
             px, py = _inside(piece, dbu)
-            sides.append((nets.net_at(nets.sd, px, py), piece))
-        if len(sides) != 2:
-            report.fail(f"gate at ({cx:.3f}, {cy:.3f}) has {len(sides)} diffusion sides, not 2")
+            gate.sides.append((nets.net_at(nets.sd, px, py), piece))
+        if len(gate.sides) != 2:
+            report.fail(f"gate at ({cx:.3f}, {cy:.3f}) has {len(gate.sides)} diffusion sides, not 2")
             continue
-        wanted = sorted(net or "" for net, _ in sides)
-        matches = [name for name, device in manifest["devices"].items()
-                   if _fits(device["terminals"], gate_net, wanted, internal, bound, ports)]
-        if not matches:
-            report.fail(f"gate at ({cx:.3f}, {cy:.3f}) with gate {gate_net} and diffusions "
-                        f"{wanted[0]}, {wanted[1]} belongs to no device of the manifest")
-            continue
-        # identical dummies share their gates in order
-        name = min(matches, key=lambda candidate: len(assigned[candidate]))
-        _bind(manifest["devices"][name]["terminals"], gate_net, wanted, internal, bound, ports)
-        assigned[name].append((polygon, x0, y0, x1, y1, sides))
+        measured.append(gate)
+
+    # Assign first, pass after pass, every gate that fits one device, because
+    # the labelled nets of those gates bind the internal nets that tell the
+    # instances of an array apart. Gates that fit only devices with the same
+    # terminals come next, fewest candidates first, and each goes to the
+    # device whose own group or ring already holds the nearest gate, so that
+    # tied dummies of neighbouring primitives stay with their own primitive.
+    # Only when none is left does a gate go to the first of several devices.
+    devices = manifest["devices"]
+    binding = Binding(manifest.get("internal", []))
+    assigned = {name: [] for name in devices}
+    by_gate = {}
+    for name, device in devices.items():
+        by_gate.setdefault(device["terminals"]["g"], []).append(name)
+    mates = {name: set() for name in devices}
+    families = [group["devices"] for group in manifest["groups"]] + [ring["encloses"] for ring in manifest["rings"]]
+    for members in families:
+        for name in members:
+            if name in mates:
+                mates[name].update(other for other in members if other != name and other in devices)
+
+    def candidates(net):
+        if net is None:
+            return []
+        if net.labelled:
+            return by_gate.get(net.name, [])
+        if net in binding.owner:
+            return by_gate.get(binding.owner[net], [])
+        return [name for name, device in devices.items()
+                if device["terminals"]["g"] in binding.internal and device["terminals"]["g"] not in binding.bound]
+
+    def fitting(gate):
+        fits = {}
+        for name in candidates(gate.net):
+            bound = binding.device(devices[name]["terminals"], gate.net, gate.side_nets)
+            if bound is not None:
+                fits[name] = bound
+        if not fits:
+            cx, cy = gate.centre
+            first, second = sorted(_name(net) for net in gate.side_nets)
+            report.fail(f"gate at ({cx:.3f}, {cy:.3f}) with gate {_name(gate.net)} and diffusions "
+                        f"{first}, {second} belongs to no device of the manifest")
+        return fits
+
+    def nearest(name, gate):
+        cx, cy = gate.centre
+        return min((math.hypot((x0 + x1) / 2 - cx, (y0 + y1) / 2 - cy)
+                    for mate in mates[name] for _, x0, y0, x1, y1, _ in assigned[mate]), default=math.inf)
+
+    def give(gate, fits):
+        def rank(name):
+            full = len(assigned[name]) >= devices[name].get("nf", math.inf)
+            return full, nearest(name, gate), len(assigned[name])
+
+        name = min(fits, key=rank)
+        binding.commit(fits[name])
+        assigned[name].append((gate.polygon, *gate.box, gate.sides))
+
+    pending = measured
+    while pending:
+        alike, several = [], []
+        progress = False
+        for gate in pending:
+            fits = fitting(gate)
+            if len(fits) == 1:
+                give(gate, fits)
+            elif len({_shape(devices[name]) for name in fits}) == 1:
+                alike.append((gate, len(fits)))
+                continue
+            elif fits:
+                several.append((gate, fits))
+                continue
+            progress = True
+        if progress:
+            pending = [gate for gate, _ in alike] + [gate for gate, _ in several]
+        elif alike:
+            fewest = min(count for _, count in alike)
+            for gate, count in alike:
+                if count == fewest:
+                    fits = fitting(gate)
+                    if fits:
+                        give(gate, fits)
+            pending = [gate for gate, count in alike if count != fewest] + [gate for gate, _ in several]
+        else:
+            give(*several[0])
+            pending = [gate for gate, _ in several[1:]]
 
     gate_count = sum(len(found) for found in assigned.values())
     if gate_count and gate_count == gates.count():
@@ -215,10 +385,26 @@ def _check(report, manifest, layout, top, layers):
             report.fail(f"device {name} has {found} gates, the manifest says nf={wanted}")
 
     for group in manifest["groups"]:
+        alike = [name for name in group["devices"] if name in devices
+                 and any(_shape(devices[name]) == _shape(devices[other]) for other in group["devices"]
+                         if other != name and other in devices)]
+        if alike:
+            report.fail(f"group {group['name']}: devices {', '.join(alike)} have the same terminals, "
+                        "so their gates cannot be told apart")
+            continue
         _centroids(report, group, assigned)
-        _drains(report, group, manifest, assigned, dbu)
+        _drains(report, group, manifest, assigned, dbu, binding)
     for ring in manifest["rings"]:
-        _ring(report, ring, manifest, assigned, layout, top, layers, dbu, nets)
+        _ring(report, ring, manifest, assigned, layout, top, layers, dbu, nets, binding)
+
+
+def _name(net):
+    return net.name if net is not None else "no net"
+
+
+def _shape(device):
+    terminals = device["terminals"]
+    return terminals["g"], tuple(sorted((terminals["d"], terminals["s"])))
 
 
 def _inside(polygon, dbu):
@@ -231,35 +417,6 @@ def _inside(polygon, dbu):
         if polygon.inside(point):
             return point.x * dbu, point.y * dbu
     raise CheckError(f"no point found inside the diffusion at {polygon.bbox()}")
-
-
-def _same(terminal, net, internal, bound, ports):
-    """A manifest net against an extracted one; an internal net binds to one unlabelled net."""
-    if terminal not in internal:
-        return terminal == net
-    return net not in ports and bound.get(terminal, net) == net
-
-
-def _fits(terminals, gate_net, sides, internal, bound, ports):
-    if not _same(terminals["g"], gate_net, internal, bound, ports):
-        return False
-    first, second = sides
-    d, s = terminals["d"], terminals["s"]
-    return ((_same(d, first, internal, bound, ports) and _same(s, second, internal, bound, ports))
-            or (_same(d, second, internal, bound, ports) and _same(s, first, internal, bound, ports)))
-
-
-def _bind(terminals, gate_net, sides, internal, bound, ports):
-    first, second = sides
-    d, s = terminals["d"], terminals["s"]
-    pairs = [(terminals["g"], gate_net)]
-    if _same(d, first, internal, bound, ports) and _same(s, second, internal, bound, ports):
-        pairs += [(d, first), (s, second)]
-    else:
-        pairs += [(d, second), (s, first)]
-    for terminal, net in pairs:
-        if terminal in internal:
-            bound.setdefault(terminal, net)
 
 
 def centroid(boxes):
@@ -289,13 +446,13 @@ def _centroids(report, group, assigned):
         report.fail(line + f", more than {GRID * 1000:.0f} nm")
 
 
-def _drains(report, group, manifest, assigned, dbu):
+def _drains(report, group, manifest, assigned, dbu, binding):
     figures = {}
     for name in group["devices"]:
         if not assigned.get(name):
             report.fail(f"drains of {group['name']}: device {name} has no gate")
             return
-        drain = manifest["devices"][name]["terminals"]["d"]
+        drain = binding.net(manifest["devices"][name]["terminals"]["d"])
         pieces = {}
         for *_, sides in assigned[name]:
             for net, piece in sides:
@@ -315,7 +472,7 @@ def _drains(report, group, manifest, assigned, dbu):
         report.fail(line + ", not equal")
 
 
-def _ring(report, ring, manifest, assigned, layout, top, layers, dbu, nets):
+def _ring(report, ring, manifest, assigned, layout, top, layers, dbu, nets, binding):
     implant = "psdm" if ring["kind"] == "ptap" else "nsdm"
     other = "nsdm" if implant == "psdm" else "psdm"
     # Split tap that meets only at a corner, because a loop closed through a
@@ -364,8 +521,9 @@ def _ring(report, ring, manifest, assigned, layout, top, layers, dbu, nets):
             f"encloses {len(members)} devices, {contacts.count()} contacts")
     px, py = _inside(holder, dbu)
     tap_net = nets.net_at(nets.tap, px, py)
-    if tap_net != ring["net"]:
-        report.fail(line + f", on net {tap_net}, not {ring['net']}")
+    bound = binding.fit([(ring["net"], tap_net)])
+    if bound is None:
+        report.fail(line + f", on net {_name(tap_net)}, not {ring['net']}")
     elif not bare.is_empty():
         report.fail(line + f", {implant} missing over {bare.area() * dbu * dbu:.3f} um2 of it")
     elif not wrong.is_empty():
@@ -373,6 +531,7 @@ def _ring(report, ring, manifest, assigned, layout, top, layers, dbu, nets):
     elif contacts.is_empty():
         report.fail(line + ", no contact on it")
     else:
+        binding.commit(bound)
         report.ok(line)
 
 

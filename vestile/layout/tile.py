@@ -3,6 +3,7 @@
 import gdstk
 
 from vestile.cells.base import Built
+from vestile.layout.manifest import union
 from vestile.tech import sky130
 from vestile.tech.sky130 import snap
 
@@ -18,12 +19,13 @@ def _net(port, row, col, row_ports, column_ports, node_ports):
 
 
 def tile(cell: gdstk.Cell, spice: str, ports: list[str], pins: dict, width: float, height: float,
-         rows: int, cols: int, name: str, row_ports=(), column_ports=(), node_ports=()) -> Built:
+         rows: int, cols: int, name: str, manifest: dict, row_ports=(), column_ports=(), node_ports=()) -> Built:
     """Place rows x cols copies by abutment, mirroring alternate rows about their shared edge."""
     if rows < 1 or cols < 1:
         raise ValueError(f"an array needs at least one row and one column, not {rows} x {cols}")
     top = gdstk.Cell(name)
     instances = []
+    placed = []
     labelled = set()
     for row in range(rows):
         mirrored = row % 2 == 1
@@ -33,6 +35,8 @@ def tile(cell: gdstk.Cell, spice: str, ports: list[str], pins: dict, width: floa
             top.add(gdstk.Reference(cell, (x, y), x_reflection=mirrored))
             nets = [_net(p, row, col, row_ports, column_ports, node_ports) for p in ports]
             instances.append(f"X{row}_{col} {' '.join(nets)} {cell.name}")
+            renamed = {p: net for p, net in zip(ports, nets) if p not in node_ports}
+            placed.append((manifest, f"X{row}_{col}_", renamed))
 
             # copy each port shape once into the top cell with its array name
             for port, net in zip(ports, nets):
@@ -50,5 +54,6 @@ def tile(cell: gdstk.Cell, spice: str, ports: list[str], pins: dict, width: floa
     top_ports += [f"{p}{c}" for p in column_ports for c in range(cols)]
     top_ports += [p for p in ports if p not in row_ports and p not in column_ports and p not in node_ports]
     netlist = spice + f".subckt {name} {' '.join(top_ports)}\n" + "\n".join(instances) + f"\n.ends {name}\n"
-    return Built(name, top, netlist, manifest={"cell": name, "rows": rows, "cols": cols,
-                                               "pitch_um": [width, height], "ports": top_ports})
+    merged = union(name, top_ports, placed)
+    merged.update(rows=rows, cols=cols, pitch_um=[width, height])
+    return Built(name, top, netlist, manifest=merged)

@@ -11,7 +11,7 @@ make signoff
 make test
 ```
 
-`make signoff` creates the virtual environment in `.venv`, builds every cell into `build/` and runs `signoff run signoff/col16.toml`. `make test` builds, runs the layout check on every primitive and runs the tests with pytest. Set `VENV` to keep the virtual environment in another folder.
+`make signoff` creates the virtual environment in `.venv`, builds every cell into `build/` and runs `signoff run signoff/col16.toml`. `make test` builds, runs the layout check on every built cell and runs the tests with pytest. Set `VENV` to keep the virtual environment in another folder.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means the column is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the run still counts as open work.
 
@@ -24,15 +24,15 @@ Only a last line of `SIGNOFF PASS` from `signoff` means the column is signed off
 | `vestile build` | draws every cell and every primitive example into `build/gds`, `build/spice` and `build/manifest` (`--root DIR` writes elsewhere) |
 | `vestile pair --kind diffpair --w 2 --l 0.5 --nf 4 --pattern ABBA --dummies 1 --ring ptap -o build/sa_pair.gds` | draws a matched pair with its dummies and guard ring |
 | `vestile mirror --ratio 1:2 --pattern ABAB --dummies 1` | draws a current mirror into `build/` |
-| `vestile check sa_pair` | proves from the GDS that matched devices share a centroid and that every ring is closed |
-| `vestile check --all` | the same for every built cell whose manifest names a matched group or a ring |
+| `vestile check sa_pair` | proves from the GDS that every gate belongs to a device of the manifest, that matched devices share a centroid and that every ring is closed |
+| `vestile check --all` | the same for every manifest in `build/manifest` |
 | `vestile datasheet` | writes `doc/datasheet.rst` from the last `signoff run signoff/col16.toml` |
 
 Every drawing command prints one line for every file that it writes, and the output name must end in `.gds`. The folder given with `-o` must already exist, except `build/`, which is created.
 
 Each file is written to a temporary name in its folder and moved into place once all files of the run are ready. An unknown cell, a missing or read-only folder, a missing kit, an input the generator refuses (an odd `nf`, a pattern that cannot place the units, a finger under 0.42 um) or a failing generator ends the command with a one-line `vestile: error:` message and a non-zero exit, and nothing is written. Add `--traceback` before the command (`vestile --traceback cell bitcell8t`) to see where a generator failed.
 
-`vestile check` prints one line for every proof, with the centroids, drain areas and ring boxes it found, and ends in `PASS` or `FAIL`. A file it cannot read, a missing layer, a gate that belongs to no device of the manifest or a device without a gate is a failure with its reason.
+`vestile check` prints one line for every proof, with the gate and device counts, centroids, drain areas and ring boxes it found, and ends in `PASS` or `FAIL`. Nets are traced from diffusion and poly up to metal 3 and are named only by the labels of the top cell, so an internal net of the manifest must land on exactly one unlabelled net. The manifest of an array lists every device of every placed instance, and a manifest that lists no devices fails, so that no cell passes by having nothing to prove. A file it cannot read, a missing layer, a gate that belongs to no device of the manifest or a device without a gate is also a failure with its reason.
 
 ## Make targets
 

@@ -10,5 +10,5 @@
 | `leakage_devices.sp` | standby operating point of the schematic cell that prints the drain current of every off device and the junction and GIDL currents of every device, for the leakage cross-check | written for the tests |
 | `read_discharge.sp` | the cells of `benches/read_current.sp` with RBL on a capacitor charged to VDD (100 and 200 fF for the read, 10 and 20 fF for the leakage), whose C dV/dt over the first 50 mV or 10 mV must give the bench's read current and leakage | written for the tests |
 | `sa_pair_source_r.spice` | the `sa_pair` schematic with 20 ohm in series with the source of A, whose offset the match bench must give as I_A R (1 + gmbs/gm) | written for the tests |
-| `check_cases.py` | writes the GDS and manifest of small synthetic pairs and rings, each drawn to pass or to fail one rule of `vestile check`, into `ROOT/gds` and `ROOT/manifest` (`python tests/cases/check_cases.py ROOT [NAME ...]`) | written for the tests |
+| `check_cases.py` | writes the GDS and manifest of small synthetic pairs, rings and two-instance cells, each drawn to pass or to fail one rule of `vestile check`, into `ROOT/gds` and `ROOT/manifest` (`python tests/cases/check_cases.py ROOT [NAME ...]`) | written for the tests |
 | `crossings_run/` | a run folder of `signoff run signoff/crossings.toml` with made-up figures (`report.json`, `spec/values.csv`) and `table.rst`, the table that `vestile crossings` must write from it | written for the tests |
