@@ -45,6 +45,8 @@ def _build(name, device, finger, l, placement, terminals, dummies, ring, ports, 
     top |= {t.drain for t in terminals.values() if t.side == "bottom"} | {t.source for t in terminals.values()}
     bottom = {t.gate for t in terminals.values() if t.side == "bottom"}
     bottom |= {t.drain for t in terminals.values() if t.side == "top"}
+    bottom |= {t.source for t in terminals.values()
+               if {other.side for other in terminals.values() if other.source == t.source} == {"top", "bottom"}}
 
     # draw and route each row above the last
     y0 = 0.0

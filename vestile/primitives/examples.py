@@ -11,6 +11,9 @@ EXAMPLES = {
                                                  name="diffpair_nf8"),
     "crosspair": lambda: primitives.pair("cross", w=1.68, l=0.15, nf=4, pattern="ABBA", dummies=1,
                                          name="crosspair"),
+    # a row that ends on the second device, whose source wire runs on the dummies' usual side
+    "crosspair_nf8": lambda: primitives.pair("cross", w=4, l=0.15, nf=8, pattern="ABBABAAB", dummies=1,
+                                             name="crosspair_nf8"),
     "mirror_1to1": lambda: primitives.mirror("1:1", w=2, l=1, nf=4, pattern="ABAB", dummies=1,
                                              name="mirror_1to1"),
     "mirror_1to2": lambda: primitives.mirror("1:2", w=2, l=1, nf=4, pattern="ABAB", dummies=1,

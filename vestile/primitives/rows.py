@@ -203,7 +203,7 @@ class RowDrawer:
         bottom_pad_y = y0 - self.pad_offset
         for run in runs:
             if run[0].device == "dummy":
-                side = "bottom"
+                side = self._dummy_side(run, segments, devices, dummies)
             else:
                 side = devices[run[0].device].side
             pad_y = top_pad_y if side == "top" else bottom_pad_y
@@ -251,11 +251,37 @@ class RowDrawer:
                 else:
                     sides = {t.side for t in devices.values() if t.source == item.net}
                     side, kind = (sides.pop() if len(sides) == 1 else "top"), 2
+                    # A source that the devices of both sides share is also
+                    # taken to a track on the other side from the nodes inside
+                    # the row, so that each device's drain track has the same
+                    # neighbours. The end nodes keep one side for the dummies.
+                    index = segment.index(item)
+                    inner = 0 < index < len(segment) - 1 and all(
+                        segment[i].device != "dummy" for i in (index - 1, index + 1))
+                    if len(sides) == 2 and inner:
+                        self.pending.append((item.net, "bottom", item.x, kind, item.columns))
                 self.pending.append((item.net, side, item.x, kind, item.columns))
                 if owner is not None:
                     self.drawn.drains.setdefault(owner, []).append(
                         (item.x - half - self.gate_gap, y0, item.x + half + self.gate_gap, y1))
         return ends
+
+    def _dummy_side(self, run, segments, devices, dummies):
+        """The side for the pads of a row's end dummies: away from the wire of the end node beside them.
+
+        The pads are tied sideways to the ring, so on the side where the end
+        node's wire runs to its track the tie would short that node to the bulk.
+        """
+        segment = next(segment for segment in segments if run[0] in segment)
+        left = segment.index(run[0]) < 2 * dummies
+        end = segment[2 * dummies] if left else segment[len(segment) - 1 - 2 * dummies]
+        owner = self._drain_owner(end, segment, devices)
+        if owner is not None:
+            wire = "bottom" if devices[owner].side == "top" else "top"
+        else:
+            sides = {t.side for t in devices.values() if t.source == end.net}
+            wire = sides.pop() if len(sides) == 1 else "top"
+        return "top" if wire == "bottom" else "bottom"
 
     @staticmethod
     def _own_drain(gate, segments, devices):
