@@ -196,13 +196,18 @@ class Binding:
         return bound
 
     def device(self, terminals, gate_net, sides):
-        """New bindings that place a device on a gate with these nets, or None if it does not fit."""
+        """Every distinct set of new bindings that places a device on a gate with these nets.
+
+        A device whose drain and source are both internal and still free fits
+        either way round, and then gives two.
+        """
         first, second = sides
+        found = []
         for drain, source in ((first, second), (second, first)):
             bound = self.fit([(terminals["g"], gate_net), (terminals["d"], drain), (terminals["s"], source)])
-            if bound is not None:
-                return bound
-        return None
+            if bound is not None and bound not in found:
+                found.append(bound)
+        return found
 
     def net(self, terminal):
         """The extracted net of a manifest net, or None for an internal net not yet bound."""
@@ -321,9 +326,9 @@ def _check(report, manifest, layout, top, layers):
     def fitting(gate):
         fits = {}
         for name in candidates(gate.net):
-            bound = binding.device(devices[name]["terminals"], gate.net, gate.side_nets)
-            if bound is not None:
-                fits[name] = bound
+            ways = binding.device(devices[name]["terminals"], gate.net, gate.side_nets)
+            if ways:
+                fits[name] = ways
         if not fits:
             cx, cy = gate.centre
             first, second = sorted(_name(net) for net in gate.side_nets)
@@ -342,7 +347,7 @@ def _check(report, manifest, layout, top, layers):
             return full, nearest(name, gate), len(assigned[name])
 
         name = min(fits, key=rank)
-        binding.commit(fits[name])
+        binding.commit(fits[name][0])
         assigned[name].append((gate.polygon, *gate.box, gate.sides))
 
     pending = measured
@@ -350,10 +355,12 @@ def _check(report, manifest, layout, top, layers):
         alike, several = [], []
         progress = False
         for gate in pending:
+            # A device that fits either way round waits, because its
+            # orientation would bind its drain and source by chance.
             fits = fitting(gate)
-            if len(fits) == 1:
+            if len(fits) == 1 and len(next(iter(fits.values()))) == 1:
                 give(gate, fits)
-            elif len({_shape(devices[name]) for name in fits}) == 1:
+            elif len({_shape(devices[name]) for name in fits}) == 1 and all(len(ways) == 1 for ways in fits.values()):
                 alike.append((gate, len(fits)))
                 continue
             elif fits:
