@@ -17,7 +17,8 @@ def write_build(built: Built, root="build") -> list[Path]:
     return write_builds([built], root)
 
 
-def write_builds(builts, root="build") -> list[Path]:
+def write_builds(builts, root="build", texts=None) -> list[Path]:
+    """Every cell's files, and `texts` (path under root to text) beside them, all or none."""
     root = Path(root)
     outputs = []
     for built in builts:
@@ -27,7 +28,16 @@ def write_builds(builts, root="build") -> list[Path]:
             root / "spice" / f"{built.name}.spice",
             root / "manifest" / f"{built.name}.json",
         )
+    for relative, text in (texts or {}).items():
+        outputs.append((root / relative, _text_writer(text)))
     return _commit(outputs, make_folders=True)
+
+
+def _text_writer(text: str):
+    def write(path):
+        path.write_text(text)
+
+    return write
 
 
 def _outputs(built: Built, gds: Path, spice: Path, manifest: Path):

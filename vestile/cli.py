@@ -10,6 +10,7 @@ from pathlib import Path
 
 from vestile import cells, primitives
 from vestile.build import write_build, write_builds, write_cell
+from vestile.cells import column
 
 BUILD = Path("build")
 CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -167,7 +168,7 @@ def _run_cell(args) -> list[Path]:
 def _run_build(args) -> list[Path]:
     root = _check_root(Path(args.root))
     builts = [_build(name) for name in [*cells.CELLS, *cells.examples()]]
-    return _write(write_builds, builts, root)
+    return _write(write_builds, builts, root, {"spice/column.spice": column.spice()})
 
 
 def _run_check(args) -> list[Path]:

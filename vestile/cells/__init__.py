@@ -18,10 +18,16 @@ def _bitcell8t_2x2():
     return bitcell8t_array(2, 2)
 
 
+def _sense_latch():
+    from vestile.cells.sense_latch import sense_latch
+    return sense_latch()
+
+
 CELLS = {
     "bitcell8t": _bitcell8t,
     "bitcell8t_open": _bitcell8t_open,
     "bitcell8t_2x2": _bitcell8t_2x2,
+    "sense_latch": _sense_latch,
 }
 
 

@@ -121,6 +121,7 @@ RULES = {
     "met3.1": 0.30,     # width
     "met3.2": 0.30,     # spacing
     "met3.4": 0.065,    # enclosure of via2
+    "met3.6": 0.24,     # area
 }
 
 
