@@ -322,15 +322,15 @@ def gate_capacitance_per_area():
     return epsrox * 8.854e-12 / toxe * 1e-12
 
 
-def inp_gate_area(netlist):
-    """Gate area in um2 of every device whose gate is INP, from a sense_latch netlist."""
+def gate_area(netlist, net):
+    """Gate area in um2 of every n-channel device whose gate is `net`, from a sense_latch netlist."""
     area = 0.0
     for line in netlist.splitlines():
         fields = line.split()
-        if line.startswith("X") and len(fields) > 5 and fields[2] == "INP":
+        if line.startswith("X") and len(fields) > 5 and fields[2] == net and "nfet" in fields[5]:
             sizes = dict(field.split("=") for field in fields[6:] if "=" in field)
             area += float(sizes["w"]) * float(sizes["l"])
-    assert area > 0, "no device has its gate on INP"
+    assert area > 0, f"no n-channel device has its gate on {net}"
     return area
 
 
@@ -339,9 +339,11 @@ def test_input_capacitance_agrees_with_gate_area(tmp_path):
     folder, _ = signoff_sim(tmp_path, config, "decision", "--corner", "ss_hot", *options)
     found = figures(folder / "ss_hot", "inp_cap_ff", "inp_cap_reset_ff", "delay_ps", "vod_mv")
 
-    # After a decision the pair is in triode, where the channel covers the whole gate
-    area = inp_gate_area((ROOT / "build" / "spice" / "sense_latch.spice").read_text())
+    # While SAE is low the input switch joins INP to GP, where the input
+    # device and the hold capacitor are inverted, so their whole gate counts.
+    # With SAE high the switch is open and INP sees little more than its wire.
+    area = gate_area((ROOT / "build" / "spice" / "sense_latch.spice").read_text(), "GP")
     estimate = area * gate_capacitance_per_area() * 1e15
-    print(f"{found}; gate area {area} um2 gives {estimate:.3f} fF")
-    assert found["inp_cap_ff"] == pytest.approx(estimate, rel=0.25)
-    assert found["inp_cap_reset_ff"] < found["inp_cap_ff"]
+    print(f"{found}; gate area on GP {area} um2 gives {estimate:.3f} fF")
+    assert found["inp_cap_reset_ff"] == pytest.approx(estimate, rel=0.25)
+    assert found["inp_cap_ff"] < found["inp_cap_reset_ff"] / 2

@@ -4,11 +4,12 @@ import re
 from dataclasses import replace
 
 import pytest
+from signoffsim import signoff_sim
 
 from vestile.build import write_build
 from vestile.cells.bitcell8t import bitcell8t
-from vestile.check.layout import check, format_report
 from vestile.cells.sense_latch import PORTS, Sizes, sense_latch
+from vestile.check.layout import check, format_report
 from vestile.tech.sky130 import LAYERS, NFET, PFET
 
 
@@ -142,3 +143,14 @@ def test_layout_check_proves_every_device_of_the_clean_cell(tmp_path, built):
     assert f"{len(built.manifest['devices'])} devices of the manifest" in report.lines[0]
     rings = [line for line in report.lines if line.startswith("pass  ring")]
     assert len(rings) == len(built.manifest["rings"])
+
+
+def test_sr_latch_holds_q_through_reset(tmp_path):
+    runs = signoff_sim(tmp_path, "sense_hold", "--corner", "tt,ss_hot,ff_cold,fs_hot,sf_cold", "-j", "2")
+    assert len(runs) == 5
+    for corner, found in runs.items():
+        print(corner, found)
+        # decided and held high, then decided and held low, at full levels
+        assert found["q_decided_high"] > 1.08 and found["q_held_high"] > 1.08, corner
+        assert found["q_decided_low"] < 0.12 and found["q_held_low"] < 0.12, corner
+        assert found["qb_held_low"] > 1.08, corner

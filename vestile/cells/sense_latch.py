@@ -39,10 +39,10 @@ class Sizes:
     latch_p_l: float = 0.15
     latch_p_nf: int = 4
     reset_xy_w: float = 4.0
-    reset_xy_l: float = 1.0
+    reset_xy_l: float = 0.15
     reset_xy_nf: int = 4
     reset_out_w: float = 4.0
-    reset_out_l: float = 1.0
+    reset_out_l: float = 0.15
     reset_out_nf: int = 4
     gate_n_w: float = 1.68
     gate_p_w: float = 1.68
