@@ -34,6 +34,9 @@ characterise: build
 	echo "characterise: leakage, nominal at every corner"; \
 	signoff sim signoff/col16.toml leakage --corner tt,ss_hot,ff_cold,fs_hot,sf_cold \
 	  --out build/characterise/leakage/nominal -j 2 || failed="$$failed leakage/nominal"; \
+	echo "characterise: decision, nominal at every corner"; \
+	signoff sim signoff/col16.toml decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold \
+	  --out build/characterise/decision/nominal -j 2 || failed="$$failed decision/nominal"; \
 	for bench in read_current writetrip; do \
 	  echo "characterise: $$bench, nominal at every corner"; \
 	  signoff sim signoff/col16.toml $$bench --corner tt,ss_hot,ff_cold,fs_hot,sf_cold \

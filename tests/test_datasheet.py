@@ -227,3 +227,231 @@ def test_low_supply_run_without_a_figure_fails(tmp_path, lines, message):
     folder = crossings_run(tmp_path / "crossings", lines)
     with pytest.raises(DatasheetError, match=message):
         low_supply_section(folder)
+
+
+# Sense amplifier
+
+def offsets(corner, worst_at="ss_hot"):
+    """Uneven offsets of one corner in mV, widest at `worst_at`, all on the bench's 0.25 mV grid."""
+    index = CORNERS.index(corner)
+    width = 3.0 if corner == worst_at else 1.0 + 0.25 * index
+    return [round(((number * 7) % 11 - 5) * width + 0.25 * index, 2) for number in range(1, SAMPLES + 1)]
+
+
+def offset_run(folder, values):
+    """Offset sample folders as a sign-off run leaves them, from {corner: [offset_mv, ...]}."""
+    for corner, found in values.items():
+        for number, value in enumerate(found, 1):
+            sample = folder / "spec" / "offset" / f"{corner}_sample_{number}"
+            sample.mkdir(parents=True)
+            sample.joinpath("run.log").write_text(f"hysteresis_mv = 0.25\noffset_mv = {value}\nsteps = 20\n"
+                                                  "transients = 24\nundecided = 0\n")
+    return folder
+
+
+DECISION = {"delay_rise_ps": 1900.0, "delay_fall_ps": 2200.0, "vod_rise_mv": 60.5, "vod_fall_mv": 45.0,
+            "inp_cap_ff": 5.4, "inp_cap_reset_ff": 30.9}
+
+
+def decision_run(folder, changed=None, bracket="256m"):
+    """A nominal decision run at every corner, each figure moved by the corner, some set by {(corner, figure): value}."""
+    for index, corner in enumerate(CORNERS):
+        spec = folder / "spec" / "decision" / corner
+        spec.mkdir(parents=True)
+        values = {figure: round(value * (1 + 0.1 * index), 3) for figure, value in DECISION.items()}
+        values.update({figure: value for (where, figure), value in (changed or {}).items() if where == corner})
+        spec.joinpath("run.log").write_text("".join(f"{figure} = {value}\n" for figure, value in values.items()))
+        spec.joinpath("run.sp").write_text(f"* decision\n.param vod_bracket={bracket}\n.csparam vod_bracket={{vod_bracket}}\n")
+    return folder
+
+
+def sense_text(tmp_path, offset_values=None, decision=True, changed=None):
+    (tmp_path / "run").mkdir()
+    folder = run_folder(tmp_path / "run", [("bitcell_area", "the bounding box of bitcell8t", 8.9)])
+    if offset_values is not None:
+        offset_run(folder, offset_values)
+    root = characterised(tmp_path / "characterise")
+    if decision:
+        decision_run(root / "decision" / "nominal", changed)
+    return render(ROOT, folder, root).split("Sense amplifier\n---------------")[1]
+
+
+def test_offset_summary_follows_numpy(tmp_path):
+    from vestile.measure.offset import offset_summary
+
+    values = offsets("tt")
+    summary = offset_summary(offset_run(tmp_path, {"tt": values}), "tt", SAMPLES)
+    print(summary)
+    assert summary.samples == SAMPLES
+    assert summary.mean == pytest.approx(numpy.mean(values), abs=1e-12)
+    assert summary.sigma == pytest.approx(numpy.std(values, ddof=1), abs=1e-12)
+    assert summary.bound == pytest.approx(abs(numpy.mean(values)) + 3 * numpy.std(values, ddof=1), abs=1e-12)
+
+
+@pytest.mark.parametrize("values, worst", [([-9.0, 8.75, 1.0], -9.0), ([9.0, -8.75, 1.0], 9.0),
+                                           ([1.0, 8.75, -9.0], -9.0), ([1.0, -8.75, 9.0], 9.0)])
+def test_worst_sample_is_the_greatest_in_size_with_its_sign(tmp_path, values, worst):
+    from vestile.measure.offset import offset_summary
+
+    summary = offset_summary(offset_run(tmp_path, {"tt": values}), "tt", len(values))
+    print(values, summary.worst)
+    assert summary.worst == worst
+
+
+@pytest.mark.parametrize("order", [["tt", "ss_hot"], ["ss_hot", "tt"]])
+def test_worst_corner_has_the_largest_bound(order):
+    from vestile.measure.offset import OffsetSummary, worst_corner
+
+    # tt has the larger mean and ss_hot the larger bound
+    summaries = {"tt": OffsetSummary("tt", (-5.0, -5.0), mean=-5.0, sigma=1.0),
+                 "ss_hot": OffsetSummary("ss_hot", (1.0, 1.0), mean=1.0, sigma=3.0)}
+    worst = worst_corner(summaries[corner] for corner in order)
+    print(order, worst.corner, worst.bound)
+    assert worst.corner == "ss_hot" and worst.bound == 10.0
+
+
+def test_offset_summary_needs_two_samples(tmp_path):
+    from vestile.measure import MeasureError
+    from vestile.measure.offset import offset_summary, worst_corner
+
+    with pytest.raises(MeasureError, match="at least 2 samples"):
+        offset_summary(offset_run(tmp_path, {"tt": [1.0]}), "tt", 1)
+    with pytest.raises(MeasureError, match="no corner"):
+        worst_corner([])
+
+
+@pytest.mark.parametrize("worst_at", ["tt", "sf_cold"])
+def test_offset_table_holds_every_corner(tmp_path, worst_at):
+    values = {corner: offsets(corner, worst_at) for corner in CORNERS}
+    text = sense_text(tmp_path, values)
+    print(text.split("Decision\n")[0])
+    bounds = {}
+    for corner in CORNERS:
+        mean, sigma = numpy.mean(values[corner]), numpy.std(values[corner], ddof=1)
+        bounds[corner] = abs(mean) + 3 * sigma
+        worst = max(values[corner], key=abs)
+        assert table_row(text, "Input offset", corner) == [corner, str(SAMPLES), f"{mean:.2f}", f"{sigma:.2f}",
+                                                           f"{bounds[corner]:.2f}", f"{worst:+.2f}", "at most 30"]
+    assert max(bounds, key=bounds.get) == worst_at
+    assert f"largest at {worst_at} ({bounds[worst_at]:.2f} mV)" in text
+    assert ".. image:: sense_offset.png" in text
+    assert "signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN" in text
+    assert "missed the search bracket" not in text
+
+
+def test_missed_bracket_is_counted_and_named(tmp_path):
+    values = {corner: offsets(corner) for corner in CORNERS}
+    values["fs_hot"][3] = -1000
+    text = sense_text(tmp_path, values)
+    print(text.split("Decision\n")[0])
+    assert "At fs_hot, 1 of the samples missed the search bracket" in text
+    assert table_row(text, "Input offset", "fs_hot")[5] == "-1000.00"
+
+
+def test_run_without_offset_bench_says_so(tmp_path):
+    text = sense_text(tmp_path)
+    block = text.split("Decision\n")[0]
+    print(block)
+    assert "has no offset bench" in block and "``signoff run signoff/col16.toml`` (``make signoff``)" in block
+    assert "sense_offset.png" not in block
+
+
+def test_missing_offset_sample_fails(tmp_path):
+    values = {corner: offsets(corner) for corner in CORNERS}
+    values["fs_hot"] = values["fs_hot"][:-1]
+    with pytest.raises(DatasheetError, match=f"{SAMPLES - 1} samples at fs_hot where {SAMPLES} were asked") as error:
+        sense_text(tmp_path, values)
+    print(error.value)
+
+
+@pytest.mark.parametrize("log", ["offset_mv = 8.7x\nsteps = 20\n", "steps = 20\n", ""])
+def test_garbled_or_missing_offset_fails(tmp_path, log):
+    (tmp_path / "run").mkdir()
+    folder = run_folder(tmp_path / "run", [("bitcell_area", "the bounding box of bitcell8t", 8.9)])
+    offset_run(folder, {corner: offsets(corner) for corner in CORNERS})
+    (folder / "spec" / "offset" / "ss_hot_sample_12" / "run.log").write_text(log)
+    with pytest.raises(DatasheetError, match="ss_hot_sample_12") as error:
+        render(ROOT, folder, characterised(tmp_path / "characterise"))
+    print(error.value)
+
+
+def test_decision_figures_land_in_their_corner(tmp_path):
+    from vestile.cells import column
+
+    text = sense_text(tmp_path, changed={("sf_cold", "vod_fall_mv"): 1000, ("ff_cold", "vod_rise_mv"): 255.5})
+    print(text.split("Decision\n")[1])
+    assert table_row(text, "Decision\n", "tt") == ["tt", "1900", "2200", "60.5", "45.0"]
+    assert table_row(text, "Decision\n", "sf_cold")[3:] == [f"{60.5 * 1.4:.1f}",
+                                                             "not resolved within the 256 mV bracket"]
+    assert table_row(text, "Decision\n", "ff_cold")[3] == "255.5"
+    assert text.count("not resolved") == 1
+    assert table_row(text, "Input capacitance", "fs_hot") == ["fs_hot", f"{5.4 * 1.3:.2f}", f"{30.9 * 1.3:.2f}"]
+    assert f"{column.VREF_V:.4f} V" in text and "``VREF_V`` in ``vestile/cells/column.py``" in text
+    assert f"{column.DECISION_WINDOW_S * 1e9:g} ns" in text
+    assert f"{column.DECISION_OVERDRIVE_V * 1000:g} mV" in text
+    assert "decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --out" in text and "make characterise" in text
+
+
+def test_unresolved_vod_follows_the_run_bracket(tmp_path):
+    from vestile.views.datasheet import decision_section
+
+    folder = decision_run(tmp_path / "decision", {("tt", "vod_rise_mv"): 1000}, bracket="0.128")
+    lines = decision_section(folder, "col16")
+    print("\n".join(lines))
+    assert "     - not resolved within the 128 mV bracket" in lines
+
+
+@pytest.mark.parametrize("value, text", [(8000.0, "Q not at its full level after 8 ns"),
+                                         (7999.995, "Q not at its full level after 8 ns"),
+                                         (7999.98, "8000"), (2206.01, "2206")])
+def test_delay_at_the_end_of_its_run_is_not_a_figure(value, text):
+    from vestile.views.datasheet import delay_text
+
+    print(value, delay_text(value, 2e-9))
+    assert delay_text(value, 2e-9) == text
+
+
+def test_missing_decision_run_names_the_command(tmp_path):
+    text = sense_text(tmp_path, decision=False)
+    block = text.split("Decision\n")[1]
+    print(block)
+    assert "no decision run was found" in block
+    assert "signoff sim signoff/col16.toml decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold" in block
+    assert "make characterise" in block.split("Input capacitance")[1]
+    assert "VREF_V" in block
+
+
+@pytest.mark.parametrize("change, message", [
+    ({("ss_hot", "inp_cap_ff"): "5.3x"}, "inp_cap_ff is not a number"),
+    ({("ss_hot", "delay_fall_ps"): "nan"}, "delay_fall_ps is nan"),
+])
+def test_garbled_decision_figure_fails(tmp_path, change, message):
+    with pytest.raises(DatasheetError, match=message) as error:
+        sense_text(tmp_path, changed=change)
+    print(error.value)
+
+
+@pytest.mark.parametrize("remove", ["run.log", "run.sp", "folder"])
+def test_decision_corner_without_its_files_fails(tmp_path, remove):
+    from vestile.views.datasheet import decision_section
+
+    folder = decision_run(tmp_path / "decision")
+    corner = folder / "spec" / "decision" / "ff_cold"
+    if remove == "folder":
+        shutil.rmtree(corner)
+    else:
+        (corner / remove).unlink()
+    with pytest.raises(DatasheetError, match="ff_cold") as error:
+        decision_section(folder, "col16")
+    print(error.value)
+
+
+@pytest.mark.parametrize("line", ["", ".param vod_bracket=wide\n"])
+def test_decision_deck_without_a_bracket_fails(tmp_path, line):
+    from vestile.views.datasheet import decision_section
+
+    folder = decision_run(tmp_path / "decision")
+    (folder / "spec" / "decision" / "tt" / "run.sp").write_text(f"* decision\n{line}")
+    with pytest.raises(DatasheetError, match="vod_bracket") as error:
+        decision_section(folder, "col16")
+    print(error.value)

@@ -1,9 +1,10 @@
-"""Bitcell datasheet from a sign-off run"""
+"""Column datasheet from a sign-off run"""
 
 import csv
 import hashlib
 import json
 import math
+import re
 import subprocess
 from datetime import datetime, timezone
 from pathlib import Path
@@ -270,6 +271,162 @@ def low_supply_section(crossings: Path) -> list[str]:
     return lines + list_table(["figure", "ff, 85 C, 1.08 V", "fs, 85 C, 1.08 V"], rows)
 
 
+DECISION_FIGURES = ["delay_rise_ps", "delay_fall_ps", "vod_rise_mv", "vod_fall_mv", "inp_cap_ff", "inp_cap_reset_ff"]
+BRACKET_LINE = re.compile(r"^\.param vod_bracket=(\S+?)(m?)\s*$", re.M)
+
+# vod_mv of a direction that missed the bracket
+UNRESOLVED_MV = 1000.0
+
+# A direction whose Q never reaches its full level prints, as its delay, the
+# length of its run, which is long_end in benches/decision.sp, four windows
+# after SAE crosses half VDD.
+DELAY_RUN_WINDOWS = 4
+
+
+def offset_section(folder: Path, name: str, run: str) -> list[str]:
+    """Offset at every corner from the sign-off run, or a plain note that its offset bench was not found."""
+    from vestile.cells.column import OFFSET_LIMIT_V
+    from vestile.measure import MeasureError
+    from vestile.measure.offset import offset_summary, worst_corner
+
+    lines = ["", "Input offset", "~~~~~~~~~~~~", ""]
+    if not (folder / "spec" / "offset").is_dir():
+        return lines + [f"The offset is not given, because the run in {folder} has no offset bench.",
+                        f"``signoff run signoff/{name}.toml`` (``make signoff``) makes it."]
+
+    # a run that is there but cannot be read fails the datasheet
+    try:
+        summaries = [offset_summary(folder, corner, SAMPLES) for corner in CORNERS]
+    except MeasureError as error:
+        raise DatasheetError(f"{error}; run signoff run signoff/{name}.toml again") from None
+    worst = worst_corner(summaries)
+    limit = OFFSET_LIMIT_V * 1000
+    lines += ["The offset is the input, INP less INN with INN at VREF, above which Q resolves high. The bench",
+              "``offset`` finds it by bisection, once with Q held low and once with Q held high before SAE",
+              "rises, and gives the mean of the two thresholds. A positive offset means that INP must exceed",
+              f"INN by that much. The figures come from {SAMPLES} mismatch samples at each corner of the run",
+              f"{run}.",
+              "The sigma is the sample standard deviation (n - 1), and the worst sample is the one of",
+              "greatest absolute value, with its sign. The row ``sense_offset`` holds abs(mean) + 3 sigma to",
+              f"at most {limit:g} mV at every corner.", ""]
+    rows = [[summary.corner, str(summary.samples), f"{summary.mean:.2f}", f"{summary.sigma:.2f}",
+             f"{summary.bound:.2f}", f"{summary.worst:+.2f}", f"at most {limit:g}"] for summary in summaries]
+    lines += list_table(["corner", "samples", "mean (mV)", "sigma (mV)", "abs(mean) + 3 sigma (mV)",
+                         "worst sample (mV)", "limit (mV)"], rows)
+    for summary in summaries:
+        if summary.missed:
+            lines += ["", f"At {summary.corner}, {summary.missed} of the samples missed the search bracket. Each "
+                          "is counted at 1000 mV with the sign of the side it missed."]
+    lines += ["", f"abs(mean) + 3 sigma is largest at {worst.corner} ({worst.bound:.2f} mV). The histogram shows the",
+              f"{worst.samples} samples of that corner with the limits at -{limit:g} and +{limit:g} mV. It is drawn by",
+              "``doc/sense_offset.py``.", "",
+              ".. image:: sense_offset.png", "   :width: 480"]
+    return lines
+
+
+def vod_bracket_mv(folder: Path) -> float:
+    """The overdrive search bracket of the decision deck as it was run in one corner folder."""
+    path = folder / "run.sp"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}; run make characterise again") from None
+    found = BRACKET_LINE.findall(text)
+    if len(found) != 1:
+        raise DatasheetError(f"{path} has {len(found)} lines .param vod_bracket=, not one")
+    number, milli = found[0]
+    try:
+        value = float(number)
+    except ValueError:
+        raise DatasheetError(f"{path}: vod_bracket is not a number ('{number}{milli}')") from None
+    return value if milli else value * 1000
+
+
+def decision_figures(folder: Path) -> dict:
+    """Figures of the decision bench and its bracket at every corner of one signoff sim run."""
+    from vestile.measure import MeasureError
+    from vestile.measure.stats import figure_in
+
+    found = {}
+    for corner in CORNERS:
+        corner_folder = folder / "spec" / "decision" / corner
+        try:
+            found[corner] = {figure: figure_in(corner_folder, figure) for figure in DECISION_FIGURES}
+        except MeasureError as error:
+            raise DatasheetError(f"{error}; run make characterise again") from None
+        found[corner]["bracket_mv"] = vod_bracket_mv(corner_folder)
+    return found
+
+
+def delay_text(value: float, window_s: float) -> str:
+    run_ps = DELAY_RUN_WINDOWS * window_s * 1e12
+    if value >= run_ps - 0.01:
+        return f"Q not at its full level after {run_ps / 1000:g} ns"
+    return f"{value:.0f}"
+
+
+def vod_text(value: float, bracket_mv: float) -> str:
+    if value == UNRESOLVED_MV:
+        return f"not resolved within the {bracket_mv:g} mV bracket"
+    return f"{value:.1f}"
+
+
+def decision_section(folder: Path, name: str) -> list[str]:
+    """Design values of the read, and delay, overdrive and input capacitance from the characterise run."""
+    from vestile.cells import column
+
+    corners = ",".join(CORNERS)
+    command = f"``signoff sim signoff/{name}.toml decision --corner {corners} --out {folder} -j 2``"
+    lines = ["", "Decision", "~~~~~~~~", "",
+             "VREF, the decision window and V_od are design values, which ``vestile build`` writes to",
+             "``build/spice/column.spice`` for the benches.", ""]
+    lines += list_table(["value", "design value", "source"], [
+        ["VREF, on INN", f"{column.VREF_V:.4f} V",
+         "``VREF_V`` in ``vestile/cells/column.py``, the RBL high level at ss_hot less the offset limit and V_od"],
+        ["decision window", f"{column.DECISION_WINDOW_S * 1e9:g} ns", "``DECISION_WINDOW_S`` in ``vestile/cells/column.py``"],
+        ["V_od", f"{column.DECISION_OVERDRIVE_V * 1000:g} mV", "``DECISION_OVERDRIVE_V`` in ``vestile/cells/column.py``"],
+    ])
+    capacitance = ["", "Input capacitance", "~~~~~~~~~~~~~~~~~", ""]
+    if not (folder / "spec" / "decision").is_dir():
+        note = [f"The decision delay and V_od are not given, because no decision run was found in {folder}.",
+                f"{command}, run by ``make characterise``, makes it."]
+        return lines + [""] + note + capacitance + [
+            f"The input capacitance is not given, because no decision run was found in {folder}.",
+            "``make characterise`` makes it."]
+
+    # a run that is there but cannot be read fails the datasheet
+    found = decision_figures(folder)
+    delay_input = (column.OFFSET_LIMIT_V + column.DECISION_OVERDRIVE_V) * 1000
+    window = column.DECISION_WINDOW_S
+    lines += ["", f"The figures below come from the run {command}, made by ``make characterise``, without mismatch.",
+              "INP floats on the RBL capacitance of sixteen cells, and Q starts at the opposite of the value",
+              "that it must reach. The delay runs from SAE at half VDD to Q at half VDD for an input of",
+              f"{column.OFFSET_LIMIT_V * 1000:g} mV + V_od ({delay_input:g} mV). V_od is the least input that "
+              "brings Q to its full level",
+              "(0.9 or 0.1 VDD) within the decision window.", ""]
+    rows = [[corner, delay_text(found[corner]["delay_rise_ps"], window),
+             delay_text(found[corner]["delay_fall_ps"], window),
+             vod_text(found[corner]["vod_rise_mv"], found[corner]["bracket_mv"]),
+             vod_text(found[corner]["vod_fall_mv"], found[corner]["bracket_mv"])] for corner in CORNERS]
+    lines += list_table(["corner", "delay, Q rising (ps)", "delay, Q falling (ps)", "V_od, Q rising (mV)",
+                         "V_od, Q falling (mV)"], rows)
+    capacitance += ["The capacitance on INP is measured in the same run with a current step on INP, less the RBL",
+                    f"capacitance of sixteen cells ({column.RBL_CAP_F * 1e15:.1f} fF, ``RBL_CAP_F`` in "
+                    "``vestile/cells/column.py``), once with SAE",
+                    "high after a decision and once with SAE low.", ""]
+    rows = [[corner, f"{found[corner]['inp_cap_ff']:.2f}", f"{found[corner]['inp_cap_reset_ff']:.2f}"]
+            for corner in CORNERS]
+    return lines + capacitance + list_table(["corner", "SAE high (fF)", "SAE low (fF)"], rows)
+
+
+def sense_section(folder: Path, characterised: Path, name: str, run: str) -> list[str]:
+    lines = ["", "Sense amplifier", "---------------", "",
+             "``sense_latch`` is a StrongARM latch with input switches and hold capacitors, followed by an SR",
+             "latch of two NAND gates. Q goes high when INP was above INN. SAE low resets the comparator,",
+             "and the SR latch keeps Q."]
+    return lines + offset_section(folder, name, run) + decision_section(characterised / "decision" / "nominal", name)
+
+
 def render(root: Path, folder: Path, characterised: Path, crossings: Path | None = None) -> str:
     report, table, stamp = read_run(folder)
     area = table.get(("bitcell_area", "the bounding box of bitcell8t"))
@@ -343,9 +500,9 @@ def render(root: Path, folder: Path, characterised: Path, crossings: Path | None
         "",
         ".. image:: butterfly.png",
         "   :width: 480",
-        "",
     ]
-    return "\n".join(lines)
+    lines += sense_section(folder, characterised, report["name"], run)
+    return "\n".join(lines) + "\n"
 
 
 def replace_page(output: Path, text: str) -> Path:

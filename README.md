@@ -26,7 +26,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` means the column is signed off
 | `vestile mirror --ratio 1:2 --pattern ABAB --dummies 1` | draws a current mirror into `build/` |
 | `vestile check sa_pair` | proves from the GDS that every gate belongs to a device of the manifest, that matched devices share a centroid and that every ring is closed |
 | `vestile check --all` | the same for every manifest in `build/manifest` |
-| `vestile datasheet` | writes `doc/datasheet.rst` from the last `signoff run signoff/col16.toml` |
+| `vestile datasheet` | writes `doc/datasheet.rst` from the last `signoff run signoff/col16.toml` and the runs of `make characterise` |
 
 Every drawing command prints one line for every file that it writes, and the output name must end in `.gds`. The folder given with `-o` must already exist, except `build/`, which is created.
 
@@ -42,10 +42,21 @@ Each file is written to a temporary name in its folder and moved into place once
 | `make build` | runs `vestile build` |
 | `make signoff` | builds, then runs `signoff run signoff/col16.toml` |
 | `make crossings` | builds, runs `signoff run signoff/crossings.toml -j 2` on the bitcell at the corner crossings, and writes `doc/crossings.rst` from that run with `vestile crossings` |
-| `make characterise` | builds, then runs with `signoff sim` the `leakage` bench nominal at every corner, and the `read_current` and `writetrip` benches with 40 mismatch samples and a nominal run at every corner, into `build/characterise/BENCH/CORNER` and `build/characterise/BENCH/nominal`, which `vestile datasheet` reads |
+| `make characterise` | builds, then runs with `signoff sim` the `leakage` and `decision` benches nominal at every corner, and the `read_current` and `writetrip` benches with 40 mismatch samples and a nominal run at every corner, into `build/characterise/BENCH/CORNER` and `build/characterise/BENCH/nominal`, which `vestile datasheet` reads |
 | `make check` | builds, then runs `vestile check --all` |
 | `make test` | runs `make check`, then `pytest -q tests` |
 | `make clean` | removes `build/` and the Python caches, and keeps `.venv` |
+
+## Datasheet
+
+`vestile datasheet` writes the text and tables of `doc/datasheet.rst`. If the leakage, decision, crossings or offset run is missing, the page says so and names the command that makes it. A missing write trip or read current run, and any run that is there but cannot be read, stop it with an error. The pictures are not drawn by any make target. You draw them by hand from the same sign-off run, after installing the `doc` extra (`.venv/bin/python -m pip install -e '.[test,doc]'`):
+
+```
+.venv/bin/python doc/butterfly.py
+.venv/bin/python doc/sense_offset.py
+```
+
+`doc/butterfly.py` writes `doc/butterfly.png`, and `doc/sense_offset.py` writes `doc/sense_offset.png`, the histogram of the offset samples at the corner with the largest abs(mean) + 3 sigma. Both take `--run DIR` and `-o PATH`.
 
 ## Continuous integration
 
