@@ -1,12 +1,12 @@
-Corner crossings of bitcell8t
-=============================
+Corner crossings of bitcell8t and sense_latch
+=============================================
 
 .. This file is written by ``vestile crossings`` after ``make crossings``; edit the generator, not the file.
 
 The five corners of the specification (tt, ss_hot, ff_cold, fs_hot and sf_cold) tie each process
 to one temperature and one wire corner. A crossing is a combination that the specification's
-ranges allow but that those five corners miss. Before the corners of the bitcell count as closed,
-its benches are run once at every crossing, outside CI. ss_cold keeps the slow process and the
+ranges allow but that those five corners miss. Before the corners of the bitcell and the sense
+amplifier count as closed, their benches are run once at every crossing, outside CI. ss_cold keeps the slow process and the
 slow wires of ss_hot but turns the temperature to -40 C. ff_hot_slow_wires and ss_hot_fast_wires
 pair each device speed with the opposite wires at 85 C. fs_cold and sf_hot run each skew at the
 other temperature with nominal wires (in this kit, section fs slows the NMOS and speeds up the
@@ -14,13 +14,13 @@ PMOS, and sf does the reverse). tt is the reference that signoff requires. ff_ho
 fs_hot_1v08 take the fast process and the weak-write process at 85 C down to 1.08 V with nominal
 wires. They are run for the datasheet only, because the specification fixes the supply at 1.2 V.
 Note that a wire corner (res and cap) selects the kit's resistor and capacitor models only. The
-extracted wires of the cell are the same netlist at every corner.
+extracted wires of each cell are the same netlist at every corner.
 
 Figures at each crossing
 ------------------------
 
 Every figure comes from the extracted cells (Magic, R and C) simulated by the project's benches
-in the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict PASS, 2026-12-25 08:57 UTC, commit 48627d8).
+in the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict FAIL, 2026-12-25 11:56 UTC, commit 0081b87 with uncommitted changes).
 You make the run and this page with ``make crossings``, which runs ``signoff run signoff/crossings.toml -j 2``
 and then ``vestile crossings`` on its folder.
 
@@ -75,6 +75,16 @@ and then ``vestile crossings`` on its folder.
      - **0.94648**
      - 0.753091
      - 0.847953
+     - not run
+     - not run
+   * - Sense amplifier input offset, abs(mean) + 3 sigma of 40 samples (mV)
+     - from -30 to 30
+     - 33.9345 (missed)
+     - 39.6791 (missed)
+     - 36.8295 (missed)
+     - 33.8489 (missed)
+     - **39.9815** (missed)
+     - 36.7862 (missed)
      - not run
      - not run
    * - Standby leakage (pA, stretch)

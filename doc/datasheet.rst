@@ -6,7 +6,7 @@ bitcell8t datasheet
 ``bitcell8t`` is an 8T cell: a 6T storage latch with a two-transistor read port (RA on RWL in series
 with RD on QB), drawn under the kit's logic rules. Reading never disturbs the storage nodes. Every
 figure below comes from the extracted cell (Magic, R and C) simulated by the project's benches in
-the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 09:02 UTC, commit 62072e9, sources 1c26917f0e9c).
+the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict FAIL, 2026-12-25 11:49 UTC, commit 0081b87 with uncommitted changes, sources b6f07cdedecb).
 
 Size
 ----
@@ -375,22 +375,8 @@ Even if all fifteen leaked as much as the greatest sample of any corner, they wo
 Low supply
 ----------
 
-The specification fixes the supply at 1.2 V, so the figures at 1.08 V bind nothing. They come from
-the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict PASS, 2026-12-25 08:57 UTC), made by ``make crossings``, on the extracted cell with
-nominal wires at 85 C.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - ff, 85 C, 1.08 V
-     - fs, 85 C, 1.08 V
-   * - Hold static noise margin (mV)
-     - 452
-     - 426
-   * - Write trip, WWL voltage (V)
-     - 0.738
-     - 0.832
+The figures at 1.08 V are not given, because no crossings run was found in build/signoff/crossings.
+``make crossings`` makes that run.
 
 Butterfly curves
 ----------------
@@ -403,3 +389,166 @@ cell to 3 mV at tt and sf_cold. The plot is drawn by ``doc/butterfly.py``.
 
 .. image:: butterfly.png
    :width: 480
+
+Sense amplifier
+---------------
+
+``sense_latch`` is a StrongARM latch with input switches and hold capacitors, followed by an SR
+latch of two NAND gates. Q goes high when INP was above INN. SAE low resets the comparator,
+and the SR latch keeps Q.
+
+Input offset
+~~~~~~~~~~~~
+
+The offset is the input, INP less INN with INN at VREF, above which Q resolves high. The bench
+``offset`` finds it by bisection, once with Q held low and once with Q held high before SAE
+rises, and gives the mean of the two thresholds. A positive offset means that INP must exceed
+INN by that much. The figures come from 40 mismatch samples at each corner of the run
+``signoff run signoff/col16.toml`` (signoff 1.6c, verdict FAIL, 2026-12-25 11:49 UTC, commit 0081b87 with uncommitted changes, sources b6f07cdedecb).
+The sigma is the sample standard deviation (n - 1), and the worst sample is the one of
+greatest absolute value, with its sign. The row ``sense_offset`` holds abs(mean) + 3 sigma to
+at most 30 mV at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples
+     - mean (mV)
+     - sigma (mV)
+     - abs(mean) + 3 sigma (mV)
+     - worst sample (mV)
+     - limit (mV)
+   * - tt
+     - 40
+     - 6.01
+     - 10.26
+     - 36.79
+     - +25.75
+     - at most 30
+   * - ss_hot
+     - 40
+     - 5.80
+     - 10.34
+     - 36.83
+     - +25.50
+     - at most 30
+   * - ff_cold
+     - 40
+     - 6.09
+     - 10.20
+     - 36.70
+     - +25.50
+     - at most 30
+   * - fs_hot
+     - 40
+     - 5.65
+     - 10.31
+     - 36.57
+     - +24.75
+     - at most 30
+   * - sf_cold
+     - 40
+     - 6.42
+     - 10.28
+     - 37.27
+     - +26.25
+     - at most 30
+
+abs(mean) + 3 sigma is largest at sf_cold (37.27 mV). The histogram shows the
+40 samples of that corner with the limits at -30 and +30 mV. It is drawn by
+``doc/sense_offset.py``.
+
+.. image:: sense_offset.png
+   :width: 480
+
+Decision
+~~~~~~~~
+
+VREF, the decision window and V_od are design values, which ``vestile build`` writes to
+``build/spice/column.spice`` for the benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - value
+     - design value
+     - source
+   * - VREF, on INN
+     - 1.1387 V
+     - ``VREF_V`` in ``vestile/cells/column.py``, the RBL high level at ss_hot less the offset limit and V_od
+   * - decision window
+     - 3.5 ns
+     - ``DECISION_WINDOW_S`` in ``vestile/cells/column.py``
+   * - V_od
+     - 20 mV
+     - ``DECISION_OVERDRIVE_V`` in ``vestile/cells/column.py``
+
+The figures below come from the run ``signoff sim signoff/col16.toml decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --out build/characterise/decision/nominal -j 2``, made by ``make characterise``, without mismatch.
+INP floats on the RBL capacitance of sixteen cells, and Q starts at the opposite of the value
+that it must reach. The delay runs from SAE at half VDD to Q at half VDD for an input of
+30 mV + V_od (50 mV). V_od is the least input that brings Q to its full level
+(0.9 or 0.1 VDD) within the decision window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - delay, Q rising (ps)
+     - delay, Q falling (ps)
+     - V_od, Q rising (mV)
+     - V_od, Q falling (mV)
+   * - tt
+     - 1846
+     - 2082
+     - 13.0
+     - 3.0
+   * - ss_hot
+     - 2246
+     - 2605
+     - 16.5
+     - 11.0
+   * - ff_cold
+     - 1522
+     - 1676
+     - 13.0
+     - 2.0
+   * - fs_hot
+     - 1694
+     - 2063
+     - 5.5
+     - -3.0
+   * - sf_cold
+     - 2601
+     - 2879
+     - 43.5
+     - 23.5
+
+Input capacitance
+~~~~~~~~~~~~~~~~~
+
+The capacitance on INP is measured in the same run with a current step on INP, less the RBL
+capacitance of sixteen cells (21.3 fF, ``RBL_CAP_F`` in ``vestile/cells/column.py``), once with SAE
+high after a decision and once with SAE low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SAE high (fF)
+     - SAE low (fF)
+   * - tt
+     - 5.38
+     - 30.87
+   * - ss_hot
+     - 5.58
+     - 28.93
+   * - ff_cold
+     - 5.19
+     - 32.38
+   * - fs_hot
+     - 5.79
+     - 34.35
+   * - sf_cold
+     - 5.40
+     - 20.77

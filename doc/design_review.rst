@@ -24,20 +24,20 @@ First review
      - open, ``vestile:size``
    * - R3
      - read access has nothing to measure for one data value
-     - the access bench at every corner for both data values, and a deck in which a stuck Q prints a figure above 4 ns
-     - open, ``col16:spec:read_access``
+     - the access bench at every corner for both data values, and a deck in which a stuck Q prints a figure above 4 ns; the SR latch of ``sense_latch``, which keeps Q while the comparator resets: ``tests/test_sense_latch.py::test_sr_latch_holds_q_through_reset`` (``tests/cases/sense_hold.sp`` at the five corners)
+     - the SR latch shown; the access bench open, ``col16:spec:read_access``
    * - R4
      - the two sized faults cannot fail their rows
      - the ``[[fault]]`` entries of ``signoff/col16.toml`` and the ``t_sae`` calculation checked against a simulation of the weak cell
-     - open, ``vestile:fault:half_width_pair`` and ``vestile:fault:narrow_read_pulldown``
+     - ``half_width_pair`` planted, with one input device at two of its four 0.5 um fingers, so every finger keeps a modelled width; it cannot turn a passing row into a failing one while ``sense_offset`` misses on the clean cell (section Sense amplifier offset), ``col16:faults:half_width_pair``; ``narrow_read_pulldown`` open, ``vestile:fault:narrow_read_pulldown``
    * - R5
      - primitives short at pattern and dummy edges; wrong width convention
      - width convention: LVS of the two-finger RA and RD of ``bitcell8t`` (``w`` total, ``nf=2``) in ``signoff run signoff/col16.toml``; patterns, ratios, finger counts, dummies and rings: every example of ``signoff/primitives.toml`` clean in DRC and LVS with sizes; unequal drains: ``tests/test_check.py`` (A larger, then B larger)
      - shown
    * - R6
      - the layout check fails the clean sense amplifier
-     - a ring around a pair with another device outside it passes and listed dummies pass (``tests/test_check.py``); ``deleted_ring`` and ``broken_centroid`` caught on ``sa_pair`` by ``signoff run signoff/primitives.toml``; ``vestile check sense_latch`` on the clean build
-     - shown on ``sa_pair`` and the test cases; the sense amplifier's part open until it is drawn, ``vestile:cell:sense_latch``
+     - a ring around a pair with another device outside it passes and listed dummies pass (``tests/test_check.py``); ``deleted_ring`` and ``broken_centroid`` caught on ``sa_pair`` by ``signoff run signoff/primitives.toml``; ``vestile check sense_latch`` on the clean build, in ``make check`` and in ``tests/test_sense_latch.py::test_layout_check_proves_every_device_of_the_clean_cell``; ``sense_deleted_ring`` and ``sense_broken_centroid`` caught by the faults check of ``signoff run signoff/col16.toml``
+     - shown
    * - R7
      - parallel sizing candidates share one report folder
      - a sizing test that runs two candidates at once
@@ -72,7 +72,7 @@ The first two were simulated on the extracted ``bitcell8t``, and both held for t
 
 * Case 1. ``signoff sim signoff/col16.toml review_rbl_droop`` reads a 1 from a cell that held 0 before it was written, so that its N1 is discharged, on a read bitline shared with fifteen cells that hold 0. In the run ``signoff sim signoff/col16.toml review_rbl_droop --corner tt,ss_hot,ff_cold,fs_hot,sf_cold`` on the redrawn cell, the bitline falls by 9.8 mV within 1 ns of the read word line and by 11.3 mV within 2 ns at ss_hot, the largest of the five corners (6.1 and 7.1 mV at ff_cold). With VREF at the unread high level less 30 mV and the access bench raising it by 30 mV for a read of 1, the sense amplifier would see its inputs the wrong way round by that much.
 * Case 2. ``signoff sim signoff/col16.toml review_write_pulse`` finds the shortest word-line pulse that writes the cell through ideal bitline drivers. On the redrawn cell it is 32 ps at tt, 43 ps at ss_hot, 49 ps at fs_hot, 22 ps at ff_cold and 19 ps at sf_cold. A pulse that just writes at tt is too short at fs_hot, before the drivers and the bitline's resistance and capacitance are added, so the pulse width must be a design value set at the slowest corner.
-* Case 3 concerns the sizing loop and the sense amplifier, neither of which is built, and was not simulated.
+* Case 3 concerns the sizing loop and the sense amplifier. The sense amplifier is built, and its part is answered in section Sense amplifier input and decision below. The sizing loop is not built.
 
 .. list-table::
    :header-rows: 1
@@ -92,8 +92,40 @@ The first two were simulated on the extracted ``bitcell8t``, and both held for t
      - held in simulation; not built yet, ``vestile:review2:write_timing``
    * - 3
      - The sizing loop drives INP from a floating RBL capacitance in its delay bench and constrains the swing at ``t_sae`` with the candidate's own input load. A member is marked signed off only after the access bench has passed with it in col16.
-     - the sizing tests and the final sign-off of the Pareto members
-     - not built yet, ``vestile:review2:sense_input_load``
+     - ``benches/decision.sp`` drives INP from a floating 21.3 fF, the extracted RBL of sixteen cells, and prints ``inp_cap_ff`` and ``inp_cap_reset_ff``, which ``tests/test_offset.py::test_input_capacitance_agrees_with_gate_area`` holds to the gate area behind the input switch; the sizing tests and the final sign-off of the Pareto members
+     - the sense amplifier's part shown, with the kickback it found mended by input switches; the sizing loop not built yet, ``vestile:review2:sense_input_load``
+
+Review of the column plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - id
+     - finding
+     - shown by
+     - state
+   * - R13
+     - sizing proposes input pairs that cannot be drawn
+     - sizing tests that draw every corner of the variable ranges and pass LVS on the smallest and largest
+     - open, ``vestile:size``
+   * - R14
+     - the CI smoke run of sizing finds no feasible candidate
+     - the smoke run in ``.ci/run`` with one feasible member and its time printed
+     - open, ``vestile:size``
+   * - R15
+     - read access does not respond to read current
+     - the ``narrow_read_pulldown`` fault failing ``spec:read_access`` through the weak-cell read, and the hand check of ``swing_mv``
+     - open, ``col16:spec:read_access``
+   * - R16
+     - the sizing run is over its budget
+     - the stage times of a timed ``vestile size sense --pop 8 --gen 3``
+     - open, ``vestile:size``
+   * - R17
+     - the layout check can pass a cell by having nothing to prove
+     - ``vestile check bitcell8t_2x2`` in ``make check``, which proves the 32 devices of its four placed cells on 40 gates; ``tests/test_check.py::test_manifest_without_devices_fails`` and ``test_tile_proves_every_placed_device``; ``vestile check sense_latch``, whose manifest is the union of its twelve pairs; ``vestile check col16``
+     - shown on the tile and on ``sense_latch``; col16 open, ``vestile:cell:col16``
 
 Bitcell write margin
 --------------------
@@ -189,3 +221,73 @@ Read current
 ``benches/read_current.sp`` gives the read port's current into RBL at VDD with RWL at VDD and Q at 0. The bitcell datasheet gives it nominal and under 40 mismatch samples at each corner, with the six-sigma-low current from which the column's ``t_sae`` will be set. ``tests/cases/read_discharge.sp`` is its second method. It discharges a capacitor on RBL through the port and takes the current from the slope, and the project's tests hold the two to each other at tt and fs_hot.
 
 The schematic and the extracted cell disagree by more than their wiring explains. In the runs ``signoff sim signoff/col16.toml read_current --corner fs_hot,tt`` with and without ``--schematic``, the extracted cell reads 34.7 uA at fs_hot and 55.1 uA at tt, and the schematic 44.6 and 59.7 uA. The schematic writes RA and RD as one device of two fingers (``w=0.84 nf=2``), and extraction gives each finger as a device of its own (``w=0.42``). Written that way, the schematic reads 36.8 uA at fs_hot and still 59.7 uA at tt, so at the skew corners the kit's model gives a two-finger device other parameters than two single fingers. Every sign-off figure comes from the extracted netlists and is not affected. A schematic run of a multi-finger device at fs or sf, which the sizing loop of the sense amplifier would make, is. The case is ``tests/test_read_current.py::test_schematic_fingers_read_as_single_devices``, kept as an expected failure and listed as ``vestile:misses:schematic_fingers``.
+
+Sense amplifier offset
+----------------------
+
+``sense_latch`` is a StrongARM latch whose input pair is the user's ``diff_pair(w=2, l=0.5, nf=4, pattern="ABBA", dummies=1, ring="ptap")``, followed by an SR latch of two NAND gates. The row ``sense_offset`` holds abs(mean) + 3 sigma of 40 mismatch samples to 30 mV at every corner, after extraction. With the user's pair it is not met, and no size of the rest of the amplifier meets it.
+
+The pair alone decides this. The kit models the threshold mismatch of each device instance from its own width and length, with a term that grows for narrow and short devices, and extraction writes each of the pair's fingers as a device of its own, 0.5 um by 0.5 um. The bench ``tests/cases/pair_mismatch.sp`` puts the extracted ``sa_pair``, the same drawing as the amplifier's pair, at the reference common mode with 100 uA in its tail. In the run ``signoff sim signoff/primitives.toml pair_mismatch --corner tt --samples 40`` its offset has a sigma of 8.51 mV, so 3 sigma of the pair alone is 25.5 mV of the 30 mV. The latch, the resets and the SR latch add to that, and the latch adds most at cold corners, where it regenerates slowest.
+
+Every attempt below was drawn by the cell generator, checked and extracted by signoff, and measured with ``.venv/bin/python benches/sense_study.py NAME SIZE=VALUE ...``, which runs the offset bench with 40 samples at all five corners and the decision bench at ss_hot, with VREF at 1.1387 V. The sizes not named are those of the cell as drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - sizes
+     - worst abs(mean) + 3 sigma (mV)
+     - sigma (mV)
+     - decision at ss_hot, rise / fall (ns)
+     - state
+   * - 1
+     - resets 4 / 1 um (``reset_xy_l=1 reset_out_l=1``)
+     - 32.26 at sf_cold
+     - 9.63 to 9.70
+     - 2.30 / 2.76
+     - rejected: the long resets lift X, Y, ON and OP above VDD as SAE rises, which lengthens the integration and gives the lowest offset, but they are too weak to reset the comparator; ``tests/cases/sense_hold.sp`` at tt found ON at 0.95 V 5.5 ns after SAE fell, and the next decision wrong
+   * - 2
+     - resets 4 / 0.3 um (``reset_xy_l=0.3 reset_out_l=0.3``)
+     - 40.64 at sf_cold
+     - 11.8 to 12.0
+     - 2.23 / 2.62
+     - rejected, offset
+   * - 3
+     - resets 4 / 0.15 um, the cell as drawn
+     - 37.27 at sf_cold
+     - 10.20 to 10.34
+     - 2.25 / 2.61
+     - drawn; resets within the hold bench at every corner
+   * - 4
+     - input pair ``w=4`` (``pair_w=4``), four fingers of 1 um, with the rest as drawn
+     - 21.70 at tt
+     - 5.49 to 5.72
+     - 1.74 / 2.11
+     - meets the row with 8.3 mV to spare, but is not the user's pair
+
+At the corner crossings the cell as drawn misses the row as well, from 33.85 mV at fs_cold to 39.98 mV at sf_hot (``make crossings``, page Corner crossings of bitcell8t and sense_latch), and the hot crossings are the worst. The team's goal of 15 mV is not met by any attempt with the user's pair, whose own 3 sigma is already above it. A pair of four 1 um fingers meets the row, decides faster and makes the cell no taller. The cell keeps the user's pair, and the choice of pair is left to the sizing loop, whose ranges hold it. The row stands in ``signoff/pending`` as ``col16:spec:sense_offset`` with the figure of the cell as drawn, and the goal as ``vestile:goals:sense_offset_15mv``.
+
+The fault ``half_width_pair`` takes one input device down to two of its four fingers. In the faults check of ``signoff run signoff/col16.toml`` the planted cell gave abs(mean) + 3 sigma of 262.6 mV at ss_hot, with every sample inside the offset bench's bracket of 256 mV, so the fault shows plainly in the figure. It cannot turn a passing row into a failing one while the clean cell misses, so signoff reports that it can catch nothing, and it stands as ``col16:faults:half_width_pair``.
+
+Layout symmetry
+~~~~~~~~~~~~~~~
+
+The first drawings had a systematic offset after extraction that the schematic did not have, because the StrongARM latch answers to a difference of a fraction of a femtofarad between its two halves. These were found and mended, each from the extracted netlist of ``signoff extract signoff/col16.toml sense_latch`` and a nominal run of the offset bench at tt:
+
+* The dummies of the comparator's n-channel cross pair sat on X only, at both ends of an ABBA row. The pair is drawn ``ABBABAAB``, which starts on A and ends on B, so X and Y each take one dummy and the same source diffusion. The primitive's end dummies then tied their gate pads across the wire of the row-end node of B and shorted Y to VSS, which LVS found. The pads now go to the side away from that wire, and ``crosspair_nf8`` in ``signoff/primitives.toml`` is the case.
+* The NAND gates loaded ON and OP by a gate capacitance that depended on the value the SR latch held, which moved the threshold by 22 to 25 mV with the latch's state. The comparator outputs now drive the lower n-channel devices, whose sources are on VSS, and the hysteresis is under 1.5 mV at every corner.
+* The metal 3 lines of the two halves had different neighbours. The lines are now symmetric about the cell's centre, each mirrored pair of the comparator takes mirrored lines, and the pairs are mirrored so that each net's tracks lie on the side of its line. The mean of the 40 samples at tt fell from 59.5 to 2.2 mV, and a nominal run then gave 5.25 mV.
+* The common source of the input pair had a track on one side only, beside the drain track of Y, so TAIL coupled 1.89 fF into Y and 0.49 fF into X. The primitives now take a shared source to both sides of the row. The coupling is now 2.0 and 1.76 fF, and the nominal offset at tt fell from 5.0 to 0.25 mV.
+
+With the short resets of the cell as drawn the nominal offset after extraction is 4.75 mV at tt and 5.25 mV at sf_cold, and the mean of the 40 samples is 5.7 to 6.4 mV at the five corners of the sign-off run. The extracted wiring still gives ON 0.8 fF more than OP, which has not been traced to a shape. With the long resets of attempt 1 the mean was 2.9 mV.
+
+Sense amplifier input and decision
+----------------------------------
+
+In the first drawing INP was the gate of the input device. With INP floating on the 21.3 fF of a sixteen-cell bitline, firing SAE drew the channel charge of the input device and its Miller charge from the bitline, and INP fell by 220 mV within 3 ns at ss_hot. The decision bench found no input up to its bracket of 256 mV that resolved in both directions, at any VREF from 0.7 to 1.0 V. Two PMOS input switches on SAE now join INP and INN to the gates of the pair, GP and GN, while SAE is low, and open when it rises. Each gate has an equal hold capacitor, an n-channel device of 4 by 0.6 um, so the charge that the pair takes when the tail turns on comes from the two hold capacitors alike, and the bitline sees none of it. The cost is the load on the bitline while SAE is low, 28.9 fF at ss_hot (``inp_cap_reset_ff``), which is more than the bitline itself and lowers the swing that the read cell develops. With SAE high INP sees 5.6 fF (``inp_cap_ff``), mostly its own wire.
+
+The second method of the offset is ``tests/cases/offset_ramp.sp``, a slow ramp of INP with SAE fired every 40 ns. On the samples of ``tests/test_offset.py::test_ramp_agrees_with_bisection`` at tt it reads 1 to 1.75 mV below the bisection (-5.5 against -4.0, 5.0 against 6.0 and 9.5 against 11.25 mV), because the ramp resets the comparator for 28 ns between decisions and the bisection starts every step from the operating point. The ramp first took SAE high for 3 ns only, which left decisions within a few mV of the threshold unfinished and read a hysteresis of 5 mV that the bisection did not see. It now keeps SAE high for the bisection's window of 12 ns.
+
+The decision window runs from SAE at half VDD to Q at 90% or 10% of VDD. Q falls only after QB has risen through the second NAND gate, so at ss_hot Q falls 2.6 to 2.8 ns after SAE for an input of 50 mV. With a window of 3 ns, the overdrive that resolved both directions grew faster than VREF fell: ``signoff sim signoff/col16.toml decision --corner ss_hot`` printed ``vod_mv`` 58, 72.5 and 91 at VREF 1.1137, 1.0987 and 1.0887 V, so no VREF met VREF = H - 30 mV - V_od. With a window of 3.5 ns it printed 15, 15.5 and 16 mV at VREF 1.1387, 1.1287 and 1.1187 V. V_od is therefore 20 mV, and VREF is 1.188683 - 0.030 - 0.020 = 1.138683 V, with H from ``review_rbl_droop`` at ss_hot (second review, case 1). These values are written once in ``vestile/cells/column.py``.
+
+A decision window of 3.5 ns leaves little of the 4 ns read access for the bitline, so ``read_access`` is at risk. In the run ``signoff sim signoff/col16.toml decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --out build/characterise/decision/nominal``, which ``make characterise`` makes, ``delay_ps`` for an input of 50 mV, the slower of the two directions, is 2.08 ns at tt, 2.61 ns at ss_hot, 1.68 ns at ff_cold, 2.06 ns at fs_hot and 2.88 ns at sf_cold. The wider pair of attempt 4 decides 0.6 ns faster at ss_hot.

@@ -13,7 +13,8 @@ CASE = ROOT / "tests" / "cases" / "crossings_run"
 CONFIG = ROOT / "signoff" / "crossings.toml"
 TITLES = {"hold_snm": "Hold static noise margin (mV)", "write_trip": "Write trip, WWL voltage (V)",
           "write_trip_mismatch": "Write trip under mismatch, abs(mean) + 3 sigma of 40 samples (V)",
-          "leakage": "Standby leakage (pA, stretch)", "retention": "Data retention voltage (V, stretch)"}
+          "leakage": "Standby leakage (pA, stretch)", "retention": "Data retention voltage (V, stretch)",
+          "sense_offset": "Sense amplifier input offset, abs(mean) + 3 sigma of 40 samples (mV)"}
 
 
 @pytest.fixture
@@ -210,8 +211,9 @@ def test_every_sample_row_shows_its_worst_sample(run, tmp_path, trips):
     head, row = text.split('name = "write_trip_mismatch"\n', 1)
     corners = row[row.index("corners = "):].split("\n", 1)[0]
     row = row.replace(corners, 'corners = ["fs_cold"]', 1)
-    config.write_text((head + 'name = "write_trip_mismatch"\n' + row)
-                      .replace('samples = 40\nstatistic = "3sigma"\n', "samples = 3\n"))
+    row, rest = row.split("[[spec]]", 1)
+    row = row.replace('samples = 40\nstatistic = "3sigma"\n', "samples = 3\n")
+    config.write_text(head + 'name = "write_trip_mismatch"\n' + row + "[[spec]]" + rest)
     path = values_path(run)
     lines = [line for line in path.read_text().splitlines() if not line.startswith("write_trip_mismatch,")]
     lines += [f"write_trip_mismatch,fs_cold sample {index},{trip},V,layout" for index, trip in enumerate(trips, 1)]

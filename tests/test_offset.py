@@ -275,19 +275,34 @@ def signoff_sim(tmp_path, config, bench, *options):
     return folder, seconds
 
 
+# Samples are drawn until some have an offset that a sign error or a factor
+# of 2 would move by more than the comparisons allow
+SAMPLES = 4
+CLEAR_MV = 3
+
+
+def clear_samples(folder):
+    """The samples of a run of the offset bench whose offset is at least CLEAR_MV from zero."""
+    found = [f"tt_sample_{index}" for index in range(1, SAMPLES + 1)
+             if abs(offset_mv(folder / f"tt_sample_{index}")) > CLEAR_MV]
+    print(f"samples with an offset over {CLEAR_MV} mV: {', '.join(found) or 'none'}")
+    assert found, f"none of the {SAMPLES} samples has an offset over {CLEAR_MV} mV"
+    return found
+
+
 def test_swapped_inputs_flip_the_sign_of_a_mismatch_sample(tmp_path):
     swapped = tmp_path / "offset_swapped.sp"
     swapped.write_text(deck_text(OFFSET, swap=True))
     config, options = sense_config(tmp_path, {"offset_swapped": swapped})
-    straight, seconds = signoff_sim(tmp_path, config, "offset", "--corner", "tt", "--samples", "2", "-j", "2",
-                                    *options)
-    print(f"2 samples in {seconds:.1f} s with 2 workers")
-    mirrored, _ = signoff_sim(tmp_path, config, "offset_swapped", "--corner", "tt", "--samples", "2", "-j", "2",
-                              *options)
-    for sample in ("tt_sample_1", "tt_sample_2"):
+    straight, seconds = signoff_sim(tmp_path, config, "offset", "--corner", "tt", "--samples", str(SAMPLES),
+                                    "-j", "2", *options)
+    print(f"{SAMPLES} samples in {seconds:.1f} s with 2 workers")
+    mirrored, _ = signoff_sim(tmp_path, config, "offset_swapped", "--corner", "tt", "--samples", str(SAMPLES),
+                              "-j", "2", *options)
+    for sample in clear_samples(straight):
         value, opposite = offset_mv(straight / sample), offset_mv(mirrored / sample)
         print(f"{sample}: {value} mV, swapped {opposite} mV")
-        assert 1 < abs(value) < 1000
+        assert abs(value) < 1000
         assert value * opposite < 0
 
         # The flip sits at a common mode half the offset away from VREF, on the
@@ -297,17 +312,22 @@ def test_swapped_inputs_flip_the_sign_of_a_mismatch_sample(tmp_path):
 
 def test_ramp_agrees_with_bisection(tmp_path):
     config, options = sense_config(tmp_path)
-    bisection, _ = signoff_sim(tmp_path, config, "offset", "--corner", "tt", "--samples", "2", "-j", "2", *options)
-    ramp, _ = signoff_sim(tmp_path, config, "offset_ramp", "--corner", "tt", "--samples", "2", "-j", "2", *options)
-    for sample in ("tt_sample_1", "tt_sample_2"):
+    bisection, _ = signoff_sim(tmp_path, config, "offset", "--corner", "tt", "--samples", str(SAMPLES), "-j", "2",
+                               *options)
+    ramp, _ = signoff_sim(tmp_path, config, "offset_ramp", "--corner", "tt", "--samples", str(SAMPLES), "-j", "2",
+                          *options)
+    for sample in clear_samples(bisection):
         searched = offset_mv(bisection / sample)
         ramped = figures(ramp / sample, "ramp_offset_mv", "ramp_hysteresis_mv")
         print(f"{sample}: bisection {searched} mV, hysteresis {figure_in(bisection / sample, 'hysteresis_mv')} mV; "
               f"ramp {ramped}")
 
-        # 1 mV and 5% catch a sign error or a factor of 2 of any offset above 3 mV
-        assert abs(searched) > 3
-        assert ramped["ramp_offset_mv"] == pytest.approx(searched, abs=1.0 + 0.05 * abs(searched))
+        # The ramp resets for 28 ns between decisions and the bisection starts
+        # each step from the operating point, which moved the threshold by up
+        # to 1.5 mV at tt; 0.5 mV and 25% still catch a sign error or a factor
+        # of 2 of any offset above 3 mV
+        assert abs(searched) > CLEAR_MV
+        assert ramped["ramp_offset_mv"] == pytest.approx(searched, abs=0.5 + 0.25 * abs(searched))
 
 
 def gate_capacitance_per_area():

@@ -1,19 +1,24 @@
 * Input offset of sense_latch from a slow ramp of INP through VREF
 
-* INP ramps from VREF - span to VREF + span and back while SAE fires once a
-* period, so each decision sees an input one step above or below the last.
-* Q starts low. The rise of Q on the way up gives the threshold from a held
-* 0 and its fall on the way down the threshold from a held 1.
+* INP ramps from VREF - span to VREF + span while SAE fires once a period,
+* so each decision sees an input one step above the last, and then from
+* VREF + span down in a second run. Q starts low on the way up and high on
+* the way down. The last rise of Q on the way up gives the threshold from a
+* held 0, and its last fall on the way down the threshold from a held 1.
+* The last edge is taken because a decision within a fraction of a mV of
+* the threshold can pulse Q before it settles.
 .param span=128m
 
-* SAE is low for most of the period, because the prototype's reset took
-* longer than 3 ns and a period of 4 or 6 ns kept the old decision
+* SAE stays high as long as the bisection's window, because a decision
+* within a few mV of the threshold, above all a falling one, can take
+* longer than 3 ns, and low long enough to reset
 .param period=40n
-.param sae_high=3n
+.param sae_high=12n
 .param step=0.5m
 .param fire_at=1n
 .param edge=20p
 .param ramp_time={2 * span * period / step}
+.param direction=1
 .csparam span={span}
 .csparam period={period}
 .csparam step={step}
@@ -23,24 +28,30 @@
 
 Vdd vdd 0 {vdd}
 Vinn inn 0 {vref}
-Vinp inp 0 pwl(0 {vref - span} {ramp_time} {vref + span} {2 * ramp_time} {vref - span})
+Vinp inp 0 pwl(0 {vref - direction * span} {ramp_time} {vref + direction * span})
 Vsae sae 0 pulse(0 {vdd} {fire_at} {edge} {edge} {sae_high} {period})
 Xsense inp inn sae q qb vdd 0 sense_latch
-.ic v(q)=0 v(qb)={vdd}
+.ic v(q)={(1 - direction) / 2 * vdd} v(qb)={(1 + direction) / 2 * vdd}
 
-.tran 1n {2 * ramp_time}
+.tran 1n {ramp_time}
 
 .control
 save v(q)
 run
-meas tran up when v(q)=$&half_level rise=1 > /dev/null
-meas tran down when v(q)=$&half_level fall=1 > /dev/null
+meas tran up when v(q)=$&half_level rise=last > /dev/null
+set up = "$&up"
+destroy all
+alterparam direction=-1
+reset
+run
+meas tran down when v(q)=$&half_level fall=last > /dev/null
+let up = $up
 
 * find the SAE edge of each flip and the input at that edge
 let up_edge = fire_at + floor((up - fire_at) / period) * period
 let down_edge = fire_at + floor((down - fire_at) / period) * period
 let up_input = step * (up_edge / period) - span
-let down_input = span - step * ((down_edge - ramp_time) / period)
+let down_input = span - step * (down_edge / period)
 
 * The threshold lies between the input of the flip and that of the step
 * before it

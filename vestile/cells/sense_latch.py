@@ -4,14 +4,14 @@ from dataclasses import dataclass, fields
 
 from vestile import primitives
 from vestile.cells.base import Built
+from vestile.cells.bitcell8t import bitcell8t
 from vestile.layout.manifest import union
 from vestile.layout.shapes import Canvas, Rect
 from vestile.netlist import Device, subckt
-from vestile.tech.sky130 import NFET, PFET, rule, snap
+from vestile.tech.sky130 import rule, snap
 
 PORTS = ["INP", "INN", "SAE", "Q", "QB", "VDD", "VSS"]
 INTERNAL = ["GP", "GN", "X", "Y", "TAIL", "ON", "OP", "NQ", "NQB"]
-COLUMN_PITCH = 2.375
 COLUMNS = 2
 GAP = 0.4
 
@@ -77,9 +77,11 @@ def _blocks(sizes: Sizes, kit: str = "sky130") -> list[Block]:
         Block("CAP_", primitives.pair(cross, s.hold_w, s.hold_l, s.hold_nf, "ABBA", 1, "ptap",
                                       name="sense_hold", kit=kit),
               {"DA": "VSS", "GA": "GN", "SA": "VSS", "DB": "VSS", "GB": "GP", "SB": "VSS", "VSS": "VSS"}),
-        Block("IN_", primitives.diff_pair(s.pair_w, s.pair_l, s.pair_nf, "ABBA", 1, "ptap", name="sense_pair", kit=kit),
+        Block("IN_", primitives.diff_pair(s.pair_w, s.pair_l, s.pair_nf, "ABBA", 1, "ptap", name="sense_pair",
+                                          kit=kit),
               {"DA": "X", "DB": "Y", "GA": "GP", "GB": "GN", "S": "TAIL", "VSS": "VSS"}, True),
-        Block("TAIL_", primitives.diff_pair(s.tail_w, s.tail_l, s.tail_nf, "ABBA", 1, "ptap", name="sense_tail", kit=kit),
+        Block("TAIL_", primitives.diff_pair(s.tail_w, s.tail_l, s.tail_nf, "ABBA", 1, "ptap", name="sense_tail",
+                                            kit=kit),
               {"DA": "TAIL", "DB": "TAIL", "GA": "SAE", "GB": "SAE", "S": "VSS", "VSS": "VSS"}),
         # The row starts on A and ends on B, so each source takes one dummy
         # and the same source diffusion, and X and Y carry equal capacitance.
@@ -217,7 +219,7 @@ def _jog_heights(groups: list, pitch: float, apart: float) -> list | None:
 
 def draw(sizes: Sizes = Sizes(), kit: str = "sky130"):
     blocks = _blocks(sizes, kit)
-    width = snap(COLUMNS * COLUMN_PITCH)
+    width = snap(COLUMNS * bitcell8t().manifest["pitch_um"][0])
     canvas = Canvas("sense_latch")
 
     # metal 3 lines and the landings of the vias that reach them
@@ -228,7 +230,8 @@ def draw(sizes: Sizes = Sizes(), kit: str = "sky130"):
     if centre - 3 * line_pitch - edge < -1e-9:
         raise ValueError(f"sense_latch: seven metal 3 lines do not fit the {width:.3f} um slot")
     landing = max(rule("via.1a") / 2 + rule("met2.4"), rule("via2.1a") / 2 + rule("via2.4"))
-    # Jogs of different nets on one line keep the line ends met3.2 apart
+    # Jogs keep met2.2 apart, and jogs of two nets on one line keep the
+    # ends of their pieces of line met3.2 apart
     jog_pitch = snap(2 * landing + rule("met2.2"))
     apart = snap(line_width + rule("met3.2"))
 

@@ -13,8 +13,8 @@ CROSSINGS = ["ss_cold", "ff_hot_slow_wires", "ss_hot_fast_wires", "fs_cold", "sf
 INTRODUCTION = [
     "The five corners of the specification (tt, ss_hot, ff_cold, fs_hot and sf_cold) tie each process",
     "to one temperature and one wire corner. A crossing is a combination that the specification's",
-    "ranges allow but that those five corners miss. Before the corners of the bitcell count as closed,",
-    "its benches are run once at every crossing, outside CI. ss_cold keeps the slow process and the",
+    "ranges allow but that those five corners miss. Before the corners of the bitcell and the sense",
+    "amplifier count as closed, their benches are run once at every crossing, outside CI. ss_cold keeps the slow process and the",
     "slow wires of ss_hot but turns the temperature to -40 C. ff_hot_slow_wires and ss_hot_fast_wires",
     "pair each device speed with the opposite wires at 85 C. fs_cold and sf_hot run each skew at the",
     "other temperature with nominal wires (in this kit, section fs slows the NMOS and speeds up the",
@@ -22,7 +22,7 @@ INTRODUCTION = [
     "fs_hot_1v08 take the fast process and the weak-write process at 85 C down to 1.08 V with nominal",
     "wires. They are run for the datasheet only, because the specification fixes the supply at 1.2 V.",
     "Note that a wire corner (res and cap) selects the kit's resistor and capacitor models only. The",
-    "extracted wires of the cell are the same netlist at every corner.",
+    "extracted wires of each cell are the same netlist at every corner.",
 ]
 
 
@@ -246,8 +246,8 @@ def render(root: Path, folder: Path, config_path: Path) -> str:
     run = (f"``signoff run signoff/{name}.toml`` (signoff {report['version']}, verdict {report['verdict']}, "
            f"{stamp}, commit {commit(root)})")
     lines = [
-        "Corner crossings of bitcell8t",
-        "=============================",
+        "Corner crossings of bitcell8t and sense_latch",
+        "=============================================",
         "",
         ".. This file is written by ``vestile crossings`` after ``make crossings``; edit the generator, not the file.",
         "",

@@ -41,11 +41,20 @@ Each file is written to a temporary name in its folder and moved into place once
 | `make venv` | creates `.venv` and installs vestile with its test tools, once |
 | `make build` | runs `vestile build` |
 | `make signoff` | builds, then runs `signoff run signoff/col16.toml` |
-| `make crossings` | builds, runs `signoff run signoff/crossings.toml -j 2` on the bitcell at the corner crossings, and writes `doc/crossings.rst` from that run with `vestile crossings` |
+| `make crossings` | builds, runs `signoff run signoff/crossings.toml -j 2` on the bitcell and the sense amplifier at the corner crossings, and writes `doc/crossings.rst` from that run with `vestile crossings` |
 | `make characterise` | builds, then runs with `signoff sim` the `leakage` and `decision` benches nominal at every corner, and the `read_current` and `writetrip` benches with 40 mismatch samples and a nominal run at every corner, into `build/characterise/BENCH/CORNER` and `build/characterise/BENCH/nominal`, which `vestile datasheet` reads |
 | `make check` | builds, then runs `vestile check --all` |
 | `make test` | runs `make check`, then `pytest -q tests` |
 | `make clean` | removes `build/` and the Python caches, and keeps `.venv` |
+
+## Studies
+
+Two scripts draw a cell at other sizes into `build/study/NAME`, check and extract it with signoff, and run its benches there, so that the build and its sign-off run are left alone. Run them from the project's root after `make venv`.
+
+| script | what it runs |
+|---|---|
+| `python3 benches/sizes_study.py NAME --pull-up 0.42 ...` | the write trip of `bitcell8t` at fs_hot, at the fs_cold crossing and under 40 mismatch samples |
+| `.venv/bin/python benches/sense_study.py NAME reset_xy_l=1 ...` | the offset of `sense_latch` under 40 mismatch samples at every corner and its decision bench at ss_hot, with any size of `vestile.cells.sense_latch.Sizes` given as NAME=VALUE (`--benches decision` runs the decision bench alone) |
 
 ## Datasheet
 

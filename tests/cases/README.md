@@ -11,6 +11,6 @@
 | `read_discharge.sp` | the cells of `benches/read_current.sp` with RBL on a capacitor charged to VDD (100 and 200 fF for the read, 10 and 20 fF for the leakage), whose C dV/dt over the first 50 mV or 10 mV must give the bench's read current and leakage | written for the tests |
 | `sa_pair_source_r.spice` | the `sa_pair` schematic with 20 ohm in series with the source of A, whose offset the match bench must give as I_A R (1 + gmbs/gm) | written for the tests |
 | `check_cases.py` | writes the GDS and manifest of small synthetic pairs, rings and two-instance cells, each drawn to pass or to fail one rule of `vestile check`, into `ROOT/gds` and `ROOT/manifest` (`python tests/cases/check_cases.py ROOT [NAME ...]`) | written for the tests |
-| `crossings_run/` | a run folder of `signoff run signoff/crossings.toml` with made-up figures (`report.json`, `spec/values.csv`) and `table.rst`, the table that `vestile crossings` must write from it | written for the tests |
+| `crossings_run/` | a run folder of `signoff run signoff/crossings.toml` with made-up figures for the bitcell's rows and the `sense_offset` lines of the crossings run of this issue (`report.json`, `spec/values.csv`), and `table.rst`, the table that `vestile crossings` must write from it, checked by reading each line | written for the tests |
 | `ideal_sense_latch.spice` | a behavioural `sense_latch` whose offset, hysteresis, rise and fall time constants, output swing and input capacitance are parameters, so that the offset and decision benches must return known values; a test of the benches, not a cell | written for the tests |
 | `offset_ramp.sp` | the second method for the offset, which ramps INP slowly through VREF and back while SAE fires once every 40 ns, and prints the mean and half difference of the two flips. It is the bench `offset_ramp` of `signoff/col16.toml`, whose samples share their seeds with those of `offset` | written for the tests |
