@@ -20,7 +20,7 @@ Figures at each crossing
 ------------------------
 
 Every figure comes from the extracted cells (Magic, R and C) simulated by the project's benches
-in the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict FAIL, 2026-12-25 11:56 UTC, commit 0081b87 with uncommitted changes).
+in the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 13:13 UTC, commit a74c322).
 You make the run and this page with ``make crossings``, which runs ``signoff run signoff/crossings.toml -j 2``
 and then ``vestile crossings`` on its folder.
 

@@ -6,7 +6,7 @@ bitcell8t datasheet
 ``bitcell8t`` is an 8T cell: a 6T storage latch with a two-transistor read port (RA on RWL in series
 with RD on QB), drawn under the kit's logic rules. Reading never disturbs the storage nodes. Every
 figure below comes from the extracted cell (Magic, R and C) simulated by the project's benches in
-the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict FAIL, 2026-12-25 11:49 UTC, commit 0081b87 with uncommitted changes, sources b6f07cdedecb).
+the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 12:53 UTC, commit a74c322, sources 96b96667c1d6).
 
 Size
 ----
@@ -375,8 +375,22 @@ Even if all fifteen leaked as much as the greatest sample of any corner, they wo
 Low supply
 ----------
 
-The figures at 1.08 V are not given, because no crossings run was found in build/signoff/crossings.
-``make crossings`` makes that run.
+The specification fixes the supply at 1.2 V, so the figures at 1.08 V bind nothing. They come from
+the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 13:13 UTC), made by ``make crossings``, on the extracted cell with
+nominal wires at 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff, 85 C, 1.08 V
+     - fs, 85 C, 1.08 V
+   * - Hold static noise margin (mV)
+     - 452
+     - 426
+   * - Write trip, WWL voltage (V)
+     - 0.738
+     - 0.832
 
 Butterfly curves
 ----------------
@@ -404,7 +418,7 @@ The offset is the input, INP less INN with INN at VREF, above which Q resolves h
 ``offset`` finds it by bisection, once with Q held low and once with Q held high before SAE
 rises, and gives the mean of the two thresholds. A positive offset means that INP must exceed
 INN by that much. The figures come from 40 mismatch samples at each corner of the run
-``signoff run signoff/col16.toml`` (signoff 1.6c, verdict FAIL, 2026-12-25 11:49 UTC, commit 0081b87 with uncommitted changes, sources b6f07cdedecb).
+``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 12:53 UTC, commit a74c322, sources 96b96667c1d6).
 The sigma is the sample standard deviation (n - 1), and the worst sample is the one of
 greatest absolute value, with its sign. The row ``sense_offset`` holds abs(mean) + 3 sigma to
 at most 30 mV at every corner.
