@@ -16,8 +16,8 @@ First review
      - state
    * - R1
      - CI over 60 minutes on two cores
-     - ``.ci/run`` prints each stage's time; one run of it pinned to two cores (``taskset -c 0,1``) is recorded in the closing note of the bitcell issue
-     - shown for the cells built so far; CI runs ``col16.toml`` and ``primitives.toml``, and ``sense.toml`` is left to the sizing smoke run, so the bound is measured again as cells are added
+     - ``.ci/run`` prints each stage's time; one run of it pinned to two cores (``taskset -c 0,1``) is recorded in the closing note of each issue that adds to CI, the bitcell's and the sense amplifier's
+     - shown for the cells built so far; with the sense amplifier's offset row and its fault, ``.ci/run`` took 21.5 minutes on eight cores, most of it in those 400 offset runs; CI runs ``col16.toml`` and ``primitives.toml``, and ``sense.toml`` is left to the sizing smoke run, so the bound is measured again as cells are added
    * - R2
      - sizing run over its budget
      - the sizing issue's timed run of ``vestile size sense --pop 8 --gen 3``
