@@ -1,51 +1,23 @@
 """Offset and decision of sense_latch drawn at other sizes"""
 
 import argparse
-import subprocess
 import sys
 from dataclasses import fields, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from vestile.build import write_builds  # noqa: E402
 from vestile.cells import column  # noqa: E402
 from vestile.cells.bitcell8t import bitcell8t, bitcell8t_array  # noqa: E402
 from vestile.cells.sense_latch import Sizes, sense_latch  # noqa: E402
+from sizes_study import run, scratch_config  # noqa: E402
 
 CORNERS = "tt,ss_hot,ff_cold,fs_hot,sf_cold"
-
-
-def scratch_config(folder: Path, name: str) -> Path:
-    """signoff/col16.toml with its layout, schematic and column values pointed at `folder`.
-
-    The copy is named sense_study_NAME, so that signoff keeps its run in
-    build/signoff/sense_study_NAME and leaves the run of col16 alone.
-    """
-    config = (ROOT / "signoff" / "col16.toml").read_text()
-    for line, moved in (('layout = "build/gds/{cell}.gds"', f'layout = "{folder}/gds/{{cell}}.gds"'),
-                        ('schematic = "build/spice/{cell}.spice"', f'schematic = "{folder}/spice/{{cell}}.spice"'),
-                        ('include = ["build/spice/column.spice"]', f'include = ["{folder}/spice/column.spice"]')):
-        if line not in config:
-            raise SystemExit(f"sense_study: signoff/col16.toml has no line {line}")
-        config = config.replace(line, moved)
-    path = folder / f"sense_study_{name}.toml"
-    path.write_text(config)
-    return path
-
-
-def run(command: list[str], keep) -> bool:
-    print("$ " + " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    for line in result.stdout.splitlines():
-        if keep(line):
-            print("  " + line, flush=True)
-    if result.returncode not in (0, 1):
-        print(result.stderr[-2000:], file=sys.stderr)
-        print(f"sense_study: exit status {result.returncode}", file=sys.stderr)
-        return False
-    return True
+# signoff exits 1 when a row misses, which a study of other sizes is there to show
+MISSED = (0, 1)
 
 
 def sizes_from(pairs: list[str]) -> Sizes:
@@ -84,20 +56,20 @@ def main() -> int:
     print(f"sense_study {args.name}: slot {built.manifest['slot']}", flush=True)
     cells = [built, bitcell8t(), bitcell8t(open_loop=True), bitcell8t_array(2, 2)]
     write_builds(cells, folder, {"spice/column.spice": column.spice()})
-    config = scratch_config(folder, args.name)
+    config = scratch_config(folder, args.name, "sense_study", column=True)
     ok = run(["signoff", "run", str(config), "--only", "drc,lvs,pex", "-j", args.jobs],
-             lambda line: line.startswith(("PASS", "FAIL", "SIGNOFF", "figures", "        fail")))
+             lambda line: line.startswith(("PASS", "FAIL", "SIGNOFF", "figures", "        fail")), MISSED)
 
     # offset under mismatch at every corner, and the decision at ss_hot
     benches = args.benches.split(",")
     if "offset" in benches:
         ok = run(["signoff", "sim", str(config), "offset", "--corner", args.corners,
                   "--out", str(folder / "offset"), "-j", args.jobs],
-                 lambda line: line.startswith(("offset", "row"))) and ok
+                 lambda line: line.startswith(("offset", "row")), MISSED) and ok
     if "decision" in benches:
         ok = run(["signoff", "sim", str(config), "decision", "--corner", "ss_hot",
                   "--out", str(folder / "decision"), "-j", args.jobs],
-                 lambda line: line.startswith("decision")) and ok
+                 lambda line: line.startswith("decision"), MISSED) and ok
     return 0 if ok else 1
 
 

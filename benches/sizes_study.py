@@ -12,33 +12,41 @@ from vestile.build import write_builds  # noqa: E402
 from vestile.cells.bitcell8t import Sizes, bitcell8t, bitcell8t_array  # noqa: E402
 
 
-def scratch_config(folder: Path, name: str) -> Path:
-    """signoff/col16.toml with its layout and schematic pointed at `folder`.
+def scratch_config(folder: Path, name: str, prefix: str = "study", column: bool = False) -> Path:
+    """signoff/col16.toml with its layout and schematic, and with `column` its column values, pointed at `folder`.
 
-    The copy is named study_NAME, so that signoff keeps its run in
-    build/signoff/study_NAME and leaves the run of col16 alone.
+    The copy is named PREFIX_NAME, so that signoff keeps its run in
+    build/signoff/PREFIX_NAME and leaves the run of col16 alone.
     """
     config = (ROOT / "signoff" / "col16.toml").read_text()
-    for key, pattern in (("layout", "gds/{cell}.gds"), ("schematic", "spice/{cell}.spice")):
-        line = f'{key} = "build/{pattern}"'
+    moves = [('layout = "build/gds/{cell}.gds"', f'layout = "{folder}/gds/{{cell}}.gds"'),
+             ('schematic = "build/spice/{cell}.spice"', f'schematic = "{folder}/spice/{{cell}}.spice"')]
+    if column:
+        moves.append(('include = ["build/spice/column.spice"]', f'include = ["{folder}/spice/column.spice"]'))
+    for line, moved in moves:
         if line not in config:
-            raise SystemExit(f"sizes_study: signoff/col16.toml has no line {line}")
-        config = config.replace(line, f'{key} = "{folder}/{pattern}"')
-    path = folder / f"study_{name}.toml"
+            raise SystemExit(f"{prefix}: signoff/col16.toml has no line {line}")
+        config = config.replace(line, moved)
+    path = folder / f"{prefix}_{name}.toml"
     path.write_text(config)
     return path
 
 
-def run(command: list[str], keep) -> bool:
+def run(command: list[str], keep, accepted=(0,)) -> bool:
+    """Run a command from the project's root and print the lines of its output that `keep` takes.
+
+    An exit status outside `accepted` prints the end of its errors and gives False.
+    """
     print("$ " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     for line in result.stdout.splitlines():
         if keep(line):
-            print("  " + line)
-    if result.returncode != 0:
+            print("  " + line, flush=True)
+    if result.returncode not in accepted:
         print(result.stderr[-2000:], file=sys.stderr)
-        print(f"sizes_study: exit status {result.returncode}", file=sys.stderr)
-    return result.returncode == 0
+        print(f"{Path(sys.argv[0]).stem}: exit status {result.returncode}", file=sys.stderr)
+        return False
+    return True
 
 
 def main() -> int:

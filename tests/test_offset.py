@@ -367,3 +367,13 @@ def test_input_capacitance_agrees_with_gate_area(tmp_path):
     print(f"{found}; gate area on GP {area} um2 gives {estimate:.3f} fF")
     assert found["inp_cap_reset_ff"] == pytest.approx(estimate, rel=0.25)
     assert found["inp_cap_ff"] < found["inp_cap_reset_ff"] / 2
+
+
+def test_mean_and_sigma_of_a_known_pair_and_refusal_of_one():
+    from vestile.measure.stats import mean_and_sigma
+
+    mean, sigma = mean_and_sigma((2.0, 4.0))
+    print(f"mean {mean}, sigma {sigma}")
+    assert (mean, sigma) == (3.0, pytest.approx(2 ** 0.5))
+    with pytest.raises(MeasureError, match="at least 2 samples"):
+        mean_and_sigma((2.0,))

@@ -1,11 +1,10 @@
 """Offset of the offset bench, one run and one corner"""
 
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from vestile.measure import MeasureError
-from vestile.measure.stats import figure_in, sample_folders
+from vestile.measure.stats import figure_in, mean_and_sigma, sample_folders
 
 
 def offset_mv(run) -> float:
@@ -65,9 +64,7 @@ def offset_summary(run, corner: str, samples: int) -> OffsetSummary:
         raise MeasureError(f"a sigma needs at least 2 samples, {samples} asked")
     values = tuple(offset_mv(folder) for folder in sample_folders(Path(run), "offset", corner, samples))
 
-    # sample mean and n - 1 standard deviation
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    mean, sigma = mean_and_sigma(values)
     return OffsetSummary(corner=corner, values=values, mean=mean, sigma=sigma)
 
 

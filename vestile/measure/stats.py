@@ -82,6 +82,14 @@ def sample_folders(run: Path, bench: str, corner: str, samples: int) -> list[Pat
     return [base / f"{corner}_sample_{number}" for number in range(1, samples + 1)]
 
 
+def mean_and_sigma(values) -> tuple[float, float]:
+    """Sample mean and standard deviation, with n - 1 in the denominator, of at least two values."""
+    if len(values) < 2:
+        raise MeasureError(f"a sigma needs at least 2 samples, {len(values)} given")
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
 def summarise(run: Path, bench: str, corner: str, figure: str, samples: int, nominal: Path | None = None) -> Summary:
     """Nominal value and mismatch statistics of one figure of a `signoff sim --samples` run.
 
@@ -97,7 +105,5 @@ def summarise(run: Path, bench: str, corner: str, figure: str, samples: int, nom
     centre = figure_in(nominal / "spec" / bench / corner, figure)
     values = tuple(figure_in(folder, figure) for folder in folders)
 
-    # sample mean and n - 1 standard deviation
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    mean, sigma = mean_and_sigma(values)
     return Summary(nominal=centre, values=values, mean=mean, sigma=sigma, least=min(values), greatest=max(values))
