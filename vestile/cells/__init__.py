@@ -23,11 +23,17 @@ def _sense_latch():
     return sense_latch()
 
 
+def _precharge():
+    from vestile.cells.precharge import precharge
+    return precharge()
+
+
 CELLS = {
     "bitcell8t": _bitcell8t,
     "bitcell8t_open": _bitcell8t_open,
     "bitcell8t_2x2": _bitcell8t_2x2,
     "sense_latch": _sense_latch,
+    "precharge": _precharge,
 }
 
 
