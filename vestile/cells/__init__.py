@@ -28,12 +28,18 @@ def _precharge():
     return precharge()
 
 
+def _write_driver():
+    from vestile.cells.write_driver import write_driver
+    return write_driver()
+
+
 CELLS = {
     "bitcell8t": _bitcell8t,
     "bitcell8t_open": _bitcell8t_open,
     "bitcell8t_2x2": _bitcell8t_2x2,
     "sense_latch": _sense_latch,
     "precharge": _precharge,
+    "write_driver": _write_driver,
 }
 
 
