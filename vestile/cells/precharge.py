@@ -63,7 +63,7 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float, object]:
     via_landing = rule("via.1a") / 2 + rule("via.5a")
     strap_low = rule("poly.4") + rule("poly.1a")
 
-    # heights in the device's own frame, then the cell's
+    # stack the rows in the device's own frame
     band_y0 = min(diff.y0 - strap_low, well.y0)
     pad_y = diff.y0 - strap_low + half + npc
     gate_line_y1 = pad_y + half + m1_side
@@ -73,7 +73,7 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float, object]:
     dy = snap(CLEAR - band_y0)
     height = snap(band_y1 - band_y0 + 2 * CLEAR)
 
-    # across the cell: the gate pad left of the diffusion, the tap right of it
+    # place the gate pad left of the diffusion and the tap right of it
     tap_width = contact + 2 * rule("licon.5a")
     row = npc + contact + rule("licon.9") + diff.width + rule("difftap.3") + tap_width + rule("difftap.10")
     if row > width + 1e-9:
@@ -96,11 +96,11 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float, object]:
     drain_boxes = [shift(r) for r in drains]
     source_boxes = [shift(r) for r in sources]
 
-    # well across the cell, so that neighbours merge
+    # run the well across the cell to merge with the neighbours'
     _, well_y0, _, well_y1 = shift(well)
     c.add("nwell", 0, well_y0, width, well_y1, "VDD")
 
-    # n-tap beside the device, as tall as the diffusion
+    # tie the well with an n-tap as tall as the diffusion
     tap_x0 = diff_x1 + rule("difftap.3")
     tap_x1 = tap_x0 + tap_width
     tap_x = (tap_x0 + tap_x1) / 2
@@ -115,7 +115,7 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float, object]:
     tap_li = c.add("li", tap_x - half, first - half - rule("li.5"), tap_x + half,
                    first + (count - 1) * pitch + half + rule("li.5"), "VDD")
 
-    # gate strap under the diffusion, out to a poly contact on the left
+    # strap the gates under the diffusion to a poly contact
     pad_x = pad_x0 + half
     strap_y1 = diff_y0 - rule("poly.4")
     c.add("poly", pad_x - half - rule("licon.8a"), strap_y1 - rule("poly.1a"), gate_boxes[-1][2], strap_y1, "PCHB")
@@ -134,7 +134,7 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float, object]:
         if (low, high) != (y0, y1):
             c.add("li", x0, low, x1, high, net)
 
-    # drains to the bitline column over a met2 stub
+    # join the drains to the bitline column
     for box in drain_boxes:
         x = (box[0] + box[2]) / 2
         reach(box, drain_y, "RBL")
@@ -145,7 +145,7 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float, object]:
     c.add("met2", rbl_column.x0, drain_y - stub_half, stub_x1, drain_y + stub_half, "RBL")
     rbl = c.add("met2", rbl_column.x0, 0, rbl_column.x1, height, "RBL")
 
-    # sources and tap on a met1 strap, up to the supply column
+    # join the sources and the tap to the supply column
     vdd_x = vdd_column.cx
     for box in source_boxes + [(tap_li.x0, tap_li.y0, tap_li.x1, tap_li.y1)]:
         reach(box, source_y, "VDD")
@@ -166,7 +166,7 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float, object]:
           strap_landing.y1, "VDD")
     c.add("met2", vdd_column.x0, landing.y0, vdd_column.x1, height, "VDD")
 
-    # pins
+    # label the pins
     c.pin("met2", "RBL", rbl)
     c.pin("met1", "PCHB", gate_line)
     c.pin("met3", "VDD", rail)
