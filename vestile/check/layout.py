@@ -10,12 +10,13 @@ import klayout.db as db
 from vestile.tech import sky130
 
 GRID = sky130.GRID
-DRAWN = ["diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "nsdm", "psdm",
-         "nwell"]
-CONDUCTORS = ["sd", "poly", "tap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3"]
+DRAWN = ["diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4",
+         "nsdm", "psdm", "nwell"]
+CONDUCTORS = ["sd", "poly", "tap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
 STACK = [("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"),
-         ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3")]
-TEXT = {name: [sky130.LABELS[name], sky130.PINS[name]] for name in ("li", "met1", "met2", "met3")}
+         ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
+         ("met3", "via3"), ("via3", "met4")]
+TEXT = {name: [sky130.LABELS[name], sky130.PINS[name]] for name in ("li", "met1", "met2", "met3", "met4")}
 
 
 class CheckError(Exception):

@@ -29,6 +29,8 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
     "boundary": (235, 4),
 }
 
@@ -38,12 +40,14 @@ LABELS = {
     "met1": (68, 5),
     "met2": (69, 5),
     "met3": (70, 5),
+    "met4": (71, 5),
 }
 PINS = {
     "li": (67, 16),
     "met1": (68, 16),
     "met2": (69, 16),
     "met3": (70, 16),
+    "met4": (71, 16),
 }
 
 # Periphery rules, in um, under the names of the kit's rule manual
@@ -122,6 +126,16 @@ RULES = {
     "met3.2": 0.30,     # spacing
     "met3.4": 0.065,    # enclosure of via2
     "met3.6": 0.24,     # area
+    # via3
+    "via3.1": 0.20,     # size
+    "via3.2": 0.20,     # spacing
+    "via3.4": 0.06,     # met3 enclosure
+    "via3.5": 0.09,     # met3 enclosure, one direction
+    # metal 4
+    "met4.1": 0.30,     # width
+    "met4.2": 0.30,     # spacing
+    "met4.3": 0.065,    # enclosure of via3
+    "met4.4a": 0.24,    # area
 }
 
 
