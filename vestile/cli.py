@@ -100,6 +100,18 @@ def _parser() -> argparse.ArgumentParser:
                            help="reStructuredText to write (default doc/crossings.rst)")
     crossings.set_defaults(run=_run_crossings)
 
+    array = commands.add_parser(
+        "array", help="draw a bitcell array with its periphery",
+        description="Tile the bitcells, mirrored in alternate rows, with a write driver above and a precharge "
+                    "and a sense amplifier below every column, and route and label the block.")
+    array.add_argument("cell", metavar="CELL", help="bitcell to tile, such as bitcell8t")
+    array.add_argument("--rows", type=int, default=16, help="rows, 1 to 16 (default %(default)s)")
+    array.add_argument("--cols", type=int, default=16, help="columns, 1 to 16 (default %(default)s)")
+    array.add_argument("--sense", default="latch", metavar="KIND",
+                       help="sense amplifier under every column (default %(default)s)")
+    _add_output(array, "col16 for 16 x 16, else colRxC")
+    array.set_defaults(run=_run_array)
+
     # add the pair and mirror commands
     defaults = _defaults(primitives.pair)
     pair = commands.add_parser(
@@ -233,6 +245,19 @@ def _run_mirror(args) -> list[Path]:
     return _draw(args, primitives.mirror, ratio=args.ratio, w=args.w, l=args.l, nf=args.nf,
                  pattern=args.pattern, dummies=args.dummies, ring=args.ring, kind=args.kind,
                  name=_cell_name(args))
+
+
+def _run_array(args) -> list[Path]:
+    from vestile.cells.col16 import check_request, column
+
+    # refuse a bad request before the output is checked or anything drawn
+    try:
+        check_request(args.cell, args.rows, args.cols, args.sense)
+    except ValueError as error:
+        raise Failure(str(error)) from None
+    default = "col16" if (args.rows, args.cols) == (16, 16) else f"col{args.rows}x{args.cols}"
+    name = _cell_name(args) or default
+    return _draw(args, column, cell=args.cell, rows=args.rows, cols=args.cols, sense=args.sense, name=name)
 
 
 def _draw(args, builder, **options) -> list[Path]:

@@ -33,6 +33,16 @@ def _write_driver():
     return write_driver()
 
 
+def _col4x2():
+    from vestile.cells.col16 import column
+    return column(rows=4, cols=2, name="col4x2")
+
+
+def _col16():
+    from vestile.cells.col16 import column
+    return column()
+
+
 CELLS = {
     "bitcell8t": _bitcell8t,
     "bitcell8t_open": _bitcell8t_open,
@@ -40,6 +50,8 @@ CELLS = {
     "sense_latch": _sense_latch,
     "precharge": _precharge,
     "write_driver": _write_driver,
+    "col4x2": _col4x2,
+    "col16": _col16,
 }
 
 
