@@ -140,3 +140,38 @@ def test_array_writes_gds_spice_and_manifest(tmp_path, capsys):
     print(capsys.readouterr().out.strip())
     assert sorted(path.name for path in tmp_path.iterdir()) == ["col4x2.gds", "col4x2.json", "col4x2.spice"]
     assert ".subckt col4x2 WWL0 WWL1 WWL2 WWL3 RWL0" in (tmp_path / "col4x2.spice").read_text()
+
+
+# The layout check on the small array
+
+def check_small_array(tmp_path, edit=None):
+    from vestile.build import write_builds
+    from vestile.check.layout import check, format_report
+
+    built = column(rows=4, cols=2, name="col4x2")
+    if edit is not None:
+        edit(built.cell)
+    write_builds([built], tmp_path)
+    report = check("col4x2", tmp_path)
+    print("\n".join(line for line in format_report(report).splitlines() if not line.startswith("pass")))
+    return report
+
+
+def test_layout_check_proves_the_small_array(tmp_path):
+    report = check_small_array(tmp_path)
+    assert report.passed
+    assert any("ring SA1_IN_ring" in line for line in report.lines)
+
+
+def test_layout_check_traces_the_odd_bitline_through_metal_4(tmp_path):
+    from vestile.tech.sky130 import LAYERS
+
+    # remove the via3 cuts from the top cell, which cuts the odd RBL off the
+    # second amplifier's input
+    def drop_via3(cell):
+        layer, datatype = LAYERS["via3"]
+        cell.filter([(layer, datatype)], remove=True)
+
+    report = check_small_array(tmp_path, drop_via3)
+    assert not report.passed
+    assert any("belongs to no device" in failure for failure in report.failures)

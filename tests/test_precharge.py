@@ -6,10 +6,10 @@ import sys
 from pathlib import Path
 
 import pytest
+from periphery import assert_box_is_one_column
 
 from vestile.build import write_build
 from vestile.cells import build
-from vestile.cells.bitcell8t import bitcell8t
 from vestile.cells.precharge import PORTS, Sizes, precharge
 from vestile.tech.sky130 import LABELS, LAYERS, PFET, PINS
 
@@ -33,13 +33,7 @@ def polygons(built):
 
 
 def test_box_equals_pitch(built):
-    width, height = built.manifest["pitch_um"]
-    (x0, y0), (x1, y1) = built.cell.bounding_box()
-    print(f"box ({x0}, {y0}) ({x1}, {y1}), pitch {width} x {height}")
-    assert width == bitcell8t().manifest["pitch_um"][0] == 2.375
-    assert (round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)) == (0, 0, width, height)
-    boundary = [shape for shape in polygons(built) if shape[0] == "boundary"]
-    assert boundary == [("boundary", 0, 0, width, height)]
+    assert_box_is_one_column(built)
 
 
 def test_every_shape_inside_box(built):

@@ -7,10 +7,10 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from periphery import assert_box_is_one_column
 
 from vestile.build import write_build
 from vestile.cells import build
-from vestile.cells.bitcell8t import bitcell8t
 from vestile.cells.write_driver import EDGE_CLEARANCE, PORTS, Sizes, write_driver
 from vestile.cli import main
 from vestile.tech.sky130 import NFET, PFET
@@ -28,13 +28,7 @@ def shapes(built):
 
 
 def test_box_equals_pitch(built):
-    width, height = built.manifest["pitch_um"]
-    (x0, y0), (x1, y1) = built.cell.bounding_box()
-    print(f"box ({x0}, {y0}) ({x1}, {y1}), pitch {width} x {height}")
-    assert width == bitcell8t().manifest["pitch_um"][0] == 2.375
-    assert (round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)) == (0, 0, width, height)
-    boundary = [shape for shape in built.canvas.rects if shape.layer == "boundary"]
-    assert [(b.x0, b.y0, b.x1, b.y1) for b in boundary] == [(0, 0, width, height)]
+    assert_box_is_one_column(built)
 
 
 def test_every_shape_inside_the_box(built):
