@@ -49,11 +49,11 @@ First review
    * - R9
      - the user's sign-off command is refused and draws other samples
      - CLI tests of ``vestile signoff col16 --corners tt,ss,ff,fs,sf --mc 40 --seed 7``
-     - open, ``vestile:cell:col16``
+     - open, ``vestile:commands:signoff``
    * - R10
      - memory of parallel array runs
      - peak memory of the pattern bench on the extracted array
-     - open, ``col16:spec:pattern_errors``
+     - open, ``col16:spec:pattern_errors`` and ``vestile:budgets:ngspice_memory``; one transient of the extracted col16 already needs more than 2.5 GB (section Column layout)
    * - R11
      - area figure is the drawn box, not the pitch
      - ``tests/test_bitcell.py::test_bounding_box_equals_pitch``, and the drawn box of ``bitcell8t`` in signoff's ``bitcell8t.area_um2``
@@ -124,8 +124,8 @@ Review of the column plan
      - open, ``vestile:size``
    * - R17
      - the layout check can pass a cell by having nothing to prove
-     - ``vestile check bitcell8t_2x2`` in ``make check``, which proves the 32 devices of its four placed cells on 40 gates; ``tests/test_check.py::test_manifest_without_devices_fails`` and ``test_tile_proves_every_placed_device``; ``vestile check sense_latch``, whose manifest is the union of its twelve pairs; ``vestile check col16``
-     - shown on the tile and on ``sense_latch``; col16 open, ``vestile:cell:col16``
+     - ``vestile check bitcell8t_2x2`` in ``make check``, which proves the 32 devices of its four placed cells on 40 gates; ``tests/test_check.py::test_manifest_without_devices_fails`` and ``test_tile_proves_every_placed_device``; ``vestile check sense_latch``, whose manifest is the union of its twelve pairs; ``vestile check col4x2`` and ``vestile check col16`` in ``make check``, which prove 178 devices on 356 gates and 2960 devices on 4768 gates, with the centroids and rings of every placed sense amplifier; ``tests/test_col16.py::test_layout_check_traces_the_odd_bitline_through_metal_4``
+     - shown
 
 Bitcell write margin
 --------------------
@@ -291,3 +291,55 @@ The second method of the offset is ``tests/cases/offset_ramp.sp``, a slow ramp o
 The decision window runs from SAE at half VDD to Q at 90% or 10% of VDD. Q falls only after QB has risen through the second NAND gate, so at ss_hot Q falls 2.6 to 2.8 ns after SAE for an input of 50 mV. With a window of 3 ns, the overdrive that resolved both directions grew faster than VREF fell: ``signoff sim signoff/col16.toml decision --corner ss_hot`` printed ``vod_mv`` 58, 72.5 and 91 at VREF 1.1137, 1.0987 and 1.0887 V, so no VREF met VREF = H - 30 mV - V_od. With a window of 3.5 ns it printed 15, 15.5 and 16 mV at VREF 1.1387, 1.1287 and 1.1187 V. V_od is therefore 20 mV, and VREF is 1.188683 - 0.030 - 0.020 = 1.138683 V, with H from ``review_rbl_droop`` at ss_hot (second review, case 1). These values are written once in ``vestile/cells/column.py``.
 
 A decision window of 3.5 ns leaves little of the 4 ns read access for the bitline, so ``read_access`` is at risk. In the run ``signoff sim signoff/col16.toml decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --out build/characterise/decision/nominal``, which ``make characterise`` makes, ``delay_ps`` for an input of 50 mV, the slower of the two directions, is 2.08 ns at tt, 2.61 ns at ss_hot, 1.68 ns at ff_cold, 2.06 ns at fs_hot and 2.88 ns at sf_cold. The wider pair of attempt 4 decides 0.6 ns faster at ss_hot.
+
+Column layout
+-------------
+
+``col16`` is drawn by ``vestile/cells/col16.py`` and signed off in ``signoff/col16.toml`` with
+``precharge``, ``write_driver`` and the 4 by 2 array ``col4x2``. Five findings came from drawing,
+extracting and simulating it.
+
+The comparator of ``sense_latch`` had no metal path to the rest of its supplies. The VSS of the hold
+capacitors, input pair, tail and comparator latch is one piece of metal, and the VSS of the output
+latch another, and the VDD of the input switches and of the other p-channel pairs are two more. On
+the GDS of ``sense_latch`` the layout check's net tracer puts each pair of pieces on two nets, both
+labelled VSS or VDD. Magic's extraction joins the VSS pieces through its substrate node and LVS
+passed, so the amplifier alone would have carried its tail current through the substrate. In
+col16, metal 4 straps on line 3 join each piece to a bus of its own net, and ``sense_latch`` lists
+both supplies under ``joined``, so that LVS of the amplifier alone takes them as pieces that the
+level above joins.
+
+A ``sense_latch`` is two columns wide, so the odd column's RBL must pass over the amplifier of the
+even column. It runs in metal 4 just inside the slot's left edge, over the amplifier's rings and
+supply lines, and not over line 0, where it would lie on SAE for 70 um and take a kick from every
+rising edge of SAE. The extracted wiring capacitance of an odd RBL is still 46.7 to 47.0 fF, against
+28.5 to 30.3 fF for an even one, in the run ``signoff run signoff/col16.toml --only drc,lvs,pex``.
+Of the odd bitline's capacitance, 12.9 fF is to VSS and 9.6 fF to VDD, 1.65 fF to SAE (0.86 fF on an
+even bitline) and about 1 fF to the internal nodes X, OP and TAIL of the amplifier that it passes.
+The 21.3 fF of sixteen bitcells in ``vestile/cells/column.py``, which the decision bench uses, is
+therefore well under the real load, and the access bench must set ``t_sae`` for an odd column.
+
+The write driver's pull-down is two 4.2 um devices in series. A deck run while it was drawn, which is not
+in the repository, took a 30 fF WBL to 0.12 V in 141 ps after WE on the schematic and in 231 ps on
+the extracted cell, at section fs, 85 C and 1.2 V. Pull-downs of 1.68 um took 372 ps on the
+schematic. The write pulse and its timing are set by the access bench
+(``vestile:review2:write_timing``).
+
+The extraction of col16 with resistance and capacitance (``pex``) took 65 s of wall time and
+0.45 GB at most, measured with ``/usr/bin/time -v`` around ``signoff run signoff/col16.toml --only
+drc,lvs,pex -j 6`` of every cell. That netlist holds 4768 devices, 63141 resistors and 45412
+capacitors. One transient of it, ``benches/col16_read.sp`` (a write and a read of row 15 in 10 ns),
+had not finished when signoff stopped it after 30 minutes, at a peak of 3.96 GB, in the run
+``signoff sim signoff/col16.toml col16_read --corner tt`` with six offset simulations beside it.
+With capacitance only, 11544 capacitors and no resistors, the extraction took 10 s and the same
+transient 118 s at a peak of 3.82 GB, and it read all sixteen bits back (``read_errors = 0``). The
+arrays are therefore extracted with capacitance only. The memory is in the devices, not in the
+saved vectors (16 are saved), and it is over the plan's 2.5 GB a run, so at most five of these runs
+fit the machine at once (``vestile:budgets:ngspice_memory``).
+
+The sum of the bitcells' 1.33 fF each gives 21.3 fF for sixteen rows. An even bitline adds the
+precharge drain's wiring, its jog in channel G1 and the amplifier's INP line, a few fF more, so the
+extracted 28.5 to 30.3 fF is of the expected size. The odd bitline's extra 17 fF over about 115 um of
+metal 4 is 0.15 fF/um. An isolated line of 0.3 um over the substrate takes 0.076 fF/um by the kit's
+Magic coefficients (8.42 aF/um2 of area and 36.68 aF/um of each edge), so the line has about twice
+that, which fits a line that runs over the rings and supply lines of the amplifier.

@@ -144,15 +144,16 @@ def test_array_writes_gds_spice_and_manifest(tmp_path, capsys):
 
 # The layout check on the small array
 
-def check_small_array(tmp_path, edit=None):
+def check_small_array(tmp_path, edit=None, rows=4, cols=2):
     from vestile.build import write_builds
     from vestile.check.layout import check, format_report
 
-    built = column(rows=4, cols=2, name="col4x2")
+    name = f"col{rows}x{cols}"
+    built = column(rows=rows, cols=cols, name=name)
     if edit is not None:
         edit(built.cell)
     write_builds([built], tmp_path)
-    report = check("col4x2", tmp_path)
+    report = check(name, tmp_path)
     print("\n".join(line for line in format_report(report).splitlines() if not line.startswith("pass")))
     return report
 
@@ -161,6 +162,11 @@ def test_layout_check_proves_the_small_array(tmp_path):
     report = check_small_array(tmp_path)
     assert report.passed
     assert any("ring SA1_IN_ring" in line for line in report.lines)
+
+
+@pytest.mark.parametrize("rows, cols", [(3, 3), (1, 1)])
+def test_layout_check_proves_odd_arrays(tmp_path, rows, cols):
+    assert check_small_array(tmp_path, rows=rows, cols=cols).passed
 
 
 def test_layout_check_traces_the_odd_bitline_through_metal_4(tmp_path):

@@ -24,6 +24,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` means the column is signed off
 | `vestile build` | draws every cell and every primitive example into `build/gds`, `build/spice` and `build/manifest` (`--root DIR` writes elsewhere) |
 | `vestile pair --kind diffpair --w 2 --l 0.5 --nf 4 --pattern ABBA --dummies 1 --ring ptap -o build/sa_pair.gds` | draws a matched pair with its dummies and guard ring |
 | `vestile mirror --ratio 1:2 --pattern ABAB --dummies 1` | draws a current mirror into `build/` |
+| `vestile array bitcell8t --rows 16 --cols 16 --sense latch -o build/col16.gds` | draws the column: the bitcells tiled in mirrored rows, a write driver above and a precharge and a sense amplifier below every column, routed and labelled (see `doc/col16.rst`) |
 | `vestile check sa_pair` | proves from the GDS that every gate belongs to a device of the manifest, that matched devices share a centroid and that every ring is closed |
 | `vestile check --all` | the same for every manifest in `build/manifest` |
 | `vestile datasheet` | writes `doc/datasheet.rst` from the last `signoff run signoff/col16.toml` and the runs of `make characterise` |
@@ -32,7 +33,7 @@ Every drawing command prints one line for every file that it writes, and the out
 
 Each file is written to a temporary name in its folder and moved into place once all files of the run are ready. An unknown cell, a missing or read-only folder, a missing kit, an input the generator refuses (an odd `nf`, a pattern that cannot place the units, a finger under 0.42 um) or a failing generator ends the command with a one-line `vestile: error:` message and a non-zero exit, and nothing is written. Add `--traceback` before the command (`vestile --traceback cell bitcell8t`) to see where a generator failed.
 
-`vestile check` prints one line for every proof, with the gate and device counts, centroids, drain areas and ring boxes it found, and ends in `PASS` or `FAIL`. Nets are traced from diffusion and poly up to metal 3 and are named only by the labels of the top cell, so an internal net of the manifest must land on exactly one unlabelled net. The manifest of an array lists every device of every placed instance, and a manifest that lists no devices fails, so that no cell passes by having nothing to prove. A file it cannot read, a missing layer, a gate that belongs to no device of the manifest or a device without a gate is also a failure with its reason.
+`vestile check` prints one line for every proof, with the gate and device counts, centroids, drain areas and ring boxes it found, and ends in `PASS` or `FAIL`. Nets are traced from diffusion and poly up to metal 4 and are named only by the labels of the top cell, so an internal net of the manifest must land on exactly one unlabelled net. The manifest of an array lists every device of every placed instance, and a manifest that lists no devices fails, so that no cell passes by having nothing to prove. A file it cannot read, a missing layer, a gate that belongs to no device of the manifest or a device without a gate is also a failure with its reason.
 
 ## Make targets
 
@@ -64,6 +65,8 @@ Two scripts draw a cell at other sizes into `build/study/NAME`, check and extrac
 .venv/bin/python doc/butterfly.py
 .venv/bin/python doc/sense_offset.py
 ```
+
+`$PYTHON_EXE doc/col16_pictures.py` draws `doc/col16/*.png` from `build/gds/col16.gds`, the whole column and close-ups of its periphery.
 
 `doc/butterfly.py` writes `doc/butterfly.png`, and `doc/sense_offset.py` writes `doc/sense_offset.png`, the histogram of the offset samples at the corner with the largest abs(mean) + 3 sigma. Both take `--run DIR` and `-o PATH`.
 
