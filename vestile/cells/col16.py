@@ -13,9 +13,8 @@ SENSE_KINDS = ("latch",)
 MAX_ROWS = 16
 MAX_COLS = 16
 
-# Channel spacings, as clearances between the edges of neighbouring shapes.
-# KEEP is the strip along a periphery cell's outer edge that holds nothing
-# but its met2 columns.
+# Widths of the channel buses and side spines, in um. KEEP is the strip
+# along a periphery cell's outer edge that holds nothing but its met2 columns.
 KEEP = 0.4
 BUS = 0.5
 SPINE = 1.0
@@ -98,14 +97,14 @@ def _geometry(amplifier: Built) -> Geometry:
                     snap((inn.cx - inp.cx) / 4), inp.width)
 
 
-def _line_end(amplifier: Built, geometry: Geometry, net: str, line: int, top: bool) -> float:
-    """The end of a net's met3 line that lies nearest the slot's top or bottom edge."""
+def _line_top(amplifier: Built, geometry: Geometry, net: str, line: int) -> float:
+    """The top end of a net's met3 line."""
     x = geometry.x(line)
     pieces = [shape for shape in amplifier.canvas.rects
               if shape.layer == "met3" and shape.net == net and shape.x0 < x < shape.x1]
     if not pieces:
         raise ValueError(f"sense amplifier has no met3 line of {net} at line {line}")
-    return max(shape.y1 for shape in pieces) if top else min(shape.y0 for shape in pieces)
+    return max(shape.y1 for shape in pieces)
 
 
 def _spans(amplifier: Built, geometry: Geometry, net: str, line: int) -> list:
@@ -126,19 +125,16 @@ def _edge_fill(amplifier: Built, width: float) -> list:
     """Wells and implants that must bridge the gap between two amplifiers side by side.
 
     Each is given as (layer, y0, y1, x0 in the left slot, x1 in the right
-    slot), for a well or implant that lies close to the right edge of one
-    copy and, at the same height, to the left edge of the next.
+    slot), for a well or implant near the right edge of one copy that faces
+    one of the same layer in the next copy, closer than their spacing rule.
     """
-    reach = rule("nwell.2a")
     fills = []
-    for layer in ("nwell", "psdm", "nsdm"):
+    for layer, spacing in (("nwell", "nwell.2a"), ("psdm", "psd.2"), ("nsdm", "nsd.2")):
         shapes = [shape for shape in amplifier.canvas.rects if shape.layer == layer]
-        right = [shape for shape in shapes if shape.x1 > width - reach]
-        left = [shape for shape in shapes if shape.x0 < reach]
-        for a in right:
-            for b in left:
+        for a in shapes:
+            for b in shapes:
                 y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
-                if y1 - y0 > 1e-6:
+                if y1 - y0 > 1e-6 and width - a.x1 + b.x0 < rule(spacing) - 1e-6:
                     fills.append((layer, y0, y1, a.x1, b.x0))
     return fills
 
@@ -275,7 +271,7 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
     strap = rule("met4.1")
     vdd_spans = _spans(amplifier, geometry, "VDD", 3)
     vss_spans = _spans(amplifier, geometry, "VSS", 3)
-    sae_top = _line_end(amplifier, geometry, "SAE", 0, top=True)
+    sae_top = _line_top(amplifier, geometry, "SAE", 0)
     if len(vdd_spans) != 2 or not vss_spans:
         raise ValueError("sense amplifier does not have the VDD and VSS pieces on line 3 that col16 joins")
     upper_vss = max(high for low, high in vss_spans if high < vdd_spans[1][0])
