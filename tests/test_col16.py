@@ -181,3 +181,14 @@ def test_layout_check_traces_the_odd_bitline_through_metal_4(tmp_path):
     report = check_small_array(tmp_path, drop_via3)
     assert not report.passed
     assert any("belongs to no device" in failure for failure in report.failures)
+
+
+def test_the_users_command_writes_col16(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build").mkdir()
+    command = "array bitcell8t --rows 16 --cols 16 --sense latch -o build/col16.gds".split()
+    assert main(command) == 0
+    print(capsys.readouterr().out.strip())
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["col16.gds", "col16.json", "col16.spice"]
+    counts = Counter(fields[-1] for fields in instances((tmp_path / "build" / "col16.spice").read_text(), "col16"))
+    assert counts == {"bitcell8t": 256, "precharge": 16, "write_driver": 16, "sense_latch": 16}
