@@ -7,7 +7,7 @@ column. Below the array each column has a precharge cell on its read bitline RBL
 amplifier. A ``sense_latch`` is two columns wide, so the amplifiers of the even columns form one row
 (row A) and those of the odd columns a second row below it (row B). Every periphery cell is placed at
 the x of its own column or pair of columns, so each bitline runs straight to its own circuits. The
-block is 42.6 um wide and 306.38 um tall.
+block is 42.6 um wide and 307.98 um tall.
 
 .. image:: col16/col16.png
    :alt: col16 whole, write drivers at the top, then the array, the precharge row and the two rows of sense amplifiers
@@ -79,14 +79,14 @@ From the bottom edge up:
      - 107.76
      - the amplifiers of the odd columns
    * - channel G2
-     - 5.44
-     - VSS, VREF, SAE and VDD buses, the crossing of the odd RBL and the even Q
+     - 6.24
+     - VSS, VREF, VSS, SAE and VDD buses, the crossing of the odd RBL and the even Q
    * - sense amplifiers A
      - 107.76
      - the amplifiers of the even columns
    * - channel G1
-     - 4.625
-     - VSS, VREF, SAE and VDD buses, the jogs of both RBL
+     - 5.425
+     - VSS, VREF, VSS, SAE and VDD buses, the jogs of both RBL
    * - precharge
      - 2.045
      - one precharge cell a column
@@ -99,7 +99,8 @@ From the bottom edge up:
 
 The supplies, SAE and VREF run up the sides of the block in metal 3 spines: SAE and VSS on the
 left, VDD and VREF on the right. The buses of the channels are metal 4, and each reaches its spine
-through a via3. The metal 3 VSS rail of every bitcell row and of the write drivers runs on to the VSS
+through a via3. In channels G1 and G2 a VSS bus lies on each side of VREF, so that SAE does not
+couple into the reference of all sixteen amplifiers through the neighbouring bus. The metal 3 VSS rail of every bitcell row and of the write drivers runs on to the VSS
 spine, and the metal 3 VDD rails of the precharge and write driver rows run on to the VDD spine. The
 bitcells' VDD and VSS metal 2 columns continue into the periphery cells, so the array's supplies are
 also joined at both of its ends.
@@ -218,9 +219,9 @@ elsewhere, so the device junctions are not in it.
    * - bitline
      - wiring capacitance (fF)
    * - RBL0, RBL2, RBL14 (even)
-     - 28.5, 30.3, 30.3
+     - 28.6, 30.5, 30.5
    * - RBL1, RBL3, RBL15 (odd)
-     - 47.0, 47.0, 46.7
+     - 47.4, 47.4, 47.1
 
 An odd bitline carries its metal 4 run over amplifier A, which adds about 17 fF, mostly to the
 supply rings and lines under it. The sense delay must therefore be set for an odd column.

@@ -296,7 +296,7 @@ Column layout
 -------------
 
 ``col16`` is drawn by ``vestile/cells/col16.py`` and signed off in ``signoff/col16.toml`` with
-``precharge``, ``write_driver`` and the 4 by 2 array ``col4x2``. Five findings came from drawing,
+``precharge``, ``write_driver`` and the 4 by 2 array ``col4x2``. These findings came from drawing,
 extracting and simulating it.
 
 The comparator of ``sense_latch`` had no metal path to the rest of its supplies. The VSS of the hold
@@ -312,12 +312,22 @@ level above joins.
 A ``sense_latch`` is two columns wide, so the odd column's RBL must pass over the amplifier of the
 even column. It runs in metal 4 just inside the slot's left edge, over the amplifier's rings and
 supply lines, and not over line 0, where it would lie on SAE for 70 um and take a kick from every
-rising edge of SAE. The extracted wiring capacitance of an odd RBL is still 46.7 to 47.0 fF, against
-28.5 to 30.3 fF for an even one, in the run ``signoff run signoff/col16.toml --only drc,lvs,pex``.
+rising edge of SAE. The extracted wiring capacitance of an odd RBL is still 47.1 to 47.4 fF, against
+28.6 to 30.5 fF for an even one, in the run ``signoff run signoff/col16.toml --only drc,lvs,pex``.
 Of the odd bitline's capacitance, 12.9 fF is to VSS and 9.6 fF to VDD, 1.65 fF to SAE (0.86 fF on an
 even bitline) and about 1 fF to the internal nodes X, OP and TAIL of the amplifier that it passes.
 The 21.3 fF of sixteen bitcells in ``vestile/cells/column.py``, which the decision bench uses, is
 therefore well under the real load, and the access bench must set ``t_sae`` for an odd column.
+Q of an even column runs over the odd column's amplifier in the same way. It couples 0.41, 0.34 and
+0.31 fF into that amplifier's X, OP and TAIL, and it toggles while the amplifier below may still be
+deciding, so the access bench on the extracted column must read a slow decision beside a fast one.
+
+VREF reaches every amplifier from a bus in channels G1 and G2. With VREF's bus beside the SAE bus,
+the extraction of the column gave 19.9 fF between VREF and SAE. A VSS bus between them now takes
+that to 11.7 fF, which is mostly the gate overlap of the sixteen input switches on INN and is the
+same on every INP (0.86 fF each). Both figures are from ``--only pex`` runs with capacitance only.
+A testbench with an ideal VREF source sees none of this, but a reference of high impedance would
+take the kick of every SAE edge.
 
 The write driver's pull-down is two 4.2 um devices in series. A deck run while it was drawn, which is not
 in the repository, took a 30 fF WBL to 0.12 V in 141 ps after WE on the schematic and in 231 ps on
@@ -339,7 +349,7 @@ fit the machine at once (``vestile:budgets:ngspice_memory``).
 
 The sum of the bitcells' 1.33 fF each gives 21.3 fF for sixteen rows. An even bitline adds the
 precharge drain's wiring, its jog in channel G1 and the amplifier's INP line, a few fF more, so the
-extracted 28.5 to 30.3 fF is of the expected size. The odd bitline's extra 17 fF over about 115 um of
+extracted 28.6 to 30.5 fF is of the expected size. The odd bitline's extra 17 fF over about 115 um of
 metal 4 is 0.15 fF/um. An isolated line of 0.3 um over the substrate takes 0.076 fF/um by the kit's
 Magic coefficients (8.42 aF/um2 of area and 36.68 aF/um of each edge), so the line has about twice
 that, which fits a line that runs over the rings and supply lines of the amplifier.

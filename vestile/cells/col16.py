@@ -199,10 +199,16 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
     # precharge, array, write drivers. In every channel the VSS bus lies
     # lowest and the VDD bus highest, because the metal 4 straps on line 3
     # rise from an amplifier below to VSS and fall from one above to VDD.
-    def buses(first, nets):
-        return dict(zip(nets, (snap(first + BUS / 2 + index * bus_pitch) for index in range(len(nets)))))
+    # A second VSS bus shields VREF from SAE, whose rising edge would
+    # otherwise couple into the reference of every amplifier at once.
+    placed_buses = []
 
-    channel = ("VSS", "VREF", "SAE", "VDD")
+    def buses(first, nets):
+        heights = [snap(first + BUS / 2 + index * bus_pitch) for index in range(len(nets))]
+        placed_buses.extend(zip(nets, heights))
+        return {net: y for net, y in reversed(list(zip(nets, heights)))}
+
+    channel = ("VSS", "VREF", "VSS", "SAE", "VDD")
     g3 = buses(KEEP, ("VSS", "VDD"))
     g3_jog = snap(g3["VDD"] + BUS / 2 + space4 + half4)
     b0 = snap(g3_jog + past + space3)
@@ -359,7 +365,7 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
             canvas.pin("met3", f"Q{even}", route.vertical("met3", x + geometry.x(-2), 0, a0, line3, f"Q{even}"))
 
     # Buses of the channels, each run from its spine across every slot
-    for net, y in [*g1.items(), *g2.items(), *g3.items()]:
+    for net, y in placed_buses:
         x0, x1 = (left, spines[net][1]) if net in ("VDD", "VREF") else (spines[net][0], right)
         route.horizontal("met4", x0, x1, y, BUS, net)
         route.via3(spine_x(net), y, net)
