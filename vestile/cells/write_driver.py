@@ -28,9 +28,10 @@ DB_TRACK = (0.275, 0.415)
 class Sizes:
     """Widths of the NAND pull-downs and pull-ups and of the data inverter, and the gate length.
 
-    Every device is one finger, so each width is also the finger width. The
-    pull-downs take WBL from 1.2 V to 0.12 V within 200 ps of WE into 30 fF
-    at fs and 85 C, where 1.68 um took 372 ps.
+    Every device is one finger, so each width is also the finger width. Into
+    30 fF at section fs, 85 C and 1.2 V, the pull-downs took WBL from 1.2 V to
+    0.12 V in 141 ps after WE on the schematic and in 231 ps extracted; 1.68 um
+    took 372 ps on the schematic.
     """
 
     pull_down: float = 4.2
