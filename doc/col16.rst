@@ -100,15 +100,16 @@ From the bottom edge up:
 The supplies, SAE and VREF run up the sides of the block in metal 3 spines: SAE and VSS on the
 left, VDD and VREF on the right. The buses of the channels are metal 4, and each reaches its spine
 through a via3. In channels G1 and G2 a VSS bus lies on each side of VREF, so that SAE does not
-couple into the reference of all sixteen amplifiers through the neighbouring bus. The metal 3 VSS rail of every bitcell row and of the write drivers runs on to the VSS
-spine, and the metal 3 VDD rails of the precharge and write driver rows run on to the VDD spine. The
+couple into the reference of all sixteen amplifiers through the neighbouring bus. The metal 3 VSS
+rail of every bitcell row and of the write drivers runs on to the VSS spine, and the metal 3 VDD
+rails of the precharge and write driver rows run on to the VDD spine. The
 bitcells' VDD and VSS metal 2 columns continue into the periphery cells, so the array's supplies are
 also joined at both of its ends.
 
 Routing under a pair of columns
 -------------------------------
 
-The amplifier's seven metal 3 lines are numbered -3 to 3 from the left; line 0 is SAE.
+The amplifier's seven metal 3 lines are numbered -3 to 3 from the left, with SAE on line 0.
 
 * The even RBL leaves the precharge cell on metal 2, jogs to line -2 in channel G1 and enters INP of
   its amplifier in row A.
