@@ -11,7 +11,8 @@ from periphery import assert_box_is_one_column
 
 from vestile.build import write_build
 from vestile.cells import build
-from vestile.cells.write_driver import EDGE_CLEARANCE, PORTS, Sizes, write_driver
+from vestile.cells.bitcell8t import EDGE_KEEP
+from vestile.cells.write_driver import PORTS, Sizes, write_driver
 from vestile.cli import main
 from vestile.tech.sky130 import NFET, PFET
 
@@ -125,7 +126,7 @@ def test_pins_where_the_interface_says(built):
 
 def test_nothing_but_the_array_columns_near_the_bottom_edge(built):
     listed = {(0.62, 0.76), (1.05, 1.19), (1.605, 1.745), (2.035, 2.175)}
-    near = [shape for shape in shapes(built) if shape.y0 < EDGE_CLEARANCE]
+    near = [shape for shape in shapes(built) if shape.y0 < EDGE_KEEP]
     for shape in near:
         print("near the bottom edge:", shape)
     assert near
@@ -136,7 +137,7 @@ def test_nothing_but_the_array_columns_near_the_bottom_edge(built):
 
 def test_nothing_but_d_near_the_top_edge(built):
     height = built.manifest["pitch_um"][1]
-    near = [shape for shape in shapes(built) if shape.y1 > height - EDGE_CLEARANCE]
+    near = [shape for shape in shapes(built) if shape.y1 > height - EDGE_KEEP]
     for shape in near:
         print("near the top edge:", shape)
     assert near and all(shape.layer in ("met2", "met2.pin") and shape.net == "D" for shape in near)

@@ -248,13 +248,8 @@ def _run_mirror(args) -> list[Path]:
 
 
 def _run_array(args) -> list[Path]:
-    from vestile.cells.col16 import check_request, column
+    from vestile.cells.col16 import column
 
-    # refuse a bad request before the output is checked or anything drawn
-    try:
-        check_request(args.cell, args.rows, args.cols, args.sense)
-    except ValueError as error:
-        raise Failure(str(error)) from None
     default = "col16" if (args.rows, args.cols) == (16, 16) else f"col{args.rows}x{args.cols}"
     name = _cell_name(args) or default
     return _draw(args, column, cell=args.cell, rows=args.rows, cols=args.cols, sense=args.sense, name=name)

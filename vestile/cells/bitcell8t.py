@@ -10,6 +10,11 @@ from vestile.netlist import Device, subckt
 from vestile.tech.sky130 import MIN_FINGER_W, NFET, PFET, rule, snap, snap_up
 
 PORTS = ["WWL", "WBL", "WBLB", "RWL", "RBL", "Q", "QB", "VDD", "VSS"]
+
+# The strip along the array's top and bottom edges in which a periphery cell
+# draws nothing but the continued met2 columns, because the bitcell's own
+# taps, implants, word lines and rails come this close to its edges
+EDGE_KEEP = 0.4
 # The opened cell brings the gates of each inverter out on their own ports:
 # QG drives the inverter whose output is QB, QBG the one whose output is Q
 OPEN_PORTS = ["WWL", "WBL", "WBLB", "RWL", "RBL", "Q", "QB", "QG", "QBG", "VDD", "VSS"]
@@ -346,6 +351,13 @@ def draw(sizes: Sizes = Sizes(), open_loop: bool = False) -> tuple[Canvas, float
 
     c.add("boundary", 0, 0, width, height)
     return c, width, height
+
+
+def met2_columns(sizes: Sizes = Sizes()) -> dict:
+    """The x spans of the met2 columns that run the cell's full height, by net, which the periphery continues."""
+    canvas, _, height = draw(sizes)
+    return {shape.net: (shape.x0, shape.x1) for shape in canvas.on("met2")
+            if shape.y0 == 0 and shape.y1 == height}
 
 
 def bitcell8t(sizes: Sizes = Sizes(), open_loop: bool = False) -> Built:

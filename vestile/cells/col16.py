@@ -5,7 +5,8 @@ from dataclasses import dataclass
 from vestile.cells.base import Built
 from vestile.cells.bitcell8t import bitcell8t
 from vestile.layout.manifest import union
-from vestile.layout.shapes import Canvas, Rect
+from vestile.layout.shapes import Canvas, Rect, via2, via3
+from vestile.layout.tile import placed_span, row_origin
 from vestile.tech.sky130 import rule, snap
 
 ARRAY_CELLS = ("bitcell8t",)
@@ -13,9 +14,9 @@ SENSE_KINDS = ("latch",)
 MAX_ROWS = 16
 MAX_COLS = 16
 
-# Widths of the channel buses and side spines, in um. KEEP is the strip
-# along a periphery cell's outer edge that holds nothing but its met2 columns.
-KEEP = 0.4
+# Widths of the channel buses and side spines, and the margin under the
+# lowest bus, in um
+BOTTOM = 0.4
 BUS = 0.5
 SPINE = 1.0
 SIGNAL_SPINE = 0.5
@@ -73,17 +74,6 @@ class Router:
         """A met4 jog between the centres of two vertical lines, covering both lines' ends."""
         return self.horizontal("met4", min(x0, x1) - self.m4 / 2, max(x0, x1) + self.m4 / 2, y, self.m4, net)
 
-    def via3(self, x, y, net):
-        """A via3 with its square met4 landing; the met3 below is the caller's and must run on 0.09 um past it."""
-        self.canvas.box("via3", x, y, self.cut3, self.cut3, net)
-        self.canvas.box("met4", x, y, self.m4, self.m4, net)
-
-    def via2(self, x, y, net):
-        """A via2 with a met3 landing and a met2 landing long in x, for a horizontal met2 jog."""
-        self.canvas.box("via2", x, y, self.cut2, self.cut2, net)
-        self.canvas.box("met3", x, y, self.m3, self.m3, net)
-        self.canvas.box("met2", x, y, self.cut2 + 2 * rule("via2.4a"), self.cut2 + 2 * rule("via2.4"), net)
-
     @property
     def past3(self) -> float:
         """How far a met3 wire must run past the centre of a via3 at its end."""
@@ -95,16 +85,6 @@ def _geometry(amplifier: Built) -> Geometry:
     inp, inn = amplifier.pins["INP"], amplifier.pins["INN"]
     return Geometry(slot["width_um"], slot["height_um"], snap(slot["width_um"] / 2),
                     snap((inn.cx - inp.cx) / 4), inp.width)
-
-
-def _line_top(amplifier: Built, geometry: Geometry, net: str, line: int) -> float:
-    """The top end of a net's met3 line."""
-    x = geometry.x(line)
-    pieces = [shape for shape in amplifier.canvas.rects
-              if shape.layer == "met3" and shape.net == net and shape.x0 < x < shape.x1]
-    if not pieces:
-        raise ValueError(f"sense amplifier has no met3 line of {net} at line {line}")
-    return max(shape.y1 for shape in pieces)
 
 
 def _spans(amplifier: Built, geometry: Geometry, net: str, line: int) -> list:
@@ -209,7 +189,7 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
         return {net: y for net, y in reversed(list(zip(nets, heights)))}
 
     channel = ("VSS", "VREF", "VSS", "SAE", "VDD")
-    g3 = buses(KEEP, ("VSS", "VDD"))
+    g3 = buses(BOTTOM, ("VSS", "VDD"))
     g3_jog = snap(g3["VDD"] + BUS / 2 + space4 + half4)
     b0 = snap(g3_jog + past + space3)
     b1 = snap(b0 + geometry.height)
@@ -235,8 +215,7 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
     top_ports = ports(rows, cols)
     instances = []
     for row in range(rows):
-        mirrored = row % 2 == 1
-        y = snap(p1 + (row + 1) * pitch_y) if mirrored else snap(p1 + row * pitch_y)
+        y, mirrored = row_origin(row, pitch_y, p1)
         for col in range(cols):
             canvas.place(bit.cell, (column_x(col), y), mirrored)
             nets = {"WWL": f"WWL{row}", "RWL": f"RWL{row}", "WBL": f"WBL{col}", "WBLB": f"WBLB{col}",
@@ -277,9 +256,11 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
     strap = rule("met4.1")
     vdd_spans = _spans(amplifier, geometry, "VDD", 3)
     vss_spans = _spans(amplifier, geometry, "VSS", 3)
-    sae_top = _line_top(amplifier, geometry, "SAE", 0)
-    if len(vdd_spans) != 2 or not vss_spans:
-        raise ValueError("sense amplifier does not have the VDD and VSS pieces on line 3 that col16 joins")
+    sae_spans = _spans(amplifier, geometry, "SAE", 0)
+    if len(vdd_spans) != 2 or not vss_spans or not sae_spans:
+        raise ValueError("sense amplifier does not have the SAE line and the VDD and VSS pieces on line 3 "
+                         "that col16 joins")
+    sae_top = sae_spans[-1][1]
     upper_vss = max(high for low, high in vss_spans if high < vdd_spans[1][0])
 
     def amplifier_top(x, y, bus):
@@ -291,21 +272,21 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
         VSS only through the substrate.
         """
         route.vertical("met3", x + geometry.x(3), y + geometry.height, bus["VDD"] + past, line3, "VDD")
-        route.via3(x + geometry.x(3), bus["VDD"], "VDD")
+        via3(canvas, x + geometry.x(3), bus["VDD"], "VDD")
         route.vertical("met3", x + geometry.x(2), y + geometry.height, bus["VREF"] + past, line3, "VREF")
-        route.via3(x + geometry.x(2), bus["VREF"], "VREF")
+        via3(canvas, x + geometry.x(2), bus["VREF"], "VREF")
         route.vertical("met3", x + geometry.x(0), y + sae_top - line3, bus["SAE"] + past, line3, "SAE")
-        route.via3(x + geometry.x(0), bus["SAE"], "SAE")
+        via3(canvas, x + geometry.x(0), bus["SAE"], "SAE")
         via = snap(y + upper_vss - past)
-        route.via3(x + geometry.x(3), via, "VSS")
+        via3(canvas, x + geometry.x(3), via, "VSS")
         route.vertical("met4", x + geometry.x(3), via, bus["VSS"], strap, "VSS")
 
     def amplifier_bottom(x, y, bus):
         """Lines down from an amplifier's bottom edge: the output latch's VSS, and a strap to the comparator's VDD."""
         route.vertical("met3", x + geometry.x(-3), y, bus["VSS"] - past, line3, "VSS")
-        route.via3(x + geometry.x(-3), bus["VSS"], "VSS")
+        via3(canvas, x + geometry.x(-3), bus["VSS"], "VSS")
         via = snap(y + vdd_spans[0][0] + past)
-        route.via3(x + geometry.x(3), via, "VDD")
+        via3(canvas, x + geometry.x(3), via, "VDD")
         route.vertical("met4", x + geometry.x(3), via, bus["VDD"], strap, "VDD")
 
     # Route each pair of columns through the channels
@@ -319,7 +300,7 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
         # G1: the even column's RBL jogs onto line -2 and down to INP of A
         route.horizontal("met2", rbl_even - pre.pins["RBL"].width / 2, x + geometry.x(-2), g1_via2,
                          route.cut2 + 2 * rule("via2.4"), f"RBL{even}")
-        route.via2(x + geometry.x(-2), g1_via2, f"RBL{even}")
+        via2(canvas, x + geometry.x(-2), g1_via2, f"RBL{even}")
         route.vertical("met3", x + geometry.x(-2), a1, g1_via2, line3, f"RBL{even}")
         canvas.pin("met2", f"RBL{even}", route.vertical("met2", rbl_even, p0, g1_via2, pre.pins["RBL"].width,
                                                         f"RBL{even}"))
@@ -330,9 +311,9 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
             # G1: the odd column's RBL takes line 1 down to the jog, then metal 4 over A
             route.horizontal("met2", rbl_odd - pre.pins["RBL"].width / 2, x + geometry.x(1), g1_via2,
                              route.cut2 + 2 * rule("via2.4"), f"RBL{odd}")
-            route.via2(x + geometry.x(1), g1_via2, f"RBL{odd}")
+            via2(canvas, x + geometry.x(1), g1_via2, f"RBL{odd}")
             route.vertical("met3", x + geometry.x(1), g1_jog - past, g1_via2, line3, f"RBL{odd}")
-            route.via3(x + geometry.x(1), g1_jog, f"RBL{odd}")
+            via3(canvas, x + geometry.x(1), g1_jog, f"RBL{odd}")
             route.jog4(x + through, x + geometry.x(1), g1_jog, f"RBL{odd}")
             route.vertical("met4", x + through, g2_jog_rbl, g1_jog, rule("met4.1"), f"RBL{odd}")
             canvas.pin("met2", f"RBL{odd}", route.vertical("met2", rbl_odd, p0, g1_via2,
@@ -340,7 +321,7 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
 
             # G2: the odd RBL leaves metal 4 onto line -2 and down to INP of B
             route.jog4(x + through, x + geometry.x(-2), g2_jog_rbl, f"RBL{odd}")
-            route.via3(x + geometry.x(-2), g2_jog_rbl, f"RBL{odd}")
+            via3(canvas, x + geometry.x(-2), g2_jog_rbl, f"RBL{odd}")
             route.vertical("met3", x + geometry.x(-2), b1, g2_jog_rbl + past, line3, f"RBL{odd}")
 
             # G2: the even Q crosses to line -1, then metal 4 over B
@@ -348,7 +329,7 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
             route.horizontal("met3", x + geometry.x(-2) - line3 / 2, x + geometry.x(-1) + line3 / 2, g2_cross,
                              line3, f"Q{even}")
             route.vertical("met3", x + geometry.x(-1), g2_cross, g2_jog_q - past, line3, f"Q{even}")
-            route.via3(x + geometry.x(-1), g2_jog_q, f"Q{even}")
+            via3(canvas, x + geometry.x(-1), g2_jog_q, f"Q{even}")
             route.jog4(x + through, x + geometry.x(-1), g2_jog_q, f"Q{even}")
             route.vertical("met4", x + through, g3_jog, g2_jog_q, rule("met4.1"), f"Q{even}")
             amplifier_top(x, b0, g2)
@@ -356,7 +337,7 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
 
             # G3: the even Q leaves metal 4 onto line 0, and the odd Q runs on down
             route.jog4(x + through, x + geometry.x(0), g3_jog, f"Q{even}")
-            route.via3(x + geometry.x(0), g3_jog, f"Q{even}")
+            via3(canvas, x + geometry.x(0), g3_jog, f"Q{even}")
             canvas.pin("met3", f"Q{even}", route.vertical("met3", x + geometry.x(0), 0, g3_jog + past, line3,
                                                           f"Q{even}"))
             canvas.pin("met3", f"Q{odd}", route.vertical("met3", x + geometry.x(-2), 0, b0, line3, f"Q{odd}"))
@@ -368,7 +349,7 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
     for net, y in placed_buses:
         x0, x1 = (left, spines[net][1]) if net in ("VDD", "VREF") else (spines[net][0], right)
         route.horizontal("met4", x0, x1, y, BUS, net)
-        route.via3(spine_x(net), y, net)
+        via3(canvas, spine_x(net), y, net)
 
     # Spines, with their pins at the bottom edge
     tops = {"SAE": g1["SAE"] + past, "VREF": g1["VREF"] + past, "VSS": height, "VDD": height}
@@ -379,9 +360,7 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
     # Join the met3 rails of the array and the periphery to the nearer spine
     vss_rail = bit.pins["VSS"]
     for row in range(rows):
-        mirrored = row % 2 == 1
-        base = snap(p1 + (row + 1) * pitch_y) if mirrored else snap(p1 + row * pitch_y)
-        y0, y1 = (base - vss_rail.y1, base - vss_rail.y0) if mirrored else (base + vss_rail.y0, base + vss_rail.y1)
+        y0, y1 = placed_span(vss_rail, *row_origin(row, pitch_y, p1))
         canvas.add("met3", spines["VSS"][1] - 0.005, y0, left, y1, "VSS")
     rail = driver.pins["VSS"]
     canvas.add("met3", spines["VSS"][1] - 0.005, w0 + rail.y0, left, w0 + rail.y1, "VSS")
@@ -391,11 +370,9 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
 
     # Label the ports of the array and the periphery in the top cell
     for row in range(rows):
-        mirrored = row % 2 == 1
-        base = snap(p1 + (row + 1) * pitch_y) if mirrored else snap(p1 + row * pitch_y)
         for port in ("WWL", "RWL"):
             shape = bit.pins[port]
-            y0, y1 = (base - shape.y1, base - shape.y0) if mirrored else (base + shape.y0, base + shape.y1)
+            y0, y1 = placed_span(shape, *row_origin(row, pitch_y, p1))
             canvas.pin("met1", f"{port}{row}", canvas.add("met1", left + shape.x0, y0, left + shape.x1, y1,
                                                           f"{port}{row}"))
     for port, cell, base in (("PCHB", pre, p0), ("WE", driver, w0)):

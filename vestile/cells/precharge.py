@@ -3,18 +3,13 @@
 from dataclasses import dataclass
 
 from vestile.cells.base import Built
-from vestile.cells.bitcell8t import draw as draw_bitcell
+from vestile.cells.bitcell8t import EDGE_KEEP, bitcell8t, met2_columns
 from vestile.layout.mosfet import mosfet
 from vestile.layout.shapes import Canvas, via1
 from vestile.netlist import subckt
 from vestile.tech.sky130 import GRID, MIN_FINGER_W, MIN_L, on_grid, rule, snap
 
 PORTS = ["RBL", "PCHB", "VDD"]
-
-# Keep-out at the array edge and at the routing channel, where only the
-# bitcell's own met2 columns may be drawn
-CLEAR = 0.4
-
 
 @dataclass(frozen=True)
 class Sizes:
@@ -41,9 +36,9 @@ def _check(sizes: Sizes):
 def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float, object]:
     """Draw the cell and return it with its pitch (width, height) and its device."""
     _check(sizes)
-    bitcell, width, bitcell_height = draw_bitcell()
-    columns = {r.net: r for r in bitcell.on("met2") if r.y0 == 0 and r.y1 == bitcell_height}
-    rbl_column, vdd_column = columns["RBL"], columns["VDD"]
+    width = bitcell8t().manifest["pitch_um"][0]
+    columns = met2_columns()
+    (rbl_x0, rbl_x1), (vdd_x0, vdd_x1) = columns["RBL"], columns["VDD"]
 
     device = mosfet("pfet", sizes.w, sizes.l, sizes.nf, name="MP",
                     nets={"D": "RBL", "G": "PCHB", "S": "VDD", "B": "VDD"})
@@ -70,8 +65,8 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float, object]:
     drain_y = gate_line_y1 + m1_space + via_landing
     source_y = drain_y + via_landing + m1_space + half + m1_side
     band_y1 = max(well.y1, source_y + via_landing)
-    dy = snap(CLEAR - band_y0)
-    height = snap(band_y1 - band_y0 + 2 * CLEAR)
+    dy = snap(EDGE_KEEP - band_y0)
+    height = snap(band_y1 - band_y0 + 2 * EDGE_KEEP)
 
     # place the gate pad left of the diffusion and the tap right of it
     tap_width = contact + 2 * rule("licon.5a")
@@ -142,11 +137,11 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float, object]:
         via1(c, x, drain_y, "RBL")
     stub_x1 = max((box[0] + box[2]) / 2 for box in drain_boxes) + rule("via.1a") / 2 + rule("met2.4")
     stub_half = rule("met2.1") / 2
-    c.add("met2", rbl_column.x0, drain_y - stub_half, stub_x1, drain_y + stub_half, "RBL")
-    rbl = c.add("met2", rbl_column.x0, 0, rbl_column.x1, height, "RBL")
+    c.add("met2", rbl_x0, drain_y - stub_half, stub_x1, drain_y + stub_half, "RBL")
+    rbl = c.add("met2", rbl_x0, 0, rbl_x1, height, "RBL")
 
     # join the sources and the tap to the supply column
-    vdd_x = vdd_column.cx
+    vdd_x = (vdd_x0 + vdd_x1) / 2
     for box in source_boxes + [(tap_li.x0, tap_li.y0, tap_li.x1, tap_li.y1)]:
         reach(box, source_y, "VDD")
         c.box("mcon", (box[0] + box[2]) / 2, source_y, mcon_size, mcon_size, "VDD")
@@ -164,7 +159,7 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float, object]:
     landing = c.box("met2", vdd_x, drain_y, cut + 2 * rule("via2.4"), cut + 2 * rule("via2.4a"), "VDD")
     c.add("met2", min(landing.x0, strap_landing.x0), landing.y0, max(landing.x1, strap_landing.x1),
           strap_landing.y1, "VDD")
-    c.add("met2", vdd_column.x0, landing.y0, vdd_column.x1, height, "VDD")
+    c.add("met2", vdd_x0, landing.y0, vdd_x1, height, "VDD")
 
     # label the pins
     c.pin("met2", "RBL", rbl)

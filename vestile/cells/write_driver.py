@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from vestile.cells.base import Built
-from vestile.cells.bitcell8t import bitcell8t
+from vestile.cells.bitcell8t import EDGE_KEEP, bitcell8t, met2_columns
 from vestile.layout.mosfet import Mosfet, mosfet
 from vestile.layout.shapes import Canvas, Rect, mcon, via1
 from vestile.netlist import Device, subckt
@@ -13,13 +13,6 @@ from vestile.tech.sky130 import GRID, NFET, PFET, rule, snap, snap_up
 PORTS = ["D", "WE", "WBL", "WBLB", "VDD", "VSS"]
 INTERNAL = ["DB", "N1", "N2"]
 
-# The array's own shapes come within this distance of the edge that the
-# driver shares with it, so the driver draws only the continued met2 columns there
-EDGE_CLEARANCE = 0.4
-
-# met2 columns of the array, as (x0, x1), that the driver continues from its bottom edge
-COLUMNS = {"WBL": (0.62, 0.76), "VSS": (1.05, 1.19), "WBLB": (1.605, 1.745), "VDD": (2.035, 2.175)}
-D_COLUMN = (1.605, 1.745)
 # DB runs down the free track left of WBL
 DB_TRACK = (0.275, 0.415)
 
@@ -94,6 +87,9 @@ def netlist(sizes: Sizes = Sizes()) -> str:
 def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float]:
     """Draw the driver and return it with its width and height."""
     width = bitcell8t().manifest["pitch_um"][0]
+    columns = met2_columns()
+    # D comes in from the top edge on WBLB's x, above the end of WBLB
+    d_column = columns["WBLB"]
     c = Canvas("write_driver")
     parts = {device.name: device for device in devices(sizes)}
 
@@ -119,7 +115,7 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float]:
     right_x = snap(left_x + diff_len + rule("difftap.3"))
 
     # stack the rows from the bottom edge up
-    row1 = snap_up(EDGE_CLEARANCE + rule("licon.14") + contact + max(rule("npc.5"), via_half - half))
+    row1 = snap_up(EDGE_KEEP + rule("licon.14") + contact + max(rule("npc.5"), via_half - half))
     pad_y = row1 - rule("licon.14") - half
     stack_gap = 2 * endcap + rule("poly.2")
     row2 = snap(row1 + sizes.pull_down + stack_gap)
@@ -233,8 +229,8 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float]:
         c.add("met1", min(ends) - end_half, y - line_half, max(ends) + end_half, y + line_half, net)
         return via1(c, via_x, y, net)
 
-    vss_x = centre(*COLUMNS["VSS"])
-    vdd_x = centre(*COLUMNS["VDD"])
+    vss_x = centre(*columns["VSS"])
+    vdd_x = centre(*columns["VDD"])
     strap("VDD", snap(p1 + sizes.pull_up / 2), [left[0], right[0]], vdd_x)
     strap("VDD", ntap_y, [tap_x, right[0]], vdd_x)
     strap("VSS", ptap_y, [tap_x, right[0]], vss_x)
@@ -276,7 +272,7 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float]:
         column = at[name]["columns"][1]
         net = column.net
         lane = column_strap(column)
-        x = centre(*COLUMNS[net])
+        x = centre(*columns[net])
         y0, y1 = lane.y0 + rule("via.5a"), lane.y1 - rule("via.5a")
         count = int((y1 - y0 - cut) / pitch + 1e-6) + 1
         ys = [snap(y0 + cut / 2 + index * pitch) for index in range(count)]
@@ -297,7 +293,7 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float]:
     db_high = via1(c, db_x, db_y, "DB")
     c.add("met2", DB_TRACK[0], db_low.y0, DB_TRACK[1], db_high.y1, "DB")
     mcon(c, right[1], gate_y, "D")
-    d_low = via1(c, centre(*D_COLUMN), gate_y, "D")
+    d_low = via1(c, centre(*d_column), gate_y, "D")
 
     # draw the supply rails in metal 3 above the top strap of each supply
     cut = rule("via2.1a")
@@ -311,15 +307,15 @@ def draw(sizes: Sizes = Sizes()) -> tuple[Canvas, float, float]:
 
     # keep the far side clear above the highest shape
     top = max(shape.y1 for shape in c.rects)
-    height = snap_up(top + EDGE_CLEARANCE)
+    height = snap_up(top + EDGE_KEEP)
 
     # draw the met2 columns and the pins
     columns = {
-        "WBL": c.add("met2", COLUMNS["WBL"][0], 0, COLUMNS["WBL"][1], ends["WBL"].y1, "WBL"),
-        "WBLB": c.add("met2", COLUMNS["WBLB"][0], 0, COLUMNS["WBLB"][1], ends["WBLB"].y1, "WBLB"),
-        "VSS": c.add("met2", COLUMNS["VSS"][0], 0, COLUMNS["VSS"][1], rails["VSS"][1].y1, "VSS"),
-        "VDD": c.add("met2", COLUMNS["VDD"][0], 0, COLUMNS["VDD"][1], rails["VDD"][1].y1, "VDD"),
-        "D": c.add("met2", D_COLUMN[0], d_low.y0, D_COLUMN[1], height, "D"),
+        "WBL": c.add("met2", columns["WBL"][0], 0, columns["WBL"][1], ends["WBL"].y1, "WBL"),
+        "WBLB": c.add("met2", columns["WBLB"][0], 0, columns["WBLB"][1], ends["WBLB"].y1, "WBLB"),
+        "VSS": c.add("met2", columns["VSS"][0], 0, columns["VSS"][1], rails["VSS"][1].y1, "VSS"),
+        "VDD": c.add("met2", columns["VDD"][0], 0, columns["VDD"][1], rails["VDD"][1].y1, "VDD"),
+        "D": c.add("met2", d_column[0], d_low.y0, d_column[1], height, "D"),
     }
     for net in ("WBL", "WBLB", "D"):
         c.pin("met2", net, columns[net])

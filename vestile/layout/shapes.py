@@ -127,6 +127,21 @@ def mcon(canvas, cx, cy, net=None):
     return canvas.box("met1", cx, cy, size + 2 * rule("met1.4"), size + 2 * rule("met1.5"), net)
 
 
+def via2(canvas, cx, cy, net=None):
+    """via2 with a square met3 landing and a met2 landing long in x, for a horizontal met2 jog."""
+    size = rule("via2.1a")
+    canvas.box("via2", cx, cy, size, size, net)
+    canvas.box("met3", cx, cy, size + 2 * rule("met3.4"), size + 2 * rule("met3.4"), net)
+    return canvas.box("met2", cx, cy, size + 2 * rule("via2.4a"), size + 2 * rule("via2.4"), net)
+
+
+def via3(canvas, cx, cy, net=None):
+    """via3 with a square met4 landing; the met3 below is the caller's and must run via3.5 past the cut."""
+    size = rule("via3.1")
+    canvas.box("via3", cx, cy, size, size, net)
+    return canvas.box("met4", cx, cy, size + 2 * rule("met4.3"), size + 2 * rule("met4.3"), net)
+
+
 def via1(canvas, cx, cy, net=None, vertical=True):
     """via with met1 and met2 landings, the longer enclosure along the given axis."""
     size = rule("via.1a")

@@ -18,6 +18,17 @@ def _net(port, row, col, row_ports, column_ports, node_ports):
     return port
 
 
+def row_origin(row: int, height: float, base: float = 0.0) -> tuple[float, bool]:
+    """Where row `row` of an array is placed in y, and whether it is mirrored about the edge it shares."""
+    mirrored = row % 2 == 1
+    return (snap(base + (row + 1) * height) if mirrored else snap(base + row * height)), mirrored
+
+
+def placed_span(shape, y: float, mirrored: bool) -> tuple[float, float]:
+    """The y span of a cell's shape once the cell is placed at y, mirrored or not."""
+    return (snap(y - shape.y1), snap(y - shape.y0)) if mirrored else (snap(y + shape.y0), snap(y + shape.y1))
+
+
 def tile(cell: gdstk.Cell, spice: str, ports: list[str], pins: dict, width: float, height: float,
          rows: int, cols: int, name: str, manifest: dict, row_ports=(), column_ports=(), node_ports=()) -> Built:
     """Place rows x cols copies by abutment, mirroring alternate rows about their shared edge."""
@@ -28,8 +39,7 @@ def tile(cell: gdstk.Cell, spice: str, ports: list[str], pins: dict, width: floa
     placed = []
     labelled = set()
     for row in range(rows):
-        mirrored = row % 2 == 1
-        y = snap((row + 1) * height) if mirrored else snap(row * height)
+        y, mirrored = row_origin(row, height)
         for col in range(cols):
             x = snap(col * width)
             top.add(gdstk.Reference(cell, (x, y), x_reflection=mirrored))
@@ -44,7 +54,7 @@ def tile(cell: gdstk.Cell, spice: str, ports: list[str], pins: dict, width: floa
                     continue
                 labelled.add(net)
                 shape = pins[port]
-                y0, y1 = (y - shape.y1, y - shape.y0) if mirrored else (y + shape.y0, y + shape.y1)
+                y0, y1 = placed_span(shape, y, mirrored)
                 layer, datatype = sky130.LAYERS[shape.layer]
                 top.add(gdstk.rectangle((x + shape.x0, y0), (x + shape.x1, y1), layer=layer, datatype=datatype))
                 number, texttype = sky130.LABELS[shape.layer]
