@@ -1,6 +1,7 @@
 """Write trip of bitcell8t drawn at other sizes"""
 
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,13 +13,20 @@ from vestile.build import write_builds  # noqa: E402
 from vestile.cells.bitcell8t import Sizes, bitcell8t, bitcell8t_array  # noqa: E402
 
 
-def scratch_config(folder: Path, name: str, prefix: str = "study", column: bool = False) -> Path:
+def scratch_config(folder: Path, name: str, cells: list[str], prefix: str = "study", column: bool = False) -> Path:
     """signoff/col16.toml with its layout and schematic, and with `column` its column values, pointed at `folder`.
 
+    The copy's library holds only `cells`, the cells that the study draws, so
+    that signoff judges those and does not fail on the layouts of the others.
     The copy is named PREFIX_NAME, so that signoff keeps its run in
     build/signoff/PREFIX_NAME and leaves the run of col16 alone.
     """
     config = (ROOT / "signoff" / "col16.toml").read_text()
+    library = re.compile(r"^cells = \[[^\]]*\]", re.MULTILINE)
+    if len(library.findall(config)) != 1:
+        raise SystemExit(f"{prefix}: signoff/col16.toml has no single line cells = [...]")
+    config = library.sub("cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]", config)
+    config = "".join(section for section in re.split(r"(?m)^(?=\[)", config) if _keeps(section, cells))
     moves = [('layout = "build/gds/{cell}.gds"', f'layout = "{folder}/gds/{{cell}}.gds"'),
              ('schematic = "build/spice/{cell}.spice"', f'schematic = "{folder}/spice/{{cell}}.spice"')]
     if column:
@@ -30,6 +38,19 @@ def scratch_config(folder: Path, name: str, prefix: str = "study", column: bool 
     path = folder / f"{prefix}_{name}.toml"
     path.write_text(config)
     return path
+
+
+def _keeps(section: str, cells: list[str]) -> bool:
+    """Whether a section of the configuration stays in a copy that holds only `cells`.
+
+    A cell's table, and a bench that runs on a cell of its own, go with their
+    cell.
+    """
+    if section.startswith(("[[cell]]", "[[bench]]")):
+        named = re.search(r'(?m)^(?:name|cell) = "([^"]+)"', section) if section.startswith("[[cell]]") \
+            else re.search(r'(?m)^cell = "([^"]+)"', section)
+        return named is None or named.group(1) in cells
+    return True
 
 
 def run(command: list[str], keep, accepted=(0,)) -> bool:
@@ -72,7 +93,7 @@ def main() -> int:
         print(f"sizes_study: {error}", file=sys.stderr)
         return 1
     write_builds(cells, folder)
-    config = scratch_config(folder, args.name)
+    config = scratch_config(folder, args.name, [cell.name for cell in cells])
     ok = run(["signoff", "run", str(config), "--only", "drc,lvs,pex", "-j", args.jobs],
              lambda line: line.startswith(("PASS", "FAIL", "SIGNOFF", "figures", "        fail")))
 
