@@ -16,6 +16,11 @@
 .param probe_current=0
 .param probe_width=100p
 .param probe_at={fire_at + 2 * decision_window}
+* While SAE is low, the hold capacitor and the input device's gate lie behind
+* the input switch, which takes them along with a time constant of 165 to 580
+* ps over the corners. INP is read 3 ns after the probe, so that the figure is
+* the whole load that a bitline discharging over a nanosecond or more sees.
+.param probe_settle=3n
 .csparam vod_bracket={vod_bracket}
 .csparam vod_resolution={vod_resolution}
 .csparam delay_input={delay_input}
@@ -28,7 +33,8 @@
 .csparam rbl_cap={rbl_cap}
 .csparam probe_charge={10u * probe_width}
 .csparam probe_before={probe_at}
-.csparam probe_after={probe_at + probe_width + 100p}
+.csparam probe_after={probe_at + probe_width + probe_settle}
+.csparam probe_end={probe_at + probe_width + probe_settle + 100p}
 
 * The decision is read one window after SAE crosses half VDD, and the delay
 * and the capacitance runs go on for four windows
@@ -165,7 +171,7 @@ let start = reference + delay_input
 alter vinp_start dc = $&start
 alter vq_old dc = 0
 alter vqb_old dc = $&supply
-tran 100p $&long_end
+tran 100p $&probe_end
 meas tran before find v(inp) at=$&probe_before > /dev/null
 meas tran after find v(inp) at=$&probe_after > /dev/null
 let inp_cap_reset_ff = (probe_charge / (after - before) - rbl_cap) * 1e15
@@ -177,7 +183,7 @@ reset
 alter vinp_start dc = $&start
 alter vq_old dc = 0
 alter vqb_old dc = $&supply
-tran 100p $&long_end
+tran 100p $&probe_end
 meas tran before find v(inp) at=$&probe_before > /dev/null
 meas tran after find v(inp) at=$&probe_after > /dev/null
 let inp_cap_ff = (probe_charge / (after - before) - rbl_cap) * 1e15

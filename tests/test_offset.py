@@ -235,6 +235,14 @@ def test_input_capacitance_of_a_known_load(tmp_path, load):
     assert found["inp_cap_reset_ff"] == pytest.approx(load * 1e15, abs=0.05)
 
 
+def test_input_capacitance_behind_a_slow_switch_is_counted_whole(tmp_path):
+    # 20 fF behind 25 kohm settles with a time constant of 500 ps, six of
+    # which fit in the bench's 3 ns; with SAE high the switch is open
+    found = ideal_decision(tmp_path, "behind", {"behind_cap": "20f", "behind_res": "25k"})
+    assert found["inp_cap_reset_ff"] == pytest.approx(20, abs=0.2)
+    assert found["inp_cap_ff"] == pytest.approx(0, abs=0.05)
+
+
 # The real cell, through signoff
 
 def sense_config(tmp_path, benches=None):
@@ -342,30 +350,40 @@ def gate_capacitance_per_area():
     return epsrox * 8.854e-12 / toxe * 1e-12
 
 
-def gate_area(netlist, net):
-    """Gate area in um2 of every n-channel device whose gate is `net`, from a sense_latch netlist."""
+def gate_area(netlist, net, block=""):
+    """Gate area in um2 of every n-channel device of one block (CAP_, IN_, or all) whose gate is `net`,
+    from a sense_latch netlist."""
     area = 0.0
     for line in netlist.splitlines():
         fields = line.split()
-        if line.startswith("X") and len(fields) > 5 and fields[2] == net and "nfet" in fields[5]:
+        if line.startswith("X" + block) and len(fields) > 5 and fields[2] == net and "nfet" in fields[5]:
             sizes = dict(field.split("=") for field in fields[6:] if "=" in field)
             area += float(sizes["w"]) * float(sizes["l"])
     assert area > 0, f"no n-channel device has its gate on {net}"
     return area
 
 
-def test_input_capacitance_agrees_with_gate_area(tmp_path):
+def test_input_capacitance_agrees_with_small_signal_load(tmp_path):
     config, options = sense_config(tmp_path)
     folder, _ = signoff_sim(tmp_path, config, "decision", "--corner", "ss_hot", *options)
     found = figures(folder / "ss_hot", "inp_cap_ff", "inp_cap_reset_ff", "delay_ps", "vod_mv")
+    ac, _ = signoff_sim(tmp_path, config, "input_load_ac", "--corner", "ss_hot", *options)
+    small_signal = figures(ac / "ss_hot", "load_ff", "tau_ps")
 
-    # While SAE is low the input switch joins INP to GP, where the input
-    # device and the hold capacitor are inverted, so their whole gate counts.
-    # With SAE high the switch is open and INP sees little more than its wire.
-    area = gate_area((ROOT / "build" / "spice" / "sense_latch.spice").read_text(), "GP")
-    estimate = area * gate_capacitance_per_area() * 1e15
-    print(f"{found}; gate area on GP {area} um2 gives {estimate:.3f} fF")
-    assert found["inp_cap_reset_ff"] == pytest.approx(estimate, rel=0.25)
+    # While SAE is low the input switch joins INP to GP, behind which the hold
+    # capacitor and the input device settle within the bench's 3 ns, so the
+    # charge probe reads the small-signal load at 1 MHz. By hand, the load
+    # lies between the inverted hold capacitor and every gate on GP inverted,
+    # each with the wire and the switch that INP sees with SAE high.
+    netlist = (ROOT / "build" / "spice" / "sense_latch.spice").read_text()
+    hold = gate_area(netlist, "GP", "CAP_") * gate_capacitance_per_area() * 1e15
+    gates = gate_area(netlist, "GP") * gate_capacitance_per_area() * 1e15
+    print(f"{found}; small-signal {small_signal}; hold capacitor {hold:.3f} fF, every gate on GP {gates:.3f} fF")
+    assert found["inp_cap_reset_ff"] == pytest.approx(small_signal["load_ff"], rel=0.05)
+    assert hold + found["inp_cap_ff"] < small_signal["load_ff"] < gates + found["inp_cap_ff"]
+    # the switch lets GP follow INP well within the bench's 3 ns
+    assert 5 * small_signal["tau_ps"] < 3000
+    # With SAE high the switch is open and INP sees little more than its wire
     assert found["inp_cap_ff"] < found["inp_cap_reset_ff"] / 2
 
 
