@@ -16,7 +16,6 @@ from vestile.cells.base import Built
 from vestile.cli import main
 
 ROOT = Path(__file__).parent.parent
-RBL_NET = re.compile(r"RBL(__.*)?")
 
 
 def stub_cell(name="stub", manifest=None):
@@ -34,6 +33,37 @@ def test_vref_leaves_offset_and_overdrive_below_the_high_level():
     print(f"H {column.RBL_HIGH_V} V, VREF {column.VREF_V} V, V_od {column.DECISION_OVERDRIVE_V} V")
     assert column.RBL_HIGH_V == pytest.approx(1.2 - 11.317e-3, abs=1e-12)
     assert column.RBL_HIGH_V - column.VREF_V == pytest.approx(column.OFFSET_LIMIT_V + column.DECISION_OVERDRIVE_V)
+
+
+def test_read_budget_line_closes_with_its_margin():
+    # A read of 0 falls from the precharged level past VREF moved 30 mV
+    # against it, less the offset limit and V_od: the droop and twice the
+    # offset limit and V_od
+    swing = column.RBL_DROOP_V + 2 * (column.OFFSET_LIMIT_V + column.DECISION_OVERDRIVE_V)
+    assert column.READ_SWING_V == pytest.approx(swing)
+
+    # C dV / I by hand at 103.5 fF, 95.3 mV and 10.22 uA, and the switch's lag
+    t_sae = 103.48e-15 * 95.317e-3 / 10.22e-6 + 157.42e-12
+    print(f"t_sae {column.T_SAE_ESTIMATE_S * 1e9:.4f} ns (hand {t_sae * 1e9:.4f} ns), "
+          f"decision {column.DECISION_TIME_S * 1e9} ns, edges {column.EDGES_S * 1e9} ns, "
+          f"margin {column.READ_BUDGET_MARGIN_S * 1e9:.4f} ns")
+    assert column.T_SAE_ESTIMATE_S == pytest.approx(t_sae, rel=1e-3)
+    total = column.T_SAE_ESTIMATE_S + column.DECISION_TIME_S + column.EDGES_S
+    assert column.READ_BUDGET_MARGIN_S == pytest.approx(column.READ_ACCESS_LIMIT_S - total)
+
+    # the margin written in the design review, section Read budget
+    assert column.READ_BUDGET_MARGIN_S >= 0.55e-9
+
+    # the decision time at V_od fits in the window that sets V_od
+    assert column.DECISION_TIME_S <= column.DECISION_WINDOW_S
+
+
+def test_read_access_limit_is_the_locked_row():
+    limits = tomllib.loads((ROOT / "signoff" / "col16.limits.toml").read_text())
+    row = next(spec for spec in limits["spec"] if spec["name"] == "read_access")
+    print(row)
+    assert (row["max"], row["unit"]) == (4, "ns")
+    assert column.READ_ACCESS_LIMIT_S == pytest.approx(row["max"] * 1e-9)
 
 
 def test_offset_limit_is_the_locked_row():
@@ -85,28 +115,57 @@ def test_benches_take_vref_from_the_generated_file():
         assert not defined, f"{deck} defines {defined}"
 
 
-def test_rbl_capacitance_is_that_of_the_extracted_cell():
+def extracted(cell):
+    """The text of a cell's netlist from signoff extract."""
     signoff = shutil.which("signoff")
     assert signoff, "signoff is not on PATH"
-    assert (ROOT / "build" / "gds" / "bitcell8t.gds").is_file(), "run vestile build first"
-    print("signoff extract signoff/col16.toml bitcell8t")
-    result = subprocess.run([signoff, "extract", "signoff/col16.toml", "bitcell8t"], cwd=ROOT,
+    assert (ROOT / "build" / "gds" / f"{cell}.gds").is_file(), "run vestile build first"
+    print(f"signoff extract signoff/col16.toml {cell}")
+    result = subprocess.run([signoff, "extract", "signoff/col16.toml", cell], cwd=ROOT,
                             capture_output=True, text=True, timeout=300)
     print(result.stdout.strip())
     assert result.returncode == 0, result.stderr
+    return (ROOT / "build" / "extracted" / f"{cell}.spice").read_text()
 
-    # sum every capacitor with one terminal on a piece of RBL
+
+def wiring(netlist, net):
+    """The sum of every capacitor with one terminal on a piece of `net`, and their count."""
+    pieces = re.compile(re.escape(net) + r"(__.*)?")
     total, count = 0.0, 0
-    for line in (ROOT / "build" / "extracted" / "bitcell8t.spice").read_text().splitlines():
+    for line in netlist.splitlines():
         fields = line.split()
         if line[:1] in "Cc" and len(fields) == 4:
-            if bool(RBL_NET.fullmatch(fields[1])) != bool(RBL_NET.fullmatch(fields[2])):
+            if bool(pieces.fullmatch(fields[1])) != bool(pieces.fullmatch(fields[2])):
                 total += float(fields[3])
                 count += 1
-    print(f"{count} capacitors, {total:.6g} F per cell, {column.ROWS * total:.6g} F on RBL")
+    return total, count
+
+
+def test_rbl_capacitance_is_that_of_the_extracted_cell():
+    total, count = wiring(extracted("bitcell8t"), "RBL")
+    print(f"{count} capacitors, {total:.6g} F per cell")
     assert count > 0
     assert total == pytest.approx(column.RBL_CELL_CAP_F, rel=1e-4)
-    assert column.RBL_CAP_F == pytest.approx(column.ROWS * total, rel=1e-4)
+
+
+def test_rbl_load_is_that_of_the_heaviest_extracted_bitline(tmp_path):
+    # the wiring of every read bitline of col16, the odd ones the heavier
+    netlist = extracted("col16")
+    loads = {n: wiring(netlist, f"rbl{n}")[0] for n in range(16)}
+    print({n: f"{load * 1e15:.2f} fF" for n, load in loads.items()})
+    assert max(loads.values()) == pytest.approx(column.RBL_WIRING_F, rel=1e-3)
+    assert max(loads[n] for n in range(0, 16, 2)) < min(loads[n] for n in range(1, 16, 2))
+
+    # the devices of sixteen cells and the precharge, at their largest corner
+    runs = signoff_sim(tmp_path, "rbl_load", "--corner", "tt,ss_hot,ff_cold,fs_hot,sf_cold")
+    cell = max(max(run["cell_zero_ff"], run["cell_one_ff"]) for run in runs.values()) * 1e-15
+    precharge = max(run["precharge_ff"] for run in runs.values()) * 1e-15
+    precharge_wiring, _ = wiring(extracted("precharge"), "RBL")
+    print(f"cell {cell:.4g} F, precharge {precharge:.4g} F with {precharge_wiring:.4g} F of wiring")
+    assert cell - column.RBL_CELL_CAP_F == pytest.approx(column.RBL_CELL_DEVICE_F, rel=1e-3)
+    assert precharge - precharge_wiring == pytest.approx(column.RBL_PRECHARGE_DEVICE_F, rel=1e-2)
+    assert column.RBL_CAP_F == pytest.approx(
+        column.RBL_WIRING_F + column.ROWS * column.RBL_CELL_DEVICE_F + column.RBL_PRECHARGE_DEVICE_F)
 
 
 def test_high_level_is_that_of_the_droop_bench(tmp_path):

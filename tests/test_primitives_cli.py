@@ -77,6 +77,21 @@ def test_pair_as_written_matches_the_example(kit, cwd, capsys):
     print(f"sa_pair rows {example.manifest['rows']}")
 
 
+def test_users_pair_keeps_its_own_size(kit, cwd):
+    # the column's amplifier takes its pair from its own sizes, and the
+    # user's command still draws the pair that it names
+    assert main(PAIR) == 0
+    lines = [line.split() for line in Path("build/sa_pair.spice").read_text().splitlines()
+             if line.startswith("X")]
+    print("\n".join(" ".join(line) for line in lines))
+    sizes = {line[0]: dict(value.split("=") for value in line[6:]) for line in lines}
+    for name in ("XA", "XB"):
+        assert (float(sizes[name]["w"]), float(sizes[name]["l"]), int(sizes[name]["nf"])) == (2.0, 0.5, 4)
+    manifest = json.loads(Path("build/sa_pair.json").read_text())["devices"]
+    for name in ("A", "B"):
+        assert (manifest[name]["w"], manifest[name]["l"], manifest[name]["nf"]) == (2.0, 0.5, 4)
+
+
 def test_pair_as_written_from_the_installed_script(kit, tmp_path):
     script = Path(sys.executable).parent / "vestile"
     assert script.is_file(), f"no vestile script beside {sys.executable}; install the package first"

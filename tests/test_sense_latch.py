@@ -36,11 +36,27 @@ def test_ports_in_order(built):
     assert PORTS == ["INP", "INN", "SAE", "Q", "QB", "VDD", "VSS"]
 
 
-def test_input_pair_is_the_users(built):
+def test_input_pair_is_the_chosen_one(built):
+    # eight fingers of 1 um by 0.5 um each, chosen in the design review's
+    # section Sense amplifier offset; the user's sa_pair keeps its own size
+    assert (Sizes().pair_w, Sizes().pair_l, Sizes().pair_nf) == (8.0, 0.5, 8)
     found = devices(built.spice)
     print(found["IN_A"], found["IN_B"])
-    assert found["IN_A"] == ("X", "GP", "TAIL", "VSS", NFET, 2.0, 0.5, 4)
-    assert found["IN_B"] == ("Y", "GN", "TAIL", "VSS", NFET, 2.0, 0.5, 4)
+    assert found["IN_A"] == ("X", "GP", "TAIL", "VSS", NFET, 8.0, 0.5, 8)
+    assert found["IN_B"] == ("Y", "GN", "TAIL", "VSS", NFET, 8.0, 0.5, 8)
+
+
+def test_column_places_the_amplifier_with_the_chosen_pair(built):
+    from vestile.cells.col16 import column
+
+    # the small array is drawn by the same code as col16
+    spice = column("bitcell8t", 4, 2, "latch", "col4x2").spice
+    start = spice.index(".subckt sense_latch ")
+    amplifier = spice[start:spice.index(".ends", start)]
+    found = devices(amplifier)
+    print(found["IN_A"], found["IN_B"])
+    assert amplifier.strip() == built.spice[:built.spice.index(".ends")].strip()
+    assert found["IN_A"][5:] == found["IN_B"][5:] == (8.0, 0.5, 8)
 
 
 def test_comparator_and_sr_latch_connections(built):

@@ -18,15 +18,24 @@ GAP = 0.4
 
 @dataclass(frozen=True)
 class Sizes:
-    """Total width, length and fingers of every pair of the amplifier."""
+    """Width, length and fingers of each device of every pair of the amplifier.
 
-    pair_w: float = 2.0
+    The input pair, the hold capacitors and the pull-ups of the output gates
+    were chosen in the design review's section Sense amplifier offset. The
+    input pair of eight 1 um fingers meets sense_offset with room, where the
+    user's pair of four 0.5 um fingers (the sa_pair example) does not. The
+    pull-ups' 1 um fingers keep their threshold near that of a wide device at
+    sf_cold, where fingers of 0.42 um were too weak to raise Q within the
+    decision window. Hold capacitors of 2 um keep the load on RBL low.
+    """
+
+    pair_w: float = 8.0
     pair_l: float = 0.5
-    pair_nf: int = 4
+    pair_nf: int = 8
     switch_w: float = 1.68
     switch_l: float = 0.15
     switch_nf: int = 4
-    hold_w: float = 4.0
+    hold_w: float = 2.0
     hold_l: float = 0.6
     hold_nf: int = 4
     tail_w: float = 2.0
@@ -45,7 +54,7 @@ class Sizes:
     reset_out_l: float = 0.15
     reset_out_nf: int = 4
     gate_n_w: float = 1.68
-    gate_p_w: float = 1.68
+    gate_p_w: float = 4.0
     gate_l: float = 0.15
     gate_nf: int = 4
 

@@ -399,8 +399,8 @@ def decision_section(folder: Path, name: str) -> list[str]:
     delay_input = (column.OFFSET_LIMIT_V + column.DECISION_OVERDRIVE_V) * 1000
     window = column.DECISION_WINDOW_S
     lines += ["", f"The figures below come from the run {command}, made by ``make characterise``, without mismatch.",
-              "INP floats on the RBL capacitance of sixteen cells, and Q starts at the opposite of the value",
-              "that it must reach. The delay runs from SAE at half VDD to Q at half VDD for an input of",
+              "INP floats on the load of col16's heavier, odd read bitline without its amplifier, and Q starts",
+              "at the opposite of the value that it must reach. The delay runs from SAE at half VDD to Q at half VDD for an input of",
               f"{column.OFFSET_LIMIT_V * 1000:g} mV + V_od ({delay_input:g} mV). V_od is the least input that "
               "brings Q to its full level",
               "(0.9 or 0.1 VDD) within the decision window.", ""]
@@ -410,10 +410,12 @@ def decision_section(folder: Path, name: str) -> list[str]:
              vod_text(found[corner]["vod_fall_mv"], found[corner]["bracket_mv"])] for corner in CORNERS]
     lines += list_table(["corner", "delay, Q rising (ps)", "delay, Q falling (ps)", "V_od, Q rising (mV)",
                          "V_od, Q falling (mV)"], rows)
-    capacitance += ["The capacitance on INP is measured in the same run with a current step on INP, less the RBL",
-                    f"capacitance of sixteen cells ({column.RBL_CAP_F * 1e15:.1f} fF, ``RBL_CAP_F`` in "
+    capacitance += ["The capacitance on INP is measured in the same run with a charge step on INP, read 3 ns later,",
+                    f"less the bitline's load ({column.RBL_CAP_F * 1e15:.1f} fF, ``RBL_CAP_F`` in "
                     "``vestile/cells/column.py``), once with SAE",
-                    "high after a decision and once with SAE low.", ""]
+                    "high after a decision and once with SAE low. With SAE low the hold capacitor and the input",
+                    "device settle behind the input switch within the 3 ns, so the figure is the whole load that",
+                    "a read bitline carries while it falls.", ""]
     rows = [[corner, f"{found[corner]['inp_cap_ff']:.2f}", f"{found[corner]['inp_cap_reset_ff']:.2f}"]
             for corner in CORNERS]
     return lines + capacitance + list_table(["corner", "SAE high (fF)", "SAE low (fF)"], rows)

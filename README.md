@@ -55,7 +55,7 @@ Two scripts draw a cell at other sizes into `build/study/NAME`, check and extrac
 | script | what it runs |
 |---|---|
 | `python3 benches/sizes_study.py NAME --pull-up 0.42 ...` | the write trip of `bitcell8t` at fs_hot, at the fs_cold crossing and under 40 mismatch samples |
-| `.venv/bin/python benches/sense_study.py NAME reset_xy_l=1 ...` | the offset of `sense_latch` under 40 mismatch samples at every corner and its decision bench at ss_hot, with any size of `vestile.cells.sense_latch.Sizes` given as NAME=VALUE (`--benches decision` runs the decision bench alone) |
+| `.venv/bin/python benches/sense_study.py NAME pair_w=12 pair_nf=12 ...` | the offset of `sense_latch` under 40 mismatch samples, its decision bench and its small-signal load on INP at every corner, with any size of `vestile.cells.sense_latch.Sizes` given as NAME=VALUE; `--benches decision,load` leaves out the offset runs, `--decision-corners` narrows the decision and load runs, and `--at decision_window=2.5e-9` passes parameters to the decision runs. The study judges only the amplifier that it draws |
 
 ## Datasheet
 
