@@ -29,7 +29,7 @@ First review
    * - R4
      - the two sized faults cannot fail their rows
      - the ``[[fault]]`` entries of ``signoff/col16.toml`` and the ``t_sae`` calculation checked against a simulation of the weak cell
-     - ``half_width_pair`` planted, with one input device at two of its four 0.5 um fingers, so every finger keeps a modelled width; it cannot turn a passing row into a failing one while ``sense_offset`` misses on the clean cell (section Sense amplifier offset), ``col16:faults:half_width_pair``; ``narrow_read_pulldown`` open, ``vestile:fault:narrow_read_pulldown``
+     - ``half_width_pair`` shown: one input device at four of its eight 1 um fingers fails ``sense_offset`` in the faults check of ``signoff run signoff/col16.toml``, by 0.91 mV (section Choice of the input pair); ``narrow_read_pulldown`` open, ``vestile:fault:narrow_read_pulldown``
    * - R5
      - primitives short at pattern and dummy edges; wrong width convention
      - width convention: LVS of the two-finger RA and RD of ``bitcell8t`` (``w`` total, ``nf=2``) in ``signoff run signoff/col16.toml``; patterns, ratios, finger counts, dummies and rings: every example of ``signoff/primitives.toml`` clean in DRC and LVS with sizes; unequal drains: ``tests/test_check.py`` (A larger, then B larger)
@@ -92,7 +92,7 @@ The first two were simulated on the extracted ``bitcell8t``, and both held for t
      - held in simulation; not built yet, ``vestile:review2:write_timing``
    * - 3
      - The sizing loop drives INP from a floating RBL capacitance in its delay bench and constrains the swing at ``t_sae`` with the candidate's own input load. A member is marked signed off only after the access bench has passed with it in col16.
-     - ``benches/decision.sp`` drives INP from a floating 21.3 fF, the extracted RBL of sixteen cells, and prints ``inp_cap_ff`` and ``inp_cap_reset_ff``, which ``tests/test_offset.py::test_input_capacitance_agrees_with_gate_area`` holds to the gate area behind the input switch; the sizing tests and the final sign-off of the Pareto members
+     - ``benches/decision.sp`` drives INP from a floating ``RBL_CAP_F``, the load of col16's odd read bitline without its amplifier (59.1 fF), and prints ``inp_cap_ff`` and ``inp_cap_reset_ff``, which ``tests/test_offset.py::test_input_capacitance_agrees_with_small_signal_load`` holds to the small-signal load of ``tests/cases/input_load_ac.sp`` and between two hand bounds from the gate area on GP; the sizing tests and the final sign-off of the Pareto members
      - the sense amplifier's part shown, with the kickback it found mended by input switches; the sizing loop not built yet, ``vestile:review2:sense_input_load``
 
 Review of the column plan
@@ -124,8 +124,40 @@ Review of the column plan
      - open, ``vestile:size``
    * - R17
      - the layout check can pass a cell by having nothing to prove
-     - ``vestile check bitcell8t_2x2`` in ``make check``, which proves the 32 devices of its four placed cells on 40 gates; ``tests/test_check.py::test_manifest_without_devices_fails`` and ``test_tile_proves_every_placed_device``; ``vestile check sense_latch``, whose manifest is the union of its twelve pairs; ``vestile check col4x2`` and ``vestile check col16`` in ``make check``, which prove 178 devices on 356 gates and 2960 devices on 4768 gates, with the centroids and rings of every placed sense amplifier; ``tests/test_col16.py::test_layout_check_traces_the_odd_bitline_through_metal_4``
+     - ``vestile check bitcell8t_2x2`` in ``make check``, which proves the 32 devices of its four placed cells on 40 gates; ``tests/test_check.py::test_manifest_without_devices_fails`` and ``test_tile_proves_every_placed_device``; ``vestile check sense_latch``, whose manifest is the union of its twelve pairs; ``vestile check col4x2`` and ``vestile check col16`` in ``make check``, which prove 178 devices on 372 gates and 2960 devices on 4896 gates with the chosen input pair, with the centroids and rings of every placed sense amplifier; ``tests/test_col16.py::test_layout_check_traces_the_odd_bitline_through_metal_4``
      - shown
+
+Review of the read path and the sense amplifier's repair
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - id
+     - finding
+     - shown by
+     - state
+   * - R18
+     - the read path cannot close 4 ns at the slowest decision corner
+     - the decision runs at five corners on the chosen pair with INP on the odd bitline's load, and the line of section Read budget, held by ``tests/test_column.py::test_read_budget_line_closes_with_its_margin``; ``read_access`` met at every corner
+     - the decision runs and the line shown, with 0.55 ns to spare; ``read_access`` open, ``col16:spec:read_access``
+   * - R19
+     - neither extraction holds the column's own resistance on SAE, VREF and the supplies
+     - the two col16 RC runs and the bound of ``read_access_rc``
+     - open, ``vestile:review3:read_path_resistance``
+   * - R20
+     - the sizing search judges the signed-off default infeasible
+     - the smoke run printing the default as feasible, and a test of both bounds against chi-square table values
+     - open, ``vestile:size``
+   * - R21
+     - CI does not close on two cores with the column's benches
+     - the stage times of ``.ci/run`` on eight cores and pinned to two, in each issue's closing note
+     - open, ``vestile:budgets:col16_signoff``
+   * - R22
+     - the user's seeded sign-off can fail a row that CI passes
+     - the seed-7 figures of every sampled row, section Second draws
+     - shown: every sampled row met in the seed-7 draw; ``write_trip_mismatch_fs_cold`` is 3.5 mV inside its limit in the unseeded run, and stays the row nearest its limit
 
 Bitcell write margin
 --------------------
@@ -225,11 +257,11 @@ The schematic and the extracted cell disagree by more than their wiring explains
 Sense amplifier offset
 ----------------------
 
-``sense_latch`` is a StrongARM latch whose input pair is the user's ``diff_pair(w=2, l=0.5, nf=4, pattern="ABBA", dummies=1, ring="ptap")``, followed by an SR latch of two NAND gates. The row ``sense_offset`` holds abs(mean) + 3 sigma of 40 mismatch samples to 30 mV at every corner, after extraction. With the user's pair it is not met, and no size of the rest of the amplifier meets it.
+``sense_latch`` is a StrongARM latch followed by an SR latch of two NAND gates. Its input pair was first the user's ``diff_pair(w=2, l=0.5, nf=4, pattern="ABBA", dummies=1, ring="ptap")``. The row ``sense_offset`` holds abs(mean) + 3 sigma of 40 mismatch samples to 30 mV at every corner, after extraction. With the user's pair it was not met, and no size of the rest of the amplifier met it. The pair is now chosen for the amplifier (section Choice of the input pair).
 
 The pair alone decides this. The kit models the threshold mismatch of each device instance from its own width and length, with a term that grows for narrow and short devices, and extraction writes each of the pair's fingers as a device of its own, 0.5 um by 0.5 um. The bench ``tests/cases/pair_mismatch.sp`` puts the extracted ``sa_pair``, the same drawing as the amplifier's pair, at the reference common mode with 100 uA in its tail. In the run ``signoff sim signoff/primitives.toml pair_mismatch --corner tt --samples 40`` its offset has a sigma of 8.51 mV, so 3 sigma of the pair alone is 25.5 mV of the 30 mV. The latch, the resets and the SR latch add to that, and the latch adds most at cold corners, where it regenerates slowest.
 
-Every attempt below was drawn by the cell generator, checked and extracted by signoff, and measured with ``.venv/bin/python benches/sense_study.py NAME SIZE=VALUE ...``, which runs the offset bench with 40 samples at all five corners and the decision bench at ss_hot, with VREF at 1.1387 V. The sizes not named are those of the cell as drawn.
+Every attempt below was drawn by the cell generator, checked and extracted by signoff, and measured with ``.venv/bin/python benches/sense_study.py NAME SIZE=VALUE ...``, which then ran the offset bench with 40 samples at all five corners and the decision bench at ss_hot, with VREF at 1.1387 V and INP on 21.3 fF. The sizes not named are those of the cell as then drawn, attempt 3.
 
 .. list-table::
    :header-rows: 1
@@ -265,9 +297,113 @@ Every attempt below was drawn by the cell generator, checked and extracted by si
      - 1.74 / 2.11
      - meets the row with 8.3 mV to spare, but is not the user's pair
 
-At the corner crossings the cell as drawn misses the row as well, from 33.85 mV at fs_cold to 39.98 mV at sf_hot (``make crossings``, page Corner crossings of bitcell8t and sense_latch), and the hot crossings are the worst. The team's goal of 15 mV is not met by any attempt with the user's pair, whose own 3 sigma is already above it. A pair of four 1 um fingers meets the row, decides faster and makes the cell no taller. The cell keeps the user's pair, and the choice of pair is left to the sizing loop, whose ranges hold it. The row stands in ``signoff/pending`` as ``col16:spec:sense_offset`` with the figure of the cell as drawn, and the goal as ``vestile:goals:sense_offset_15mv``.
+At the corner crossings the user's pair missed the row as well, from 33.85 mV at fs_cold to 39.98 mV at sf_hot.
 
-The fault ``half_width_pair`` takes one input device down to two of its four fingers. In the faults check of ``signoff run signoff/col16.toml`` the planted cell gave abs(mean) + 3 sigma of 262.6 mV at ss_hot, with every sample inside the offset bench's bracket of 256 mV, so the fault shows plainly in the figure. It cannot turn a passing row into a failing one while the clean cell misses, so signoff reports that it can catch nothing, and it stands as ``col16:faults:half_width_pair``.
+Choice of the input pair
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The amplifier's input pair is a design value of ``sense_latch`` (``Sizes`` in ``vestile/cells/sense_latch.py``), chosen to meet the row. The user's command ``vestile pair --kind diffpair --w 2 --l 0.5 --nf 4 --pattern ABBA --dummies 1 --ring ptap -o build/sa_pair.gds`` still draws its own pair, which stays in ``signoff/primitives.toml`` as ``sa_pair``.
+
+Each candidate below was drawn, checked and extracted, and measured with ``.venv/bin/python benches/sense_study.py NAME SIZE=VALUE ... --at decision_window=2.5e-9``, which runs the offset bench with 40 samples, the decision bench and ``tests/cases/input_load_ac.sp`` at all five corners. VREF was 1.1387 V and V_od 20 mV in these runs, so the delay is for an input of 50 mV; INP floated on ``RBL_CAP_F`` as then extracted, 59.1 fF (60.0 fF on the taller column that the chosen pair makes, section Read budget). The sizes not named are those of attempt 3: hold capacitors of 4 um (four 1 um fingers, 0.6 um long), tail 2 um, comparator latch 6 um by 0.3 um in eight fingers, output gates of four 0.42 um fingers. Every width is that of one device, over its fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - sizes
+     - worst abs(mean) + 3 sigma (mV)
+     - sigma (mV)
+     - decision of 50 mV at tt / ss_hot / ff_cold / fs_hot / sf_cold (ns)
+     - V_od within 2.5 ns, worst (mV)
+     - load on INP, SAE low / high (fF)
+     - slot height (um) and area (um2)
+     - state
+   * - 5
+     - ``pair_w=4 gate_p_w=4``
+     - 24.36 at tt
+     - 6.68 to 6.89
+     - 1.52 / 1.86 / 1.26 / 1.65 / 1.59
+     - 19 at sf_cold
+     - 45.3 / 7.6
+     - 107.76, 511.9
+     - rejected: meets the row, but the slowest decision and the largest V_od of those that meet it
+   * - 6
+     - ``pair_w=4 latch_n_l=0.15 tail_w=4 gate_p_w=4``
+     - 43.18 at ss_hot
+     - 11.0 to 12.1
+     - 1.28 / 1.56 / 1.04 / 1.38 / 1.35
+     - 15.5 at sf_cold
+     - 45.3 / 7.6
+     - 105.06, 499.0
+     - rejected, offset: the short comparator latch adds its own mismatch
+   * - 7
+     - ``pair_w=8 pair_nf=8 latch_n_l=0.15 tail_w=4 gate_p_w=4``
+     - 23.20 at ss_hot
+     - 6.61 to 7.26
+     - 1.11 / 1.38 / 0.91 / 1.25 / 1.18
+     - 10 at sf_cold
+     - 53.9 / 7.7
+     - 112.66, 535.1
+     - rejected, offset, for the same reason
+   * - 8
+     - ``pair_w=8 pair_nf=8 gate_p_w=4``
+     - 15.66 at sf_cold
+     - 4.04 to 4.16
+     - 1.38 / 1.72 / 1.14 / 1.57 / 1.43
+     - 11.5 at sf_cold
+     - 53.9 / 7.8
+     - 115.36, 548.0
+     - rejected for attempt 10, which has the same speed and offset on 10 fF less load
+   * - 9
+     - ``pair_w=4 pair_l=1 latch_n_l=0.15 tail_w=4 gate_p_w=4``
+     - 33.99 at ss_hot
+     - 9.06 to 9.92
+     - 1.94 / 2.33 / 1.60 / 2.05 / 2.03
+     - 59.5 at ss_hot
+     - 49.9 / 7.7
+     - 110.06, 522.8
+     - rejected, offset and decision
+   * - 10
+     - ``pair_w=8 pair_nf=8 gate_p_w=4 hold_w=2``
+     - 14.12 at sf_cold
+     - 4.02 to 4.08
+     - 1.45 / 1.81 / 1.20 / 1.64 / 1.50
+     - 11.5 at ss_hot and sf_cold
+     - 43.9 / 7.8
+     - 115.36, 548.0
+     - drawn
+   * - 11
+     - ``pair_w=12 pair_nf=12 gate_p_w=4 hold_w=2``
+     - 11.58 at sf_cold
+     - 3.29 to 3.48
+     - 1.47 / 1.84 / 1.21 / 1.70 / 1.50
+     - 10.5 at ss_hot
+     - 52.4 / 7.9
+     - 122.96, 584.1
+     - kept as the goal's reserve: lower offset at the same speed, for 8.5 fF more load and 7.6 um more height in each of col16's two amplifier rows
+   * - 12
+     - ``pair_w=8 pair_l=0.75 pair_nf=8 gate_p_w=4 hold_w=2``
+     - 12.68 at tt
+     - 3.30 to 3.43
+     - 1.80 / 2.19 / 1.51 / 1.98 / 1.88
+     - 37.5 at ss_hot
+     - 48.2 / 7.9
+     - 119.86, 569.3
+     - rejected, decision
+
+Attempts 11 and 12 are the two tried toward the team's goal of 15 mV, a wider and a longer pair. The drawn attempt 10 meets the goal already at 40 samples, with 0.9 mV to spare, which a second draw of 40 samples can take away (below), so the goal row keeps its figure.
+
+The output gates decided the speed at sf_cold. In the first screening runs, with gates of four 0.42 um fingers, a pair of ``w=4`` needed 197 mV to bring Q up within 2.5 ns at sf_cold, and 7 to 28 mV at the other corners. A transient of one decision of 30 mV at sf_cold, on attempt 6's sizes with those gates, showed ON at 0.11 V 1.2 ns after SAE, while Q reached 0.91 V only at 2.7 ns. The pull-up of the NAND gate, a p-channel finger of 0.42 um, had a threshold of 0.99 to 1.02 V at sf_cold in the kit's model (``@m...[vth]`` of the extracted device), so with its gate at 0.1 V it carried 3.8 uA. The schematic, which writes the same device as one of four fingers (``w=1.68 nf=4``), decided in 1.2 ns, which is the model difference recorded as ``vestile:misses:schematic_fingers``. Fingers of 1 um (``gate_p_w=4``) brought the same pair to 19 mV (attempt 5). On attempt 6's sizes with the narrow pull-ups, n-channel gates of 0.84 um fingers (``gate_n_w=3.36``) made it worse, beyond the bench's bracket of 256 mV, as they load Q and QB more.
+
+Four more screening runs with the decision bench and the small-signal load alone, on attempt 8, weighed the hold capacitors, the input switches and the tail. Hold capacitors of 2 um (``hold_w=2``) took 10 fF off the load and left V_od at 11.5 mV, which is attempt 10. Input switches of four 1 um fingers (``switch_w=4``) cut the switch's time constant at fs_hot from 201 to 95 ps, but added 7.1 fF of channel on INP, which costs ``t_sae`` about as much as the lag it saves. A tail of 4 um decided faster at ss_hot and slower at sf_cold (V_od 13.5 mV there).
+
+Attempt 10 is drawn: the input pair of eight 1 um fingers, 0.5 um long, hold capacitors of four 0.5 um fingers, 0.6 um long, and pull-ups of the output gates of four 1 um fingers. It meets the row with 15.9 mV to spare and decides as fast as any candidate that meets it. It makes each amplifier 7.6 um taller than the user's pair did, and col16 15.2 um taller, 323.18 um in all.
+
+With the pair chosen and VREF at 1.146683 V, ``signoff run signoff/col16.toml`` gave abs(mean) + 3 sigma of 14.14, 14.04, 13.88, 13.67 and 14.23 mV at tt, ss_hot, ff_cold, fs_hot and sf_cold, with means of 1.4 to 2.1 mV and sigmas of 4.05 to 4.10 mV. A second draw at the worst corner, ``signoff sim signoff/col16.toml offset --corner sf_cold --samples 40 --seed 11``, gave 13.93 mV with a sigma of 4.19 mV. At the corner crossings, ``signoff run signoff/crossings.toml`` gave 13.02 mV at fs_cold to 15.29 mV at sf_hot (page Corner crossings of bitcell8t and sense_latch). The row is met everywhere with at least 14.7 mV to spare. The team's goal of 15 mV is met at the five corners and in the second draw, and missed at the sf_hot crossing by 0.29 mV, so ``vestile:goals:sense_offset_15mv`` stays with that figure; attempt 11 is the step toward it that is left.
+
+The fault ``half_width_pair`` takes device A of the chosen pair down to four of its eight 1 um fingers. In the faults check of ``signoff run signoff/col16.toml`` it failed ``sense_offset`` at 30.91 mV at sf_cold and 30.09 mV at tt, against 14.23 and 14.14 mV for the clean cell, and passed at the other three corners (21.6 to 27.6 mV), so the fault is caught. It is caught by less than 1 mV: the planted cell's mean offset is only 1.6 to 11.5 mV over the corners, and its sigma 6.5 to 6.8 mV against the clean cell's 4.1 mV. With the user's pair the same fault gave 262.6 mV. A likely reason, not traced further, is that halving device A halves both its current and its share of the capacitance on X, so that X and Y still fall at nearly the same rate. CI draws the same samples every run, so the gate holds, but a draw with another seed could pass the planted cell; the design is not changed for that.
+
+The swing that a six-sigma weak cell develops in 1 ns, by hand: 10.22 uA (mean - 6 sigma at fs_hot, bitcell datasheet) into the odd bitline's 48.32 fF of wiring, 11.7 fF of its devices and the amplifier's 43.5 fF, 103.5 fF in all, gives 10.22 uA x 1 ns / 103.5 fF = 98.8 mV on RBL. GP lags INP by the switch's 157 ps at fs_hot, so the pair sees 10.22 uA x 0.843 ns / 103.5 fF = 83.2 mV.
 
 Layout symmetry
 ~~~~~~~~~~~~~~~
@@ -284,13 +420,57 @@ With the short resets of the cell as drawn the nominal offset after extraction i
 Sense amplifier input and decision
 ----------------------------------
 
-In the first drawing INP was the gate of the input device. With INP floating on the 21.3 fF of a sixteen-cell bitline, firing SAE drew the channel charge of the input device and its Miller charge from the bitline, and INP fell by 220 mV within 3 ns at ss_hot. The decision bench found no input up to its bracket of 256 mV that resolved in both directions, at any VREF from 0.7 to 1.0 V. Two PMOS input switches on SAE now join INP and INN to the gates of the pair, GP and GN, while SAE is low, and open when it rises. Each gate has an equal hold capacitor, an n-channel device of 4 by 0.6 um, so the charge that the pair takes when the tail turns on comes from the two hold capacitors alike, and the bitline sees none of it. The cost is the load on the bitline while SAE is low, 28.9 fF at ss_hot (``inp_cap_reset_ff``), which is more than the bitline itself and lowers the swing that the read cell develops. With SAE high INP sees 5.6 fF (``inp_cap_ff``), mostly its own wire.
+In the first drawing INP was the gate of the input device. With INP floating on the 21.3 fF of a sixteen-cell bitline, firing SAE drew the channel charge of the input device and its Miller charge from the bitline, and INP fell by 220 mV within 3 ns at ss_hot. The decision bench found no input up to its bracket of 256 mV that resolved in both directions, at any VREF from 0.7 to 1.0 V. Two PMOS input switches on SAE now join INP and INN to the gates of the pair, GP and GN, while SAE is low, and open when it rises. Each gate has an equal hold capacitor, an n-channel device now of 2 by 0.6 um, so the charge that the pair takes when the tail turns on comes from the two hold capacitors alike, and the bitline sees none of it. The cost is the load on the bitline while SAE is low, which lowers the swing that the read cell develops. With SAE high INP sees 5.2 to 7.8 fF (``inp_cap_ff``), mostly its own wire.
+
+The decision bench first gave that load as 28.3 to 28.9 fF (``inp_cap_reset_ff``) for input pairs of both ``w=2`` and ``w=4``, although the gate on GP grows by 1 um2. The bench read INP 100 ps after a charge step of 100 ps, and the hold capacitor and the input device lie behind the input switch, which lets GP follow INP with a time constant of 157 to 233 ps, and 558 ps at sf_cold, where its 0.42 um p-channel fingers are weakest (``tau_ps`` of ``tests/cases/input_load_ac.sp``, on the cell as drawn). The step had therefore reached little of what lies behind the switch, and the figure was mostly the wire and the switch. The small-signal load at 1 MHz of the same bench is 42.4 fF for ``w=2`` and 44.9 fF for ``w=4`` at tt. The pair adds less than its oxide capacitance of 8.3 fF/um2, because while SAE is low its tail is off and its source floats at 0.76 to 0.84 V, so its gate is in weak inversion. The bench now reads INP 3 ns after the step, past five time constants, and ``tests/test_offset.py::test_input_capacitance_agrees_with_small_signal_load`` holds the two to 5% at ss_hot. On the cell as drawn the load is 43.5 fF at every corner: the hold capacitor's 1.2 um2 of inverted gate is about 10 fF, the input device's 4 um2 in weak inversion most of the rest, and the wire and the switch about 5 fF.
 
 The second method of the offset is ``tests/cases/offset_ramp.sp``, a slow ramp of INP with SAE fired every 40 ns. On the samples of ``tests/test_offset.py::test_ramp_agrees_with_bisection`` at tt it reads 1 to 1.75 mV below the bisection (-5.5 against -4.0, 5.0 against 6.0 and 9.5 against 11.25 mV), because the ramp resets the comparator for 28 ns between decisions and the bisection starts every step from the operating point. The ramp first took SAE high for 3 ns only, which left decisions within a few mV of the threshold unfinished and read a hysteresis of 5 mV that the bisection did not see. It now keeps SAE high for the bisection's window of 12 ns.
 
-The decision window runs from SAE at half VDD to Q at 90% or 10% of VDD. Q falls only after QB has risen through the second NAND gate, so at ss_hot Q falls 2.6 to 2.8 ns after SAE for an input of 50 mV. With a window of 3 ns, the overdrive that resolved both directions grew faster than VREF fell: ``signoff sim signoff/col16.toml decision --corner ss_hot`` printed ``vod_mv`` 58, 72.5 and 91 at VREF 1.1137, 1.0987 and 1.0887 V, so no VREF met VREF = H - 30 mV - V_od. With a window of 3.5 ns it printed 15, 15.5 and 16 mV at VREF 1.1387, 1.1287 and 1.1187 V. V_od is therefore 20 mV, and VREF is 1.188683 - 0.030 - 0.020 = 1.138683 V, with H from ``review_rbl_droop`` at ss_hot (second review, case 1). These values are written once in ``vestile/cells/column.py``.
+The decision window runs from SAE at half VDD to Q at 90% or 10% of VDD, and V_od is the least input that resolves within it. With the user's pair and the output gates of 0.42 um fingers, the window was 3.5 ns and V_od 20 mV, set at ss_hot (``vod_mv`` 15 to 16 mV at VREF 1.1187 to 1.1387 V), with INP on the 21.3 fF of sixteen cells. The second review found that at sf_cold the same amplifier needed 43.5 mV, and that a window of 3.5 ns left too little of the 4 ns read access for the bitline (R18).
 
-A decision window of 3.5 ns leaves little of the 4 ns read access for the bitline, so ``read_access`` is at risk. In the run ``signoff sim signoff/col16.toml decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --out build/characterise/decision/nominal``, which ``make characterise`` makes, ``delay_ps`` for an input of 50 mV, the slower of the two directions, is 2.08 ns at tt, 2.61 ns at ss_hot, 1.68 ns at ff_cold, 2.06 ns at fs_hot and 2.88 ns at sf_cold. The wider pair of attempt 4 decides 0.6 ns faster at ss_hot.
+The decision bench's INP now floats on ``RBL_CAP_F``, the load of col16's odd read bitline without its amplifier: the largest extracted wiring of the odd bitlines, 48.32 fF with the amplifier as drawn, with the junction and overlap capacitance of sixteen cells and the precharge, 11.7 fF, from ``benches/rbl_load.sp`` (``vestile/cells/column.py`` gives the runs). The window comes from the read budget below, and V_od is the larger of the rising and falling figures at the worst of the five corners. On the amplifier as drawn, windows of 2, 2.25 and 2.5 ns gave a worst V_od of 61.5, 22.5 and 11.5 mV, each at ss_hot with Q falling, and 18.5, 14 and 11.5 mV at sf_cold with Q rising. The window is 2.5 ns, V_od is 11.5 mV rounded up to 12 mV, and VREF is 1.188683 - 0.030 - 0.012 = 1.146683 V, with H from ``review_rbl_droop`` at ss_hot (second review, case 1). With that VREF, ``signoff sim signoff/col16.toml decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --at delay_input=0.012`` printed ``vod_mv`` 6.5, 11, 6.5, 3.5 and 11.5 mV, all within 12 mV. These values are written once in ``vestile/cells/column.py``.
+
+Read budget
+-----------
+
+``t_sae`` plus the decision time at V_od at the worst corner, plus the edges, is at most 4 ns, with a margin of 0.55 ns:
+
+* ``t_sae`` is estimated by hand at fs_hot, where the six-sigma weak cell is weakest. A read of 0 must take RBL from the precharged 1.2 V to VREF less 30 mV and V_od with VREF moved 30 mV against it, a swing of 11.3 + 2 x (30 + 12) = 95.3 mV. The weak cell's 10.22 uA charges the bitline's 60.0 fF and the amplifier's 43.5 fF, 103.5 fF in all, in 103.5 fF x 95.3 mV / 10.22 uA = 0.965 ns. GP follows INP through the switch with a time constant of 157 ps at fs_hot, which a ramp adds as a lag of at most that, so ``t_sae`` is about 1.123 ns from RWL.
+* The decision time at V_od is the slower direction at the slowest corner, from SAE at half VDD to Q at half VDD for an input of 12 mV: 2.226 ns at ss_hot with Q falling (1.85, 1.58, 1.94 and 2.01 ns at tt, ff_cold, fs_hot and sf_cold).
+* The edges, RWL from half VDD to the cell's full current and the edge of SAE, are given 0.1 ns.
+
+1.123 + 2.226 + 0.1 = 3.45 ns, 0.55 ns inside the 4 ns of ``read_access``. ``tests/test_column.py::test_read_budget_line_closes_with_its_margin`` holds the line and its parts. The timing issue that follows sets ``t_sae`` by simulation of the weak cell on the extracted column and confirms the line with the access bench; until then ``read_access`` stands in ``signoff/pending``.
+
+Second draws of the sampled rows
+--------------------------------
+
+The user's ``vestile signoff col16 ... --seed 7`` will draw other mismatch samples than CI's fixed ones (R22). That draw was run once as ``signoff run signoff/col16.toml --only spec --seed 7 --out build/signoff/col16_seed7`` on the cell as drawn, beside the unseeded ``signoff run signoff/col16.toml`` of the same sources. Every sampled row is met in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - unseeded run
+     - seed 7
+   * - ``sense_offset``, worst of five corners
+     - 30 mV
+     - 14.23 mV at sf_cold (sigma 4.05 mV)
+     - 14.66 mV at sf_cold (sigma 3.89 mV)
+   * - ``sense_offset`` at tt / ss_hot / ff_cold / fs_hot / sf_cold
+     - 30 mV
+     - 14.14 / 14.04 / 13.88 / 13.67 / 14.23 mV
+     - 14.40 / 14.35 / 13.98 / 13.49 / 14.66 mV
+   * - ``write_trip_mismatch`` at fs_hot
+     - 0.95 V
+     - 0.9280 V
+     - 0.9211 V
+   * - ``write_trip_mismatch_fs_cold``, section fs at -40 C
+     - 0.95 V
+     - 0.9465 V
+     - 0.9394 V
+
+``write_trip_mismatch_fs_cold`` stands 3.5 mV inside its limit in the unseeded run and 10.6 mV in this draw. The second review put its movement from one draw to the next at about 6 mV, so another draw can still miss it; that margin is the bitcell's, and it stays named here as the row nearest its limit. The offset's second draw at sf_cold with seed 11 is in section Choice of the input pair.
 
 Column layout
 -------------
@@ -312,12 +492,15 @@ level above joins.
 A ``sense_latch`` is two columns wide, so the odd column's RBL must pass over the amplifier of the
 even column. It runs in metal 4 just inside the slot's left edge, over the amplifier's rings and
 supply lines, and not over line 0, where it would lie on SAE for 70 um and take a kick from every
-rising edge of SAE. The extracted wiring capacitance of an odd RBL is still 47.1 to 47.4 fF, against
-28.6 to 30.5 fF for an even one, in the run ``signoff run signoff/col16.toml --only drc,lvs,pex``.
+rising edge of SAE. The extracted wiring capacitance of an odd RBL was still 47.1 to 47.4 fF, against
+28.6 to 30.5 fF for an even one, in the run ``signoff run signoff/col16.toml --only drc,lvs,pex``
+with the user's input pair; the taller amplifier of the chosen pair makes it 47.85 to 48.32 fF
+(``signoff extract signoff/col16.toml col16``).
 Of the odd bitline's capacitance, 12.9 fF is to VSS and 9.6 fF to VDD, 1.65 fF to SAE (0.86 fF on an
 even bitline) and about 1 fF to the internal nodes X, OP and TAIL of the amplifier that it passes.
-The 21.3 fF of sixteen bitcells in ``vestile/cells/column.py``, which the decision bench uses, is
-therefore well under the real load, and the access bench must set ``t_sae`` for an odd column.
+The 21.3 fF of sixteen bitcells, which the decision bench then used, was therefore well under the
+real load, and the access bench must set ``t_sae`` for an odd column. The decision bench now takes
+the odd bitline's load (section Sense amplifier input and decision).
 Q of an even column runs over the odd column's amplifier in the same way. It couples 0.41, 0.34 and
 0.31 fF into that amplifier's X, OP and TAIL, and it toggles while the amplifier below may still be
 deciding, so the access bench on the extracted column must read a slow decision beside a fast one.
