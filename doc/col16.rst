@@ -7,7 +7,7 @@ column. Below the array each column has a precharge cell on its read bitline RBL
 amplifier. A ``sense_latch`` is two columns wide, so the amplifiers of the even columns form one row
 (row A) and those of the odd columns a second row below it (row B). Every periphery cell is placed at
 the x of its own column or pair of columns, so each bitline runs straight to its own circuits. The
-block is 42.6 um wide and 307.98 um tall.
+block is 42.6 um wide and 323.18 um tall.
 
 .. image:: col16/col16.png
    :alt: col16 whole, write drivers at the top, then the array, the precharge row and the two rows of sense amplifiers
@@ -76,13 +76,13 @@ From the bottom edge up:
      - 2.655
      - VSS and VDD buses, the Q pins
    * - sense amplifiers B
-     - 107.76
+     - 115.36
      - the amplifiers of the odd columns
    * - channel G2
      - 6.24
      - VSS, VREF, VSS, SAE and VDD buses, the crossing of the odd RBL and the even Q
    * - sense amplifiers A
-     - 107.76
+     - 115.36
      - the amplifiers of the even columns
    * - channel G1
      - 5.425
@@ -208,11 +208,11 @@ minutes (Design review findings, section Column layout). Two planted faults guar
 Extracted bitline load
 ----------------------
 
-The runs ``signoff run signoff/col16.toml --only drc,lvs,pex`` and ``--only pex`` of this issue's
-build extracted the read bitlines with their wiring as follows, alike with resistance and with
-capacitance only. The figure is the sum of every capacitor in
-``build/signoff/col16/netlists/col16.spice`` with one terminal on the bitline and the other
-elsewhere, so the device junctions are not in it.
+The run ``signoff extract signoff/col16.toml col16``, on the build with the amplifier's chosen
+input pair, extracted the read bitlines with their wiring as follows, with capacitance only as
+configured. The figure is the sum of every capacitor in ``build/extracted/col16.spice`` with one
+terminal on the bitline and the other elsewhere, so the device junctions are not in it. With the
+user's input pair, whose amplifier was 7.6 um shorter, the odd bitlines carried 47.1 to 47.4 fF.
 
 .. list-table::
    :header-rows: 1
@@ -220,9 +220,10 @@ elsewhere, so the device junctions are not in it.
    * - bitline
      - wiring capacitance (fF)
    * - RBL0, RBL2, RBL14 (even)
-     - 28.6, 30.5, 30.5
+     - 28.62, 30.46, 30.47
    * - RBL1, RBL3, RBL15 (odd)
-     - 47.4, 47.4, 47.1
+     - 48.32, 48.15, 47.85
 
-An odd bitline carries its metal 4 run over amplifier A, which adds about 17 fF, mostly to the
-supply rings and lines under it. The sense delay must therefore be set for an odd column.
+An odd bitline carries its metal 4 run over amplifier A, which adds about 18 fF, mostly to the
+supply rings and lines under it. The sense delay must therefore be set for an odd column, and the
+decision bench takes the heaviest odd bitline's load (``RBL_CAP_F`` in ``vestile/cells/column.py``).

@@ -20,7 +20,7 @@ Figures at each crossing
 ------------------------
 
 Every figure comes from the extracted cells (Magic, R and C) simulated by the project's benches
-in the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 13:13 UTC, commit a74c322).
+in the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict PASS, 2026-12-25 23:13 UTC, commit b3628ad).
 You make the run and this page with ``make crossings``, which runs ``signoff run signoff/crossings.toml -j 2``
 and then ``vestile crossings`` on its folder.
 
@@ -79,12 +79,12 @@ and then ``vestile crossings`` on its folder.
      - not run
    * - Sense amplifier input offset, abs(mean) + 3 sigma of 40 samples (mV)
      - from -30 to 30
-     - 33.9345 (missed)
-     - 39.6791 (missed)
-     - 36.8295 (missed)
-     - 33.8489 (missed)
-     - **39.9815** (missed)
-     - 36.7862 (missed)
+     - 13.4864
+     - 14.4993
+     - 14.0437
+     - 13.019
+     - **15.2907**
+     - 14.1377
      - not run
      - not run
    * - Standby leakage (pA, stretch)

@@ -6,7 +6,7 @@ bitcell8t datasheet
 ``bitcell8t`` is an 8T cell: a 6T storage latch with a two-transistor read port (RA on RWL in series
 with RD on QB), drawn under the kit's logic rules. Reading never disturbs the storage nodes. Every
 figure below comes from the extracted cell (Magic, R and C) simulated by the project's benches in
-the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 12:53 UTC, commit a74c322, sources 96b96667c1d6).
+the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 23:37 UTC, commit b3628ad, sources 84639b3b2826).
 
 Size
 ----
@@ -376,7 +376,7 @@ Low supply
 ----------
 
 The specification fixes the supply at 1.2 V, so the figures at 1.08 V bind nothing. They come from
-the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 13:13 UTC), made by ``make crossings``, on the extracted cell with
+the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict PASS, 2026-12-25 23:13 UTC), made by ``make crossings``, on the extracted cell with
 nominal wires at 85 C.
 
 .. list-table::
@@ -418,7 +418,7 @@ The offset is the input, INP less INN with INN at VREF, above which Q resolves h
 ``offset`` finds it by bisection, once with Q held low and once with Q held high before SAE
 rises, and gives the mean of the two thresholds. A positive offset means that INP must exceed
 INN by that much. The figures come from 40 mismatch samples at each corner of the run
-``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 12:53 UTC, commit a74c322, sources 96b96667c1d6).
+``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 23:37 UTC, commit b3628ad, sources 84639b3b2826).
 The sigma is the sample standard deviation (n - 1), and the worst sample is the one of
 greatest absolute value, with its sign. The row ``sense_offset`` holds abs(mean) + 3 sigma to
 at most 30 mV at every corner.
@@ -435,41 +435,41 @@ at most 30 mV at every corner.
      - limit (mV)
    * - tt
      - 40
-     - 6.01
-     - 10.26
-     - 36.79
-     - +25.75
+     - 1.88
+     - 4.09
+     - 14.14
+     - +14.50
      - at most 30
    * - ss_hot
      - 40
-     - 5.80
-     - 10.34
-     - 36.83
-     - +25.50
+     - 1.81
+     - 4.08
+     - 14.04
+     - +14.00
      - at most 30
    * - ff_cold
      - 40
-     - 6.09
-     - 10.20
-     - 36.70
-     - +25.50
+     - 1.74
+     - 4.05
+     - 13.88
+     - +14.00
      - at most 30
    * - fs_hot
      - 40
-     - 5.65
-     - 10.31
-     - 36.57
-     - +24.75
+     - 1.38
+     - 4.10
+     - 13.67
+     - +13.50
      - at most 30
    * - sf_cold
      - 40
-     - 6.42
-     - 10.28
-     - 37.27
-     - +26.25
+     - 2.08
+     - 4.05
+     - 14.23
+     - +14.75
      - at most 30
 
-abs(mean) + 3 sigma is largest at sf_cold (37.27 mV). The histogram shows the
+abs(mean) + 3 sigma is largest at sf_cold (14.23 mV). The histogram shows the
 40 samples of that corner with the limits at -30 and +30 mV. It is drawn by
 ``doc/sense_offset.py``.
 
@@ -489,19 +489,19 @@ VREF, the decision window and V_od are design values, which ``vestile build`` wr
      - design value
      - source
    * - VREF, on INN
-     - 1.1387 V
+     - 1.1467 V
      - ``VREF_V`` in ``vestile/cells/column.py``, the RBL high level at ss_hot less the offset limit and V_od
    * - decision window
-     - 3.5 ns
+     - 2.5 ns
      - ``DECISION_WINDOW_S`` in ``vestile/cells/column.py``
    * - V_od
-     - 20 mV
+     - 12 mV
      - ``DECISION_OVERDRIVE_V`` in ``vestile/cells/column.py``
 
 The figures below come from the run ``signoff sim signoff/col16.toml decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --out build/characterise/decision/nominal -j 2``, made by ``make characterise``, without mismatch.
-INP floats on the RBL capacitance of sixteen cells, and Q starts at the opposite of the value
-that it must reach. The delay runs from SAE at half VDD to Q at half VDD for an input of
-30 mV + V_od (50 mV). V_od is the least input that brings Q to its full level
+INP floats on the load of col16's heavier, odd read bitline without its amplifier, and Q starts
+at the opposite of the value that it must reach. The delay runs from SAE at half VDD to Q at half VDD for an input of
+30 mV + V_od (42 mV). V_od is the least input that brings Q to its full level
 (0.9 or 0.1 VDD) within the decision window.
 
 .. list-table::
@@ -513,37 +513,39 @@ that it must reach. The delay runs from SAE at half VDD to Q at half VDD for an 
      - V_od, Q rising (mV)
      - V_od, Q falling (mV)
    * - tt
-     - 1846
-     - 2082
-     - 13.0
-     - 3.0
+     - 1179
+     - 1470
+     - 6.5
+     - 4.0
    * - ss_hot
-     - 2246
-     - 2605
-     - 16.5
+     - 1430
+     - 1831
+     - 8.0
      - 11.0
    * - ff_cold
-     - 1522
-     - 1676
-     - 13.0
-     - 2.0
+     - 964
+     - 1214
+     - 6.5
+     - 3.0
    * - fs_hot
-     - 1694
-     - 2063
-     - 5.5
-     - -3.0
+     - 1248
+     - 1657
+     - 3.0
+     - 3.5
    * - sf_cold
-     - 2601
-     - 2879
-     - 43.5
-     - 23.5
+     - 1225
+     - 1526
+     - 11.5
+     - 7.0
 
 Input capacitance
 ~~~~~~~~~~~~~~~~~
 
-The capacitance on INP is measured in the same run with a current step on INP, less the RBL
-capacitance of sixteen cells (21.3 fF, ``RBL_CAP_F`` in ``vestile/cells/column.py``), once with SAE
-high after a decision and once with SAE low.
+The capacitance on INP is measured in the same run with a charge step on INP, read 3 ns later,
+less the bitline's load (60.0 fF, ``RBL_CAP_F`` in ``vestile/cells/column.py``), once with SAE
+high after a decision and once with SAE low. With SAE low the hold capacitor and the input
+device settle behind the input switch within the 3 ns, so the figure is the whole load that
+a read bitline carries while it falls.
 
 .. list-table::
    :header-rows: 1
@@ -552,17 +554,17 @@ high after a decision and once with SAE low.
      - SAE high (fF)
      - SAE low (fF)
    * - tt
-     - 5.38
-     - 30.87
+     - 5.34
+     - 43.72
    * - ss_hot
-     - 5.58
-     - 28.93
+     - 5.54
+     - 43.67
    * - ff_cold
-     - 5.19
-     - 32.38
+     - 5.17
+     - 43.85
    * - fs_hot
-     - 5.79
-     - 34.35
+     - 7.83
+     - 43.69
    * - sf_cold
      - 5.40
-     - 20.77
+     - 43.79

@@ -391,9 +391,9 @@ Each candidate below was drawn, checked and extracted, and measured with ``.venv
      - 119.86, 569.3
      - rejected, decision
 
-Attempts 11 and 12 are the two tried toward the team's goal of 15 mV, a wider and a longer pair. The drawn attempt 10 meets the goal already at 40 samples, with 0.9 mV to spare, which a second draw of 40 samples can take away (below), so the goal row keeps its figure.
+Attempts 11 and 12 are the two tried toward the team's goal of 15 mV, a wider and a longer pair. The drawn attempt 10 meets the goal at the five corners with 0.9 mV to spare, but not at every corner crossing (below), so the goal row keeps its figure.
 
-The output gates decided the speed at sf_cold. In the first screening runs, with gates of four 0.42 um fingers, a pair of ``w=4`` needed 197 mV to bring Q up within 2.5 ns at sf_cold, and 7 to 28 mV at the other corners. A transient of one decision of 30 mV at sf_cold, on attempt 6's sizes with those gates, showed ON at 0.11 V 1.2 ns after SAE, while Q reached 0.91 V only at 2.7 ns. The pull-up of the NAND gate, a p-channel finger of 0.42 um, had a threshold of 0.99 to 1.02 V at sf_cold in the kit's model (``@m...[vth]`` of the extracted device), so with its gate at 0.1 V it carried 3.8 uA. The schematic, which writes the same device as one of four fingers (``w=1.68 nf=4``), decided in 1.2 ns, which is the model difference recorded as ``vestile:misses:schematic_fingers``. Fingers of 1 um (``gate_p_w=4``) brought the same pair to 19 mV (attempt 5). On attempt 6's sizes with the narrow pull-ups, n-channel gates of 0.84 um fingers (``gate_n_w=3.36``) made it worse, beyond the bench's bracket of 256 mV, as they load Q and QB more.
+The output gates decided the speed at sf_cold. In the first screening runs, with gates of four 0.42 um fingers, a pair of ``w=4`` needed 197 mV to bring Q up within 2.5 ns at sf_cold, and 7 to 28 mV at the other corners. A transient of one decision of 30 mV at sf_cold, on attempt 6's sizes with those gates, showed ON at 0.11 V 1.1 ns after SAE rose, while Q reached 0.91 V only 2.6 ns after it. The pull-up of the NAND gate, a p-channel finger of 0.42 um, had a threshold of 0.99 to 1.02 V at sf_cold in the kit's model (``@m...[vth]`` of the extracted device), so with its gate at 0.1 V it carried 3.8 uA. The schematic, which writes the same device as one of four fingers (``w=1.68 nf=4``), had Q at 0.93 V 1.1 ns after SAE, which is the model difference recorded as ``vestile:misses:schematic_fingers``. Fingers of 1 um (``gate_p_w=4``) brought the same pair to 19 mV (attempt 5). On attempt 6's sizes with the narrow pull-ups, n-channel gates of 0.84 um fingers (``gate_n_w=3.36``) made it worse, beyond the bench's bracket of 256 mV, as they load Q and QB more.
 
 Four more screening runs with the decision bench and the small-signal load alone, on attempt 8, weighed the hold capacitors, the input switches and the tail. Hold capacitors of 2 um (``hold_w=2``) took 10 fF off the load and left V_od at 11.5 mV, which is attempt 10. Input switches of four 1 um fingers (``switch_w=4``) cut the switch's time constant at fs_hot from 201 to 95 ps, but added 7.1 fF of channel on INP, which costs ``t_sae`` about as much as the lag it saves. A tail of 4 um decided faster at ss_hot and slower at sf_cold (V_od 13.5 mV there).
 
@@ -424,7 +424,7 @@ In the first drawing INP was the gate of the input device. With INP floating on 
 
 The decision bench first gave that load as 28.3 to 28.9 fF (``inp_cap_reset_ff``) for input pairs of both ``w=2`` and ``w=4``, although the gate on GP grows by 1 um2. The bench read INP 100 ps after a charge step of 100 ps, and the hold capacitor and the input device lie behind the input switch, which lets GP follow INP with a time constant of 157 to 233 ps, and 558 ps at sf_cold, where its 0.42 um p-channel fingers are weakest (``tau_ps`` of ``tests/cases/input_load_ac.sp``, on the cell as drawn). The step had therefore reached little of what lies behind the switch, and the figure was mostly the wire and the switch. The small-signal load at 1 MHz of the same bench is 42.4 fF for ``w=2`` and 44.9 fF for ``w=4`` at tt. The pair adds less than its oxide capacitance of 8.3 fF/um2, because while SAE is low its tail is off and its source floats at 0.76 to 0.84 V, so its gate is in weak inversion. The bench now reads INP 3 ns after the step, past five time constants, and ``tests/test_offset.py::test_input_capacitance_agrees_with_small_signal_load`` holds the two to 5% at ss_hot. On the cell as drawn the load is 43.5 fF at every corner: the hold capacitor's 1.2 um2 of inverted gate is about 10 fF, the input device's 4 um2 in weak inversion most of the rest, and the wire and the switch about 5 fF.
 
-The second method of the offset is ``tests/cases/offset_ramp.sp``, a slow ramp of INP with SAE fired every 40 ns. On the samples of ``tests/test_offset.py::test_ramp_agrees_with_bisection`` at tt it reads 1 to 1.75 mV below the bisection (-5.5 against -4.0, 5.0 against 6.0 and 9.5 against 11.25 mV), because the ramp resets the comparator for 28 ns between decisions and the bisection starts every step from the operating point. The ramp first took SAE high for 3 ns only, which left decisions within a few mV of the threshold unfinished and read a hysteresis of 5 mV that the bisection did not see. It now keeps SAE high for the bisection's window of 12 ns.
+The second method of the offset is ``tests/cases/offset_ramp.sp``, a slow ramp of INP with SAE fired every 40 ns. On the samples of ``tests/test_offset.py::test_ramp_agrees_with_bisection`` at tt it read 1 to 1.75 mV below the bisection with the user's pair (-5.5 against -4.0, 5.0 against 6.0 and 9.5 against 11.25 mV). With the chosen pair only one of the test's four samples has an offset above the test's 3 mV, and the ramp reads 5.25 against 6.25 mV. The ramp reads low because it resets the comparator for 28 ns between decisions and the bisection starts every step from the operating point. The ramp first took SAE high for 3 ns only, which left decisions within a few mV of the threshold unfinished and read a hysteresis of 5 mV that the bisection did not see. It now keeps SAE high for the bisection's window of 12 ns.
 
 The decision window runs from SAE at half VDD to Q at 90% or 10% of VDD, and V_od is the least input that resolves within it. With the user's pair and the output gates of 0.42 um fingers, the window was 3.5 ns and V_od 20 mV, set at ss_hot (``vod_mv`` 15 to 16 mV at VREF 1.1187 to 1.1387 V), with INP on the 21.3 fF of sixteen cells. The second review found that at sf_cold the same amplifier needed 43.5 mV, and that a window of 3.5 ns left too little of the 4 ns read access for the bitline (R18).
 
