@@ -34,14 +34,16 @@ def main() -> int:
     parser = argparse.ArgumentParser(
         description="Draw sense_latch at other sizes into build/study/NAME, check and extract it with signoff, "
                     "and run its offset bench with 40 mismatch samples, its decision bench and the small-signal "
-                    "load on INP (tests/cases/input_load_ac.sp), at every corner unless told otherwise. Run it from the project's root after make venv.")
+                    "load on INP (tests/cases/input_load_ac.sp), at every corner unless told otherwise. Run it "
+                    "from the project's root after make venv.")
     parser.add_argument("name", help="folder name under build/study")
     parser.add_argument("sizes", nargs="*", metavar="NAME=VALUE", help="sizes that differ from the default")
     parser.add_argument("--corners", default=CORNERS, help=f"corners of the offset runs (default {CORNERS})")
     parser.add_argument("--decision-corners", default=CORNERS,
                         help=f"corners of the decision runs (default {CORNERS})")
-    parser.add_argument("--at", default=None, metavar="NAME=VALUE,...",
-                        help="parameters of the decision runs, passed to signoff sim --at, such as decision_window=2.4e-9")
+    parser.add_argument("--at", default=None, metavar="NAME=VALUES",
+                        help="a parameter of the decision runs, passed to signoff sim --at, such as "
+                             "decision_window=2.5e-9")
     parser.add_argument("--benches", default="offset,decision,load",
                         help="benches to run after extraction (default offset,decision,load)")
     parser.add_argument("-j", "--jobs", default="2")

@@ -436,10 +436,10 @@ Read budget
 ``t_sae`` plus the decision time at V_od at the worst corner, plus the edges, is at most 4 ns, with a margin of 0.55 ns:
 
 * ``t_sae`` is estimated by hand at fs_hot, where the six-sigma weak cell is weakest. A read of 0 must take RBL from the precharged 1.2 V to VREF less 30 mV and V_od with VREF moved 30 mV against it, a swing of 11.3 + 2 x (30 + 12) = 95.3 mV. The weak cell's 10.22 uA charges the bitline's 60.0 fF and the amplifier's 43.5 fF, 103.5 fF in all, in 103.5 fF x 95.3 mV / 10.22 uA = 0.965 ns. GP follows INP through the switch with a time constant of 157 ps at fs_hot, which a ramp adds as a lag of at most that, so ``t_sae`` is about 1.123 ns from RWL.
-* The decision time at V_od is the slower direction at the slowest corner, from SAE at half VDD to Q at half VDD for an input of 12 mV: 2.226 ns at ss_hot with Q falling (1.85, 1.58, 1.94 and 2.01 ns at tt, ff_cold, fs_hot and sf_cold).
+* The decision time at V_od is the slower direction at the slowest corner, from SAE at half VDD to Q at half VDD for an input of 12 mV: 2.227 ns at ss_hot with Q falling (1.85, 1.58, 1.94 and 2.01 ns at tt, ff_cold, fs_hot and sf_cold).
 * The edges, RWL from half VDD to the cell's full current and the edge of SAE, are given 0.1 ns.
 
-1.123 + 2.226 + 0.1 = 3.45 ns, 0.55 ns inside the 4 ns of ``read_access``. ``tests/test_column.py::test_read_budget_line_closes_with_its_margin`` holds the line and its parts. The timing issue that follows sets ``t_sae`` by simulation of the weak cell on the extracted column and confirms the line with the access bench; until then ``read_access`` stands in ``signoff/pending``.
+1.123 + 2.227 + 0.1 = 3.45 ns, 0.55 ns inside the 4 ns of ``read_access``. ``tests/test_column.py::test_read_budget_line_closes_with_its_margin`` holds the line and its parts. The timing issue that follows sets ``t_sae`` by simulation of the weak cell on the extracted column and confirms the line with the access bench; until then ``read_access`` stands in ``signoff/pending``.
 
 Second draws of the sampled rows
 --------------------------------

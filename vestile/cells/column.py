@@ -12,19 +12,22 @@ RBL_HIGH_V = PRECHARGE_V - RBL_DROOP_V
 OFFSET_LIMIT_V = 30e-3
 
 # Decision window, from SAE at half VDD to Q at its full level (0.9 or 0.1
-# VDD), which benches/decision.sp uses for vod_mv. It is set from the read
-# budget below: 4 ns less t_sae and the edges leaves about 2.8 ns, and the
-# window is the shortest in steps of 0.25 ns at which the overdrive stays near
-# 10 mV. On the amplifier as drawn, with INP on RBL_CAP_F,
-#   signoff sim signoff/col16.toml decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold
-#       --at decision_window=2e-9,2.25e-9,2.5e-9
-# printed a worst vod_mv of 61.5, 22.5 and 11.5 mV over the five corners,
-# each at ss_hot with Q falling (sf_cold gave 18.5, 14 and 11.5 mV rising).
+# VDD), which benches/decision.sp uses for vod_mv. The read budget below
+# leaves about 2.8 ns for it, and 2.5 ns is the shortest window tried at which
+# V_od stays near 10 mV. On the amplifier as drawn, with VREF at 1.1387 V and
+# INP on 59.1 fF (RBL_CAP_F on the shorter amplifier), the runs
+#   .venv/bin/python benches/sense_study.py w8p4h2 pair_w=8 pair_nf=8 gate_p_w=4 hold_w=2
+#       --at decision_window=2.5e-9
+#   signoff sim build/study/w8p4h2/sense_study_w8p4h2.toml decision
+#       --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --at decision_window=2e-9,2.25e-9
+# printed a worst vod_mv of 11.5, 61.5 and 22.5 mV for windows of 2.5, 2 and
+# 2.25 ns, each at ss_hot with Q falling (sf_cold gave 11.5, 18.5 and 14 mV).
 DECISION_WINDOW_S = 2.5e-9
 
 # Decision overdrive, the larger of the rising and falling figures at the
-# worst of the five corners, with INP floating on RBL_CAP_F: 11.5 mV in the
-# runs above, rounded up to 12 mV.
+# worst of the five corners: 11.5 mV in the runs above, rounded up to 12 mV,
+# and 11.5 mV again with VREF and RBL_CAP_F at this file's values (the run
+# under DECISION_TIME_S)
 DECISION_OVERDRIVE_V = 12e-3
 
 VREF_V = RBL_HIGH_V - OFFSET_LIMIT_V - DECISION_OVERDRIVE_V
@@ -46,8 +49,9 @@ ROWS = 16
 #   signoff extract signoff/col16.toml col16
 #   awk -v n=rbl1 '$1 ~ /^C/ && (($2 == n) != ($3 == n)) {s += $4} END {print s}' build/extracted/col16.spice
 # which gave 47.85 to 48.32 fF on the odd and 28.62 to 30.47 fF on the even
-# bitlines, with the amplifier as drawn. The devices add the junction and overlap capacitance of sixteen
-# cells and one precharge, each the capacitance that
+# bitlines, with the amplifier as drawn. The devices add the junction and
+# overlap capacitance of sixteen cells and one precharge, each the capacitance
+# that
 #   signoff sim signoff/col16.toml rbl_load --corner tt,ss_hot,ff_cold,fs_hot,sf_cold
 # printed less its wiring (1.332 fF in the cell, 0.621 fF in the precharge,
 # summed as above). The largest was at fs_hot, 1.992 fF for a cell holding 0
