@@ -353,7 +353,7 @@ Each candidate below was drawn, checked and extracted, and measured with ``.venv
      - 11.5 at sf_cold
      - 53.9 / 7.8
      - 115.36, 548.0
-     - rejected for attempt 10, which has the same speed and offset on 10 fF less load
+     - rejected for attempt 10, which decides within 5% of it, with a lower offset and 10 fF less load
    * - 9
      - ``pair_w=4 pair_l=1 latch_n_l=0.15 tail_w=4 gate_p_w=4``
      - 33.99 at ss_hot
