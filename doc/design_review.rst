@@ -422,7 +422,7 @@ Sense amplifier input and decision
 
 In the first drawing INP was the gate of the input device. With INP floating on the 21.3 fF of a sixteen-cell bitline, firing SAE drew the channel charge of the input device and its Miller charge from the bitline, and INP fell by 220 mV within 3 ns at ss_hot. The decision bench found no input up to its bracket of 256 mV that resolved in both directions, at any VREF from 0.7 to 1.0 V. Two PMOS input switches on SAE now join INP and INN to the gates of the pair, GP and GN, while SAE is low, and open when it rises. Each gate has an equal hold capacitor, an n-channel device now of 2 by 0.6 um, so the charge that the pair takes when the tail turns on comes from the two hold capacitors alike, and the bitline sees none of it. The cost is the load on the bitline while SAE is low, which lowers the swing that the read cell develops. With SAE high INP sees 5.2 to 7.8 fF (``inp_cap_ff``), mostly its own wire.
 
-The decision bench first gave that load as 28.3 to 28.9 fF (``inp_cap_reset_ff``) for input pairs of both ``w=2`` and ``w=4``, although the gate on GP grows by 1 um2. The bench read INP 100 ps after a charge step of 100 ps, and the hold capacitor and the input device lie behind the input switch, which lets GP follow INP with a time constant of 157 to 233 ps, and 558 ps at sf_cold, where its 0.42 um p-channel fingers are weakest (``tau_ps`` of ``tests/cases/input_load_ac.sp``, on the cell as drawn). The step had therefore reached little of what lies behind the switch, and the figure was mostly the wire and the switch. The small-signal load at 1 MHz of the same bench is 42.4 fF for ``w=2`` and 44.9 fF for ``w=4`` at tt. The pair adds less than its oxide capacitance of 8.3 fF/um2, because while SAE is low its tail is off and its source floats at 0.76 to 0.84 V, so its gate is in weak inversion. The bench now reads INP 3 ns after the step, past five time constants, and ``tests/test_offset.py::test_input_capacitance_agrees_with_small_signal_load`` holds the two to 5% at ss_hot. On the cell as drawn the load is 43.5 fF at every corner: the hold capacitor's 1.2 um2 of inverted gate is about 10 fF, the input device's 4 um2 in weak inversion most of the rest, and the wire and the switch about 5 fF.
+The decision bench first gave that load as 28.3 to 28.9 fF (``inp_cap_reset_ff``) for input pairs of both ``w=2`` and ``w=4``, although the gate on GP grows by 1 um2. The bench read INP 100 ps after a charge step of 100 ps, and the hold capacitor and the input device lie behind the input switch, which lets GP follow INP with a time constant of 157 to 233 ps, and 558 ps at sf_cold, where its 0.42 um p-channel fingers are weakest (``tau_ps`` of ``tests/cases/input_load_ac.sp``, on the cell as drawn). The step had therefore reached little of what lies behind the switch, and the figure was mostly the wire and the switch. The small-signal load at 1 MHz of the same bench is 42.4 fF for ``w=2`` and 44.9 fF for ``w=4`` at tt. The pair adds less than its oxide capacitance of 8.3 fF/um2, because while SAE is low its tail is off and its source floats at 0.76 to 0.84 V, so its gate is in weak inversion. The bench now reads INP 3 ns after the step, past five time constants, and ``tests/test_offset.py::test_input_capacitance_agrees_with_small_signal_load`` holds the two to 5% at ss_hot. On the cell as drawn, with the hold capacitor at 1.2 um2 of gate (about 10 fF inverted) and the input device at 4 um2, the load is 43.5 fF at every corner. How it divides among the hold capacitor, the input device, the switch and the wire was not measured.
 
 The second method of the offset is ``tests/cases/offset_ramp.sp``, a slow ramp of INP with SAE fired every 40 ns. On the samples of ``tests/test_offset.py::test_ramp_agrees_with_bisection`` at tt it read 1 to 1.75 mV below the bisection with the user's pair (-5.5 against -4.0, 5.0 against 6.0 and 9.5 against 11.25 mV). With the chosen pair only one of the test's four samples has an offset above the test's 3 mV, and the ramp reads 5.25 against 6.25 mV. The ramp reads low because it resets the comparator for 28 ns between decisions and the bisection starts every step from the operating point. The ramp first took SAE high for 3 ns only, which left decisions within a few mV of the threshold unfinished and read a hysteresis of 5 mV that the bisection did not see. It now keeps SAE high for the bisection's window of 12 ns.
 
