@@ -428,7 +428,7 @@ The second method of the offset is ``tests/cases/offset_ramp.sp``, a slow ramp o
 
 The decision window runs from SAE at half VDD to Q at 90% or 10% of VDD, and V_od is the least input that resolves within it. With the user's pair and the output gates of 0.42 um fingers, the window was 3.5 ns and V_od 20 mV, set at ss_hot (``vod_mv`` 15 to 16 mV at VREF 1.1187 to 1.1387 V), with INP on the 21.3 fF of sixteen cells. The second review found that at sf_cold the same amplifier needed 43.5 mV, and that a window of 3.5 ns left too little of the 4 ns read access for the bitline (R18).
 
-The decision bench's INP now floats on ``RBL_CAP_F``, the load of col16's odd read bitline without its amplifier: the largest extracted wiring of the odd bitlines, 48.32 fF with the amplifier as drawn, with the junction and overlap capacitance of sixteen cells and the precharge, 11.7 fF, from ``benches/rbl_load.sp`` (``vestile/cells/column.py`` gives the runs). The window comes from the read budget below, and V_od is the larger of the rising and falling figures at the worst of the five corners. On the amplifier as drawn, windows of 2, 2.25 and 2.5 ns gave a worst V_od of 61.5, 22.5 and 11.5 mV, each at ss_hot with Q falling, and 18.5, 14 and 11.5 mV at sf_cold with Q rising. The window is 2.5 ns, V_od is 11.5 mV rounded up to 12 mV, and VREF is 1.188683 - 0.030 - 0.012 = 1.146683 V, with H from ``review_rbl_droop`` at ss_hot (second review, case 1). With that VREF, ``signoff sim signoff/col16.toml decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --at delay_input=0.012`` printed ``vod_mv`` 6.5, 11, 6.5, 3.5 and 11.5 mV, all within 12 mV. These values are written once in ``vestile/cells/column.py``.
+The decision bench's INP now floats on ``RBL_CAP_F``, the load of col16's odd read bitline without its amplifier: the largest extracted wiring of the odd bitlines, 48.32 fF with the amplifier as drawn, with the junction and overlap capacitance of sixteen cells and the precharge, 11.7 fF, from ``benches/rbl_load.sp`` (``vestile/cells/column.py`` gives the runs). The window comes from the read budget below, and V_od is the larger of the rising and falling figures at the worst of the five corners. On the amplifier as drawn, in the study runs that ``vestile/cells/column.py`` names (VREF at 1.1387 V and INP on 59.1 fF), windows of 2, 2.25 and 2.5 ns gave a worst V_od of 61.5, 22.5 and 11.5 mV, each at ss_hot with Q falling, and 18.5, 14 and 11.5 mV at sf_cold with Q rising. The window is 2.5 ns, V_od is 11.5 mV rounded up to 12 mV, and VREF is 1.188683 - 0.030 - 0.012 = 1.146683 V, with H from ``review_rbl_droop`` at ss_hot (second review, case 1). With that VREF, ``signoff sim signoff/col16.toml decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --at delay_input=0.012`` printed ``vod_mv`` 6.5, 11, 6.5, 3.5 and 11.5 mV, all within 12 mV. These values are written once in ``vestile/cells/column.py``.
 
 Read budget
 -----------
