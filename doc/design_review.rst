@@ -441,6 +441,8 @@ Read budget
 
 1.123 + 2.227 + 0.1 = 3.45 ns, 0.55 ns inside the 4 ns of ``read_access``. ``tests/test_column.py::test_read_budget_line_closes_with_its_margin`` holds the line and its parts. The timing issue that follows sets ``t_sae`` by simulation of the weak cell on the extracted column and confirms the line with the access bench; until then ``read_access`` stands in ``signoff/pending``.
 
+The line holds at the five corners, not at every crossing. The decision bench, run once at the crossings with ``signoff sim signoff/crossings.toml decision --corner ss_cold,ff_hot_slow_wires,ss_hot_fast_wires,fs_cold,sf_hot,tt --at delay_input=0.012``, gave a V_od of 21.5 mV at ss_cold (Q falling) and 12 mV at fs_cold, and a decision time at 12 mV of 2.64 ns at ss_cold and 2.24 ns at fs_cold, against 3 to 11 mV and at most 2.23 ns elsewhere. The weak cell is weaker at the cold crossings too. ``signoff sim signoff/col16.toml read_current --corner ss_hot --at temp=-40 --samples 40`` and the same at fs_hot gave a mean - 6 sigma of 8.61 uA at ss_cold (mean 36.52, sigma 4.65 uA) and 3.54 uA at fs_cold (mean 32.19, sigma 4.78 uA), against 10.22 uA at fs_hot. At fs_cold the hand estimate of ``t_sae`` would be near 2.9 ns, and the line cannot close there. The bench's own check that the selected cell leaks a measurable current into RBL failed in 2 and 3 of those samples, whose leakage at -40 C read as 0 A, so the figures were taken from the read currents of all 40 samples. The five corners are the specification's, and ``read_access`` is held at those, but the plan's crossings rule asks for the block to be mended or the case listed, so the case is listed as ``vestile:crossings:read_path_cold``. The timing issue must set ``t_sae`` knowing it.
+
 Second draws of the sampled rows
 --------------------------------
 
