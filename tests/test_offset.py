@@ -243,6 +243,29 @@ def test_input_capacitance_behind_a_slow_switch_is_counted_whole(tmp_path):
     assert found["inp_cap_ff"] == pytest.approx(0, abs=0.05)
 
 
+@pytest.mark.parametrize("resistance, capacitance", [("25k", "20f"), ("50k", "8f")])
+def test_small_signal_load_of_a_known_switch_and_capacitor(tmp_path, resistance, capacitance):
+    folder = tmp_path / "load"
+    cell = ideal_cell(folder, input_cap="5f", behind_cap=capacitance, behind_res=resistance)
+    found = figures(plain_run(folder, "tests/cases/input_load_ac.sp", cell), "load_ff", "tau_ps")
+    print(found)
+
+    # the load is both capacitors, and GP follows INP with R C
+    farads = float(capacitance[:-1]) * 1e-15
+    ohms = float(resistance[:-1]) * 1e3
+    assert found["load_ff"] == pytest.approx(5 + farads * 1e15, rel=0.01)
+    assert found["tau_ps"] == pytest.approx(ohms * farads * 1e12, rel=0.02)
+
+
+def test_small_signal_load_without_a_corner_in_the_sweep_prints_no_time_constant(tmp_path):
+    # a 1 ohm switch puts the corner near 8 THz, past the sweep's 100 GHz
+    folder = tmp_path / "load"
+    cell = ideal_cell(folder, input_cap="5f", behind_cap="20f", behind_res="1")
+    run = plain_run(folder, "tests/cases/input_load_ac.sp", cell)
+    with pytest.raises(MeasureError, match="tau_ps is not a number"):
+        figure_in(run, "tau_ps")
+
+
 # The real cell, through signoff
 
 def sense_config(tmp_path, benches=None):

@@ -5,12 +5,12 @@
 * (1 - swing) * VDD when it is below. While SAE is low, Q holds on its
 * capacitor. The threshold is offset + hysteresis while Q is low and
 * offset - hysteresis while Q is high. QB is VDD - Q. While SAE is low, INP
-* also charges behind_cap through behind_res, as the real cell's hold
+* also charges behind_cap on GP through behind_res, as the real cell's hold
 * capacitor lies behind its input switch.
 .subckt sense_latch INP INN SAE Q QB VDD VSS params: offset=0 hysteresis=0 rise=100p fall=100p swing=1 input_cap=1e-18 behind_cap=1e-18 behind_res=1k
 Cin INP VSS {input_cap}
-Cbehind behind VSS {behind_cap}
-Bswitch INP behind i = u(0.5 * v(VDD, VSS) - v(SAE, VSS)) * v(INP, behind) / {behind_res}
+Cbehind GP VSS {behind_cap}
+Bswitch INP GP i = u(0.5 * v(VDD, VSS) - v(SAE, VSS)) * v(INP, GP) / {behind_res}
 Cq Q VSS 10f
 Bpull VSS Q i = 10f * u(v(SAE, VSS) - 0.5 * v(VDD, VSS)) * (v(target, VSS) - v(Q, VSS))
 + / (v(target, VSS) > v(Q, VSS) ? {rise} : {fall})
