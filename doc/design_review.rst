@@ -403,7 +403,7 @@ With the pair chosen and VREF at 1.146683 V, ``signoff run signoff/col16.toml`` 
 
 The fault ``half_width_pair`` takes device A of the chosen pair down to four of its eight 1 um fingers. In the faults check of ``signoff run signoff/col16.toml`` it failed ``sense_offset`` at 30.91 mV at sf_cold and 30.09 mV at tt, against 14.23 and 14.14 mV for the clean cell, and passed at the other three corners (21.6 to 27.6 mV), so the fault is caught. It is caught by less than 1 mV: the planted cell's mean offset is only 1.6 to 11.5 mV over the corners, and its sigma 6.5 to 6.8 mV against the clean cell's 4.1 mV. With the user's pair the same fault gave 262.6 mV. A likely reason, not traced further, is that halving device A halves both its current and its share of the capacitance on X, so that X and Y still fall at nearly the same rate. CI draws the same samples every run, so the gate holds, but a draw with another seed could pass the planted cell; the design is not changed for that.
 
-The swing that a six-sigma weak cell develops in 1 ns, by hand: 10.22 uA (mean - 6 sigma at fs_hot, bitcell datasheet) into the odd bitline's 48.32 fF of wiring, 11.7 fF of its devices and the amplifier's 43.5 fF, 103.5 fF in all, gives 10.22 uA x 1 ns / 103.5 fF = 98.8 mV on RBL. On the wiring and the amplifier alone, 91.8 fF, it would be 111.3 mV, so the cells' junctions cost 12.5 mV. GP lags INP by the switch's 157 ps at fs_hot, so the pair sees 10.22 uA x 0.843 ns / 103.5 fF = 83.2 mV.
+The swing that a six-sigma weak cell develops in 1 ns, by hand: 10.22 uA (mean - 6 sigma at fs_hot, bitcell datasheet) into the odd bitline's 48.32 fF of wiring, 11.7 fF of its devices and the amplifier's 43.5 fF, 103.5 fF in all, gives 10.22 uA x 1 ns / 103.5 fF = 98.8 mV on RBL. On the wiring and the amplifier alone, 91.8 fF, it would be 111.3 mV, so the 11.7 fF of the cells' and the precharge's devices cost 12.5 mV. GP lags INP by the switch's 157 ps at fs_hot, so the pair sees 10.22 uA x 0.843 ns / 103.5 fF = 83.2 mV.
 
 Layout symmetry
 ~~~~~~~~~~~~~~~
