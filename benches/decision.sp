@@ -17,9 +17,10 @@
 .param probe_width=100p
 .param probe_at={fire_at + 2 * decision_window}
 * While SAE is low, the hold capacitor and the input device's gate lie behind
-* the input switch, which takes them along with a time constant of 165 to 580
-* ps over the corners. INP is read 3 ns after the probe, so that the figure is
-* the whole load that a bitline discharging over a nanosecond or more sees.
+* the input switch, which takes them along with a time constant of 156 to 522
+* ps over the corners on the cell as drawn (tests/cases/input_load_ac.sp). INP
+* is read 3 ns after the probe, so that the figure is the whole load that a
+* bitline discharging over a nanosecond or more sees.
 .param probe_settle=3n
 .csparam vod_bracket={vod_bracket}
 .csparam vod_resolution={vod_resolution}

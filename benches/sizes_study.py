@@ -46,11 +46,9 @@ def _keeps(section: str, cells: list[str]) -> bool:
     A cell's table, and a bench that runs on a cell of its own, go with their
     cell.
     """
-    if section.startswith(("[[cell]]", "[[bench]]")):
-        named = re.search(r'(?m)^(?:name|cell) = "([^"]+)"', section) if section.startswith("[[cell]]") \
-            else re.search(r'(?m)^cell = "([^"]+)"', section)
-        return named is None or named.group(1) in cells
-    return True
+    key = {"[[cell]]": "name", "[[bench]]": "cell"}.get(section.split("\n", 1)[0].strip())
+    named = re.search(rf'(?m)^{key} = "([^"]+)"', section) if key else None
+    return named is None or named.group(1) in cells
 
 
 def run(command: list[str], keep, accepted=(0,)) -> bool:

@@ -403,7 +403,7 @@ With the pair chosen and VREF at 1.146683 V, ``signoff run signoff/col16.toml`` 
 
 The fault ``half_width_pair`` takes device A of the chosen pair down to four of its eight 1 um fingers. In the faults check of ``signoff run signoff/col16.toml`` it failed ``sense_offset`` at 30.91 mV at sf_cold and 30.09 mV at tt, against 14.23 and 14.14 mV for the clean cell, and passed at the other three corners (21.6 to 27.6 mV), so the fault is caught. It is caught by less than 1 mV: the planted cell's mean offset is only 1.6 to 11.5 mV over the corners, and its sigma 6.5 to 6.8 mV against the clean cell's 4.1 mV. With the user's pair the same fault gave 262.6 mV. A likely reason, not traced further, is that halving device A halves both its current and its share of the capacitance on X, so that X and Y still fall at nearly the same rate. CI draws the same samples every run, so the gate holds, but a draw with another seed could pass the planted cell; the design is not changed for that.
 
-The swing that a six-sigma weak cell develops in 1 ns, by hand: 10.22 uA (mean - 6 sigma at fs_hot, bitcell datasheet) into the odd bitline's 48.32 fF of wiring, 11.7 fF of its devices and the amplifier's 43.5 fF, 103.5 fF in all, gives 10.22 uA x 1 ns / 103.5 fF = 98.8 mV on RBL. On the wiring and the amplifier alone, 91.8 fF, it would be 111.3 mV, so the 11.7 fF of the cells' and the precharge's devices cost 12.5 mV. GP lags INP by the switch's 157 ps at fs_hot, so the pair sees 10.22 uA x 0.843 ns / 103.5 fF = 83.2 mV.
+The swing that a six-sigma weak cell develops in 1 ns, by hand: 10.22 uA (mean - 6 sigma at fs_hot, bitcell datasheet) into the odd bitline's 48.32 fF of wiring, 11.7 fF of its devices and the amplifier's 43.5 fF, 103.5 fF in all, gives 10.22 uA x 1 ns / 103.5 fF = 98.8 mV on RBL. On the wiring and the amplifier alone, 91.8 fF, it would be 111.3 mV, so the 11.7 fF of the cells' and the precharge's devices cost 12.5 mV. GP lags INP by the switch's 156 ps at fs_hot, so the pair sees 10.22 uA x 0.844 ns / 103.5 fF = 83.4 mV.
 
 Layout symmetry
 ~~~~~~~~~~~~~~~
@@ -422,7 +422,7 @@ Sense amplifier input and decision
 
 In the first drawing INP was the gate of the input device. With INP floating on the 21.3 fF of a sixteen-cell bitline, firing SAE drew the channel charge of the input device and its Miller charge from the bitline, and INP fell by 220 mV within 3 ns at ss_hot. The decision bench found no input up to its bracket of 256 mV that resolved in both directions, at any VREF from 0.7 to 1.0 V. Two PMOS input switches on SAE now join INP and INN to the gates of the pair, GP and GN, while SAE is low, and open when it rises. Each gate has an equal hold capacitor, an n-channel device now of 2 by 0.6 um, so the charge that the pair takes when the tail turns on comes from the two hold capacitors alike, and the bitline sees none of it. The cost is the load on the bitline while SAE is low, which lowers the swing that the read cell develops. With SAE high INP sees 5.2 to 7.8 fF (``inp_cap_ff``), mostly its own wire.
 
-The decision bench first gave that load as 28.3 to 28.9 fF (``inp_cap_reset_ff``) for input pairs of both ``w=2`` and ``w=4``, although the gate on GP grows by 1 um2. The bench read INP 100 ps after a charge step of 100 ps, and the hold capacitor and the input device lie behind the input switch, which lets GP follow INP with a time constant of 157 to 233 ps, and 558 ps at sf_cold, where its 0.42 um p-channel fingers are weakest (``tau_ps`` of ``tests/cases/input_load_ac.sp``, on the cell as drawn). The step had therefore reached little of what lies behind the switch, and the figure was mostly the wire and the switch. The small-signal load at 1 MHz of the same bench is 42.4 fF for ``w=2`` and 44.9 fF for ``w=4`` at tt. The pair adds less than its oxide capacitance of 8.3 fF/um2, because while SAE is low its tail is off and its source floats at 0.76 to 0.84 V, so its gate is in weak inversion. The bench now reads INP 3 ns after the step, past five time constants, and ``tests/test_offset.py::test_input_capacitance_agrees_with_small_signal_load`` holds the two to 5% at ss_hot. On the cell as drawn, with the hold capacitor at 1.2 um2 of gate (about 10 fF inverted) and the input device at 4 um2, the load is 43.5 fF at every corner. How it divides among the hold capacitor, the input device, the switch and the wire was not measured.
+The decision bench first gave that load as 28.3 to 28.9 fF (``inp_cap_reset_ff``) for input pairs of both ``w=2`` and ``w=4``, although the gate on GP grows by 1 um2. The bench read INP 100 ps after a charge step of 100 ps, and the hold capacitor and the input device lie behind the input switch, which lets GP follow INP with a time constant of 156 to 229 ps, and 522 ps at sf_cold, where its 0.42 um p-channel fingers are weakest (``tau_ps`` of ``tests/cases/input_load_ac.sp``, on the cell as drawn). The step had therefore reached little of what lies behind the switch, and the figure was mostly the wire and the switch. The small-signal load at 1 MHz of the same bench is 42.4 fF for ``w=2`` and 44.9 fF for ``w=4`` at tt. The pair adds less than its oxide capacitance of 8.3 fF/um2, because while SAE is low its tail is off and its source floats at 0.76 to 0.84 V, so its gate is in weak inversion. The bench now reads INP 3 ns after the step, past five time constants, and ``tests/test_offset.py::test_input_capacitance_agrees_with_small_signal_load`` holds the two to 5% at ss_hot. On the cell as drawn, with the hold capacitor at 1.2 um2 of gate (about 10 fF inverted) and the input device at 4 um2, the load is 43.5 fF at every corner. How it divides among the hold capacitor, the input device, the switch and the wire was not measured.
 
 The second method of the offset is ``tests/cases/offset_ramp.sp``, a slow ramp of INP with SAE fired every 40 ns. On the samples of ``tests/test_offset.py::test_ramp_agrees_with_bisection`` at tt it read 1 to 1.75 mV below the bisection with the user's pair (-5.5 against -4.0, 5.0 against 6.0 and 9.5 against 11.25 mV). With the chosen pair only one of the test's four samples has an offset above the test's 3 mV, and the ramp reads 5.25 against 6.25 mV. The ramp reads low because it resets the comparator for 28 ns between decisions and the bisection starts every step from the operating point. The ramp first took SAE high for 3 ns only, which left decisions within a few mV of the threshold unfinished and read a hysteresis of 5 mV that the bisection did not see. It now keeps SAE high for the bisection's window of 12 ns.
 
@@ -435,11 +435,11 @@ Read budget
 
 ``t_sae`` plus the decision time at V_od at the worst corner, plus the edges, is at most 4 ns, with a margin of 0.55 ns:
 
-* ``t_sae`` is estimated by hand at fs_hot, where the six-sigma weak cell is weakest. A read of 0 must take RBL from the precharged 1.2 V to VREF less 30 mV and V_od with VREF moved 30 mV against it, a swing of 11.3 + 2 x (30 + 12) = 95.3 mV. The weak cell's 10.22 uA charges the bitline's 60.0 fF and the amplifier's 43.5 fF, 103.5 fF in all, in 103.5 fF x 95.3 mV / 10.22 uA = 0.965 ns. GP follows INP through the switch with a time constant of 157 ps at fs_hot, which a ramp adds as a lag of at most that, so ``t_sae`` is about 1.123 ns from RWL.
+* ``t_sae`` is estimated by hand at fs_hot, where the six-sigma weak cell is weakest. A read of 0 must take RBL from the precharged 1.2 V to VREF less 30 mV and V_od with VREF moved 30 mV against it, a swing of 11.3 + 2 x (30 + 12) = 95.3 mV. The weak cell's 10.22 uA charges the bitline's 60.0 fF and the amplifier's 43.5 fF, 103.5 fF in all, in 103.5 fF x 95.3 mV / 10.22 uA = 0.965 ns. GP follows INP through the switch with a time constant of 156 ps at fs_hot, which a ramp adds as a lag of at most that, so ``t_sae`` is about 1.121 ns from RWL.
 * The decision time at V_od is the slower direction at the slowest corner, from SAE at half VDD to Q at half VDD for an input of 12 mV: 2.227 ns at ss_hot with Q falling (1.85, 1.58, 1.94 and 2.01 ns at tt, ff_cold, fs_hot and sf_cold).
 * The edges, RWL from half VDD to the cell's full current and the edge of SAE, are given 0.1 ns.
 
-1.123 + 2.227 + 0.1 = 3.45 ns, 0.55 ns inside the 4 ns of ``read_access``. ``tests/test_column.py::test_read_budget_line_closes_with_its_margin`` holds the line and its parts. The timing issue that follows sets ``t_sae`` by simulation of the weak cell on the extracted column and confirms the line with the access bench; until then ``read_access`` stands in ``signoff/pending``.
+1.121 + 2.227 + 0.1 = 3.45 ns, 0.55 ns inside the 4 ns of ``read_access``. ``tests/test_column.py::test_read_budget_line_closes_with_its_margin`` holds the line and its parts. The timing issue that follows sets ``t_sae`` by simulation of the weak cell on the extracted column and confirms the line with the access bench; until then ``read_access`` stands in ``signoff/pending``.
 
 The line holds at the five corners, not at every crossing. The decision bench, run once at the crossings with ``signoff sim signoff/crossings.toml decision --corner ss_cold,ff_hot_slow_wires,ss_hot_fast_wires,fs_cold,sf_hot,tt --at delay_input=0.012``, gave a V_od of 21.5 mV at ss_cold (Q falling) and 12 mV at fs_cold, and a decision time at 12 mV of 2.64 ns at ss_cold and 2.24 ns at fs_cold, against 3 to 11 mV and at most 2.23 ns elsewhere. The weak cell is weaker at the cold crossings too. ``signoff sim signoff/col16.toml read_current --corner ss_hot --at temp=-40 --samples 40`` and the same at fs_hot gave a mean - 6 sigma of 8.61 uA at ss_cold (mean 36.52, sigma 4.65 uA) and 3.54 uA at fs_cold (mean 32.19, sigma 4.78 uA), against 10.22 uA at fs_hot. At fs_cold the hand estimate of ``t_sae`` would be near 2.9 ns, and the line cannot close there. The bench's own check that the selected cell leaks a measurable current into RBL failed in 2 and 3 of those samples, whose leakage at -40 C read as 0 A, so the figures were taken from the read currents of all 40 samples. The five corners are the specification's, and ``read_access`` is held at those, but the plan's crossings rule asks for the block to be mended or the case listed, so the case is listed as ``vestile:crossings:read_path_cold``. The timing issue must set ``t_sae`` knowing it.
 

@@ -14,6 +14,7 @@ from vestile import cells
 from vestile.cells import column
 from vestile.cells.base import Built
 from vestile.cli import main
+from vestile.measure.stats import mean_and_sigma
 
 ROOT = Path(__file__).parent.parent
 
@@ -43,7 +44,7 @@ def test_read_budget_line_closes_with_its_margin():
     assert column.READ_SWING_V == pytest.approx(swing)
 
     # C dV / I by hand at 103.5 fF, 95.3 mV and 10.22 uA, and the switch's lag
-    t_sae = 103.48e-15 * 95.317e-3 / 10.22e-6 + 157.42e-12
+    t_sae = 103.50e-15 * 95.317e-3 / 10.22e-6 + 155.6e-12
     print(f"t_sae {column.T_SAE_ESTIMATE_S * 1e9:.4f} ns (hand {t_sae * 1e9:.4f} ns), "
           f"decision {column.DECISION_TIME_S * 1e9} ns, edges {column.EDGES_S * 1e9} ns, "
           f"margin {column.READ_BUDGET_MARGIN_S * 1e9:.4f} ns")
@@ -56,6 +57,37 @@ def test_read_budget_line_closes_with_its_margin():
 
     # the decision time at V_od fits in the window that sets V_od
     assert column.DECISION_TIME_S <= column.DECISION_WINDOW_S
+
+
+def test_weak_read_current_is_that_of_the_mismatch_run(tmp_path):
+    runs = signoff_sim(tmp_path, "read_current", "--corner", "fs_hot", "--samples", "40", "-j", "4")
+    values = [run["read_ua"] for name, run in runs.items() if "_sample_" in name]
+    mean, sigma = mean_and_sigma(values)
+    print(f"{len(values)} samples, mean {mean:.4f} uA, sigma {sigma:.4f} uA, mean - 6 sigma {mean - 6 * sigma:.4f} uA")
+    assert len(values) == 40
+    assert (mean - 6 * sigma) * 1e-6 == pytest.approx(column.WEAK_READ_CURRENT_A, abs=0.005e-6)
+
+
+def test_input_load_and_switch_lag_are_those_of_the_small_signal_run(tmp_path):
+    found = signoff_sim(tmp_path, "input_load_ac", "--corner", "fs_hot")["fs_hot"]
+    print(found)
+    assert found["load_ff"] * 1e-15 == pytest.approx(column.INPUT_LOAD_F, rel=1e-3)
+    assert found["tau_ps"] * 1e-12 == pytest.approx(column.INPUT_SWITCH_TAU_S, rel=1e-3)
+
+
+def test_decision_time_and_overdrive_are_those_of_the_worst_corners(tmp_path):
+    # ss_hot decides slowest and needs the most overdrive with sf_cold
+    vod_mv = column.DECISION_OVERDRIVE_V * 1000
+    runs = signoff_sim(tmp_path, "decision", "--corner", "ss_hot,sf_cold", "--at", f"delay_input={vod_mv / 1000:g}",
+                       "-j", "2")
+    print(runs)
+    assert len(runs) == 2
+    slowest = max(run["delay_ps"] for run in runs.values())
+    worst = max(run["vod_mv"] for run in runs.values())
+    assert slowest * 1e-12 == pytest.approx(column.DECISION_TIME_S, abs=1e-12)
+
+    # V_od is the worst overdrive rounded up to whole mV
+    assert vod_mv - 1 < worst <= vod_mv
 
 
 def test_read_access_limit_is_the_locked_row():

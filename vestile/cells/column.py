@@ -74,9 +74,10 @@ WEAK_READ_CURRENT_A = 10.22e-6
 # which its input device's gate GP follows INP through the input switch, at
 # fs_hot, from
 #   signoff sim signoff/col16.toml input_load_ac --corner fs_hot
-# which printed load_ff = 43.466 and tau_ps = 157.42.
-INPUT_LOAD_F = 43.466e-15
-INPUT_SWITCH_TAU_S = 157.42e-12
+# which printed load_ff = 43.487 and tau_ps = 155.6 with VREF at this file's
+# value.
+INPUT_LOAD_F = 43.487e-15
+INPUT_SWITCH_TAU_S = 155.6e-12
 
 # The swing that a read of 0 must develop from the precharged level: to VREF
 # less the offset limit and V_od, with VREF moved 30 mV against it.
