@@ -1,0 +1,245 @@
+"""Read access of a sixteen-row array"""
+
+import math
+from dataclasses import dataclass
+
+from vestile.measure import MeasureError
+
+# Vectors that benches/access.sp writes, in this order after the time
+WAVES = ("v(rwl15)", "v(sae)", "v(q0)", "v(q1)", "v(xcol.rbl0)", "v(xcol.rbl1)")
+COLUMNS = (("even", "v(q0)", "v(xcol.rbl0)"), ("odd", "v(q1)", "v(xcol.rbl1)"))
+
+
+@dataclass(frozen=True)
+class Read:
+    start: float
+    value: int
+    vref: float
+    level: float
+    kind: str
+
+
+@dataclass(frozen=True)
+class Schedule:
+    supply: float
+    window: float
+    sense: float
+    overdrive: float
+    reads: tuple
+
+
+@dataclass(frozen=True)
+class Result:
+    """One read of one column; access is the window's length when the read failed."""
+    column: str
+    kind: str
+    value: int
+    access: float
+    failed: str
+    swing: float
+    margin: float
+    cross: float
+    lift: float
+
+
+def _number(text, path, number):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{path}:{number}: not a number: '{text}'") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}:{number}: not a finite number: '{text}'")
+    return value
+
+
+def read_schedule(path) -> Schedule:
+    """The reads that the deck made, from the file it wrote before its waveforms."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    values = {}
+    reads = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        key = fields[0]
+        if key in ("supply", "window", "sense", "overdrive") and len(fields) == 2:
+            if key in values:
+                raise MeasureError(f"{path}:{number}: {key} given twice")
+            values[key] = _number(fields[1], path, number)
+        elif key == "read" and len(fields) == 6:
+            start, value, vref, level = (_number(field, path, number) for field in fields[1:5])
+            if value not in (0, 1):
+                raise MeasureError(f"{path}:{number}: a read expects 0 or 1, not {fields[2]}")
+            if fields[5] not in ("nominal", "weak"):
+                raise MeasureError(f"{path}:{number}: a read is nominal or weak, not '{fields[5]}'")
+            reads.append(Read(start, int(value), vref, level, fields[5]))
+        else:
+            raise MeasureError(f"{path}:{number}: cannot read '{line.strip()}'")
+    missing = [key for key in ("supply", "window", "sense", "overdrive") if key not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)} line")
+    if not reads:
+        raise MeasureError(f"{path}: no read line")
+    if values["supply"] <= 0 or values["window"] <= 0 or values["sense"] <= 0:
+        raise MeasureError(f"{path}: supply, window and sense must be positive")
+    starts = [read.start for read in reads]
+    if starts != sorted(starts) or len(set(starts)) != len(starts):
+        raise MeasureError(f"{path}: the reads are not in order of time")
+    return Schedule(values["supply"], values["window"], values["sense"], values["overdrive"], tuple(reads))
+
+
+def read_waves(path) -> dict:
+    """Time and the vectors of WAVES from an ngspice wrdata file with vector names."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    names = lines[0].split()
+    if names[1:] != list(WAVES):
+        raise MeasureError(f"{path}: vectors {' '.join(names[1:])}, expected {' '.join(WAVES)}")
+    columns = [[] for _ in names]
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: expected {len(names)} numbers, found {len(fields)}")
+        for column, field in zip(columns, fields):
+            column.append(_number(field, path, number))
+    time = columns[0]
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    waves = {"time": time}
+    waves.update(zip(WAVES, columns[1:]))
+    return waves
+
+
+def value_at(time, values, when):
+    """The waveform at one instant, linear between points."""
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"{when:.4g} s lies outside the run, {time[0]:.4g} to {time[-1]:.4g} s")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    return values[low] + (values[high] - values[low]) * (when - time[low]) / span
+
+
+def crossing(time, values, level, rising, start, stop):
+    """First time in [start, stop] at which the waveform passes level in one direction, or None."""
+    previous_time = start
+    previous = value_at(time, values, start)
+    for when, value in zip(time, values):
+        if when <= start:
+            continue
+        if when > stop:
+            when, value = stop, value_at(time, values, stop)
+        passed = previous < level <= value if rising else previous > level >= value
+        if passed:
+            return previous_time + (level - previous) * (when - previous_time) / (value - previous)
+        if when >= stop:
+            break
+        previous_time, previous = when, value
+    return None
+
+
+def read_result(waves, schedule: Schedule, read: Read, column: str) -> Result:
+    """Access, swing and margin of one read on one column."""
+    names = dict((name, (q, rbl)) for name, q, rbl in COLUMNS)
+    q_name, rbl_name = names[column]
+    time, q, rbl = waves["time"], waves[q_name], waves[rbl_name]
+    supply, window = schedule.supply, schedule.window
+
+    # RWL at half of its own level starts the window
+    rwl = crossing(time, waves["v(rwl15)"], read.level / 2, True, read.start, read.start + window)
+    if rwl is None:
+        raise MeasureError(f"RWL does not rise to half of {read.level:.4g} V after {read.start:.4g} s")
+    end = min(rwl + window, time[-1])
+    sense = crossing(time, waves["v(sae)"], supply / 2, True, rwl, end)
+    if sense is None:
+        raise MeasureError(f"SAE does not rise within the window of the read at {read.start:.4g} s")
+
+    # RBL at SAE, from its level before RWL rose
+    before = value_at(time, rbl, read.start)
+    at_sense = value_at(time, rbl, sense)
+    swing = before - at_sense
+    margin = read.vref - at_sense if read.value == 0 else at_sense - read.vref
+    target = read.vref - schedule.overdrive
+    passed = crossing(time, rbl, target, False, rwl, end) if read.value == 0 else None
+    cross = (passed - rwl) if passed is not None else window
+
+    # Q must start at the other value, cross half the supply towards this one
+    # and still be there at the end of the window
+    half = supply / 2
+    start_level = value_at(time, q, rwl)
+    end_level = value_at(time, q, end)
+    failed = ""
+    if (start_level > half) == bool(read.value):
+        failed = f"Q already at {read.value} when RWL rose"
+    elif (end_level > half) != bool(read.value):
+        failed = f"Q not at {read.value} at the end of the window"
+    toggled = None if failed else crossing(time, q, half, bool(read.value), rwl, end)
+    if not failed and toggled is None:
+        failed = f"Q does not cross half the supply towards {read.value}"
+    access = window if failed else toggled - rwl
+    return Result(column, read.kind, read.value, access, failed, swing, margin, cross, before - supply)
+
+
+def worst(values):
+    """The largest of a non-empty set of figures."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no figure to take the worst of")
+    return max(values)
+
+
+def access_figures(waves, schedule: Schedule, weak_judged: bool):
+    """Figures of one run: access_ns for each column, and for the weak reads where weak_judged."""
+    results = [read_result(waves, schedule, read, column)
+               for read in schedule.reads for column, _, _ in COLUMNS]
+    nominal = [result for result in results if result.kind == "nominal"]
+    weak = [result for result in results if result.kind == "weak"]
+    for column, _, _ in COLUMNS:
+        values = {result.value for result in nominal if result.column == column}
+        if values != {0, 1}:
+            raise MeasureError(f"the {column} column is not read at both values")
+    if not weak:
+        raise MeasureError("no weak read")
+
+    lines = []
+    for result in results:
+        name = f"{result.kind}{result.value}_{result.column}"
+        lines.append((f"{name}_ns", f"{result.access * 1e9:.6g}"))
+        if result.failed:
+            lines.append((f"{name}_failed", "1"))
+    for column, _, _ in COLUMNS:
+        lines.append(("access_ns", f"{worst(r.access for r in nominal if r.column == column) * 1e9:.6g}"))
+    weak_worst = worst(result.access for result in weak)
+    lines.append(("weak_access_ns", f"{weak_worst * 1e9:.6g}"))
+    if weak_judged:
+        lines.append(("access_ns", f"{weak_worst * 1e9:.6g}"))
+
+    # swing and margin at SAE of the odd column, the heavier bitline
+    odd = {(result.kind, result.value): result for result in results if result.column == "odd"}
+    even = {(result.kind, result.value): result for result in results if result.column == "even"}
+    lines.append(("swing_mv", f"{odd['nominal', 0].swing * 1e3:.4f}"))
+    lines.append(("swing_even_mv", f"{even['nominal', 0].swing * 1e3:.4f}"))
+    lines.append(("weak_swing_mv", f"{odd['weak', 0].swing * 1e3:.4f}"))
+    lines.append(("margin0_mv", f"{min(odd['nominal', 0].margin, even['nominal', 0].margin) * 1e3:.4f}"))
+    lines.append(("margin1_mv", f"{min(odd['nominal', 1].margin, even['nominal', 1].margin) * 1e3:.4f}"))
+    lines.append(("weak_margin_mv", f"{min(odd['weak', 0].margin, even['weak', 0].margin) * 1e3:.4f}"))
+    lines.append(("weak_cross_ns", f"{odd['weak', 0].cross * 1e9:.6g}"))
+    lines.append(("cross_ns", f"{odd['nominal', 0].cross * 1e9:.6g}"))
+    lines.append(("lift_mv", f"{worst(result.lift for result in results) * 1e3:.4f}"))
+    return lines
