@@ -443,6 +443,112 @@ Read budget
 
 The line holds at the five corners, not at every crossing. The decision bench, run once at the crossings with ``signoff sim signoff/crossings.toml decision --corner ss_cold,ff_hot_slow_wires,ss_hot_fast_wires,fs_cold,sf_hot,tt --at delay_input=0.012``, gave a V_od of 21.5 mV at ss_cold (Q falling) and 12 mV at fs_cold, and a decision time at 12 mV of 2.64 ns at ss_cold and 2.24 ns at fs_cold, against 3 to 11 mV and at most 2.23 ns elsewhere. The weak cell is weaker at the cold crossings too. ``signoff sim signoff/col16.toml read_current --corner ss_hot --at temp=-40 --samples 40`` and the same at fs_hot gave a mean - 6 sigma of 8.61 uA at ss_cold (mean 36.52, sigma 4.65 uA) and 3.54 uA at fs_cold (mean 32.19, sigma 4.78 uA), against 10.22 uA at fs_hot. At fs_cold the hand estimate of ``t_sae`` would be near 2.9 ns, and the line cannot close there. The bench's own check that the selected cell leaks a measurable current into RBL failed in 2 and 3 of those samples, whose leakage at -40 C read as 0 A, so the figures were taken from the read currents of all 40 samples. The five corners are the specification's, and ``read_access`` is held at those, but the plan's crossings rule asks for the block to be mended or the case listed, so the case is listed as ``vestile:crossings:read_path_cold``. The timing issue must set ``t_sae`` knowing it.
 
+Weak read cell
+--------------
+
+The access bench reads a six-sigma weak cell at the farthest row of col16 by lowering that row's RWL. Mismatch cannot be placed on one cell of the array because signoff renumbers the extracted devices. The level is the RWL voltage at which the nominal extracted ``bitcell8t``, holding 0 with RBL at VDD, reads the read port's six-sigma-low current at fs_hot, 10.22 uA (``WEAK_READ_CURRENT_A``). It is written once in ``vestile/cells/column.py`` as ``WEAK_RWL_V``, and ``vestile build`` writes it to ``build/spice/column.spice`` as ``weak_rwl`` beside ``weak_read_current``. The level is a design value and is never found again on the cells under test. A fault that weakens every cell, such as ``narrow_read_pulldown``, must then read below the current that ``t_sae`` was set for.
+
+``benches/weak_read.sp`` finds the level by bisection on RWL to 0.1 mV in one ngspice process, with ``alterparam``, ``reset`` and ``op`` at each of its 14 steps. Its target is ``weak_read_current``. It prints no figure when the target is not positive, lies within the leakage at RWL = 0 or exceeds the current at RWL = VDD, and an unreadable target voids the run. The design level comes from ``signoff sim signoff/col16.toml weak_read --corner fs_hot --out build/signoff/weak``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - ``weak_rwl_v``
+     - 0.922375 V
+   * - ``weak_read_ua``
+     - 10.2183 uA
+   * - ``full_read_ua``, RWL at VDD
+     - 34.6715 uA
+
+The other corners are given for information, each with its own mean - 6 sigma from the bitcell datasheet. Only the fs_hot level is applied, because fs_hot sets ``t_sae``. Each row is ``signoff sim signoff/col16.toml weak_read --corner C --at weak_read_current=I --out build/signoff/weak_C``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner C
+     - target I (uA)
+     - RWL level (V)
+     - read at the level (uA)
+     - read with RWL at VDD (uA)
+   * - tt
+     - 22.52
+     - 0.938489
+     - 22.5223
+     - 55.1346
+   * - ss_hot
+     - 13.28
+     - 0.930066
+     - 13.2821
+     - 35.9051
+   * - ff_cold
+     - 35.16
+     - 0.947278
+     - 35.1629
+     - 79.149
+   * - fs_hot
+     - 10.22
+     - 0.922375
+     - 10.2183
+     - 34.6715
+   * - sf_cold
+     - 41.97
+     - 0.950647
+     - 41.9657
+     - 84.784
+
+The second method puts the weakness into the devices instead of the word line. ``tests/cases/read_port_shifted.sp`` writes RA and RD as two single fingers of 0.42 um each, as extraction gives them, because two-finger devices read more current at fs in a schematic run (``vestile:misses:schematic_fingers``). The threshold of every finger is raised by the same number of sigma. The kit's ``nfet_01v8`` computes its own ``delvto`` from the mismatch draw and passes none through from the instance, so each shift is a DC source in series with the finger's gate. The sigma is taken from the kit's mismatch model in ``$PDK_ROOT/sky130A/libs.tech/combined/continuous``, which varies only the threshold. For one 0.42 by 0.15 um finger it is 3.356 mV / sqrt(w l) times the model's length, width and area factors (1.4187, 1.5483 and 1.8879), or 55.45 mV at every corner. As a check, ``signoff sim signoff/col16.toml finger_vth --corner fs_hot --schematic --samples 40 --out build/signoff/finger_vth -j 2`` read the threshold of a lone finger (``tests/cases/finger_vth.sp``) with a sigma of 62.80 mV over 40 samples. That is 13% above the model and inside the 95% interval of a 40-sample sigma (0.78 to 1.22 times).
+
+Each port of the deck also floats on 103.5 fF (``RBL_CAP_F`` and ``INPUT_LOAD_F``) charged to 1.2 V, and the deck times the read swing of 95.3 mV (``READ_SWING_V``) from the release of the bitline. Beside the shifted port it holds a nominal port of the same fingers at ``weak_rwl`` and a whole ``bitcell8t`` at ``weak_rwl``, which is the schematic cell under ``--schematic`` and the extracted cell without it. The deck was run both ways at fs_hot, as ``signoff sim signoff/col16.toml read_port_shifted --corner fs_hot --schematic --out build/signoff/read_port_shifted`` (schematic run) and the same without ``--schematic`` into ``build/signoff/read_port_shifted_extracted`` (extracted run). The kit's fingers read the same in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - read port
+     - RWL
+     - read at RBL = VDD (uA)
+     - swing of 95.3 mV (ps)
+     - run
+   * - extracted cell, nominal
+     - 0.922375 V
+     - 10.2183
+     - 999.96
+     - extracted
+   * - single fingers, nominal
+     - 0.922375 V
+     - 10.5938
+     - 950.32
+     - schematic
+   * - single fingers, every finger +6 sigma (332.7 mV)
+     - VDD
+     - 2.8372
+     - 3522.1
+     - schematic
+   * - single fingers, every finger +3.860 sigma
+     - VDD
+     - 10.2219
+     - 977.78
+     - schematic
+   * - single fingers, nominal
+     - VDD
+     - 36.8187
+     - not timed
+     - schematic
+   * - schematic cell of two-finger devices, nominal
+     - 0.922375 V
+     - 15.0017
+     - 669.88
+     - schematic
+
+With both devices six sigma slow, the port reads 2.84 uA, 28% of the weak cell's current, and takes 3.52 ns for the swing against 1.00 ns for the lowered-RWL cell. Such a port is far beyond a six-sigma cell. An equal shift of 3.860 sigma on every finger already gives the six-sigma-low current of 10.22 uA.
+
+At that equal current, the shifted port and the lowered-RWL cell take 977.8 and 1000.0 ps for the swing, 2.3% apart. The hand estimate of the read budget, C times the swing over the current, gives 965.3 ps. The extracted cell's own capacitance on RBL, 1.99 fF at fs_hot (``RBL_CELL_CAP_F`` and ``RBL_CELL_DEVICE_F``), is counted here on top of the 103.5 fF, which already holds the sixteen cells of the column, and accounts for about 2% of its longer time. A word line lowered to 0.922 V therefore develops the swing like a cell whose devices are weak by the same current.
+
+The nominal fingers at the same level read 10.59 uA, 3.7% above the extracted cell. With RWL at VDD they read 36.82 uA against the extracted cell's 34.67 uA, the gap between single schematic fingers and the extracted port that section Read current gives. The schematic cell reads 15.00 uA at the level because of its two-finger devices, so the level must be found on the extracted cell and not on the schematic.
+
+``tests/test_weak_read.py`` holds these results. It checks the bench at fs_hot against ``WEAK_RWL_V`` within 1 mV and ``WEAK_READ_CURRENT_A`` within 1%, and checks that targets just above the full read current, not positive, below the leakage at RWL = 0 or unreadable give no level. It also checks the deck's sigma against the kit's model within 0.01 mV and the sampled sigma against the 95% interval. For the comparison, the extracted cell must read within 1% of the weak current and discharge within 5% of the hand estimate, the shifted port at six sigma must read under a third of the weak current and take over three times as long, and the equal shift must lie between 3.5 and 4.2 sigma and discharge within 5% of the extracted cell.
+
 Second draws of the sampled rows
 --------------------------------
 

@@ -112,10 +112,12 @@ def test_spice_holds_every_value_once():
     print(text)
     assert text.splitlines()[0] == column.HEADER
     assert "vestile build" in column.HEADER and "vestile/cells/column.py" in column.HEADER
-    assert len(re.findall(r"^\.param ", text, re.M)) == 5
+    assert len(re.findall(r"^\.param ", text, re.M)) == 9
     assert parameters(text) == pytest.approx({
         "vref": column.VREF_V, "vod": column.DECISION_OVERDRIVE_V, "sense_offset_limit": column.OFFSET_LIMIT_V,
-        "decision_window": column.DECISION_WINDOW_S, "rbl_cap": column.RBL_CAP_F}, rel=1e-9)
+        "decision_window": column.DECISION_WINDOW_S, "rbl_cap": column.RBL_CAP_F,
+        "input_load": column.INPUT_LOAD_F, "read_swing": column.READ_SWING_V,
+        "weak_read_current": column.WEAK_READ_CURRENT_A, "weak_rwl": column.WEAK_RWL_V}, rel=1e-9)
 
 
 def test_build_writes_the_column_file(kit, tmp_path, monkeypatch):

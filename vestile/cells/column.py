@@ -70,6 +70,15 @@ READ_ACCESS_LIMIT_S = 4e-9
 # (bitcell datasheet, section Read current under mismatch).
 WEAK_READ_CURRENT_A = 10.22e-6
 
+# RWL level at which the nominal extracted cell reads WEAK_READ_CURRENT_A, the
+# weak cell that the access bench makes at the farthest row. It is found once
+# and never again on the cells under test, so that a fault that weakens every
+# cell reads below the current t_sae was set for. From
+#   signoff sim signoff/col16.toml weak_read --corner fs_hot --out build/signoff/weak
+# which printed weak_rwl_v = 0.922375, weak_read_ua = 10.2183 and
+# full_read_ua = 34.6715.
+WEAK_RWL_V = 0.922375
+
 # The amplifier's load on RBL while SAE is low, and the time constant with
 # which its input device's gate GP follows INP through the input switch, at
 # fs_hot, from
@@ -112,6 +121,10 @@ def spice() -> str:
         "sense_offset_limit": OFFSET_LIMIT_V,
         "decision_window": DECISION_WINDOW_S,
         "rbl_cap": RBL_CAP_F,
+        "input_load": INPUT_LOAD_F,
+        "read_swing": READ_SWING_V,
+        "weak_read_current": WEAK_READ_CURRENT_A,
+        "weak_rwl": WEAK_RWL_V,
     }
     lines = [HEADER] + [f".param {name}={value:.10g}" for name, value in values.items()]
     return "\n".join(lines) + "\n"
