@@ -70,6 +70,15 @@ READ_ACCESS_LIMIT_S = 4e-9
 # (bitcell datasheet, section Read current under mismatch).
 WEAK_READ_CURRENT_A = 10.22e-6
 
+# RWL level at which the nominal extracted cell reads WEAK_READ_CURRENT_A, the
+# weak cell that the access bench makes at the farthest row. It is found once
+# and never again on the cells under test, so that a fault that weakens every
+# cell reads below the current t_sae was set for. From
+#   signoff sim signoff/col16.toml weak_read --corner fs_hot --out build/signoff/weak
+# which printed weak_rwl_v = 0.922375, weak_read_ua = 10.2183 and
+# full_read_ua = 34.6715.
+WEAK_RWL_V = 0.922375
+
 # The amplifier's load on RBL while SAE is low, and the time constant with
 # which its input device's gate GP follows INP through the input switch, at
 # fs_hot, from
@@ -105,7 +114,6 @@ READ_BUDGET_MARGIN_S = READ_ACCESS_LIMIT_S - (T_SAE_ESTIMATE_S + DECISION_TIME_S
 T_SAE_S = 1.3e-9
 T_SAE_CORNER = "fs_hot"
 WRITE_RECOVERY_S = 2e-9
-WEAK_RWL_V = 0.6
 WRITE_PULSE_S = 0.5e-9
 WRITE_SETUP_S = 0.4e-9
 WRITE_HOLD_S = 0.2e-9
@@ -121,8 +129,11 @@ def spice() -> str:
         "sense_offset_limit": OFFSET_LIMIT_V,
         "decision_window": DECISION_WINDOW_S,
         "rbl_cap": RBL_CAP_F,
-        "t_sae": T_SAE_S,
+        "input_load": INPUT_LOAD_F,
+        "read_swing": READ_SWING_V,
+        "weak_read_current": WEAK_READ_CURRENT_A,
         "weak_rwl": WEAK_RWL_V,
+        "t_sae": T_SAE_S,
         "t_wp": WRITE_PULSE_S,
         "t_write_setup": WRITE_SETUP_S,
         "t_write_hold": WRITE_HOLD_S,
