@@ -12,6 +12,7 @@
 .param fill_hold=0.3n
 .param settle=0.2n
 .param window=8n
+.param tran_step=50p
 
 * one write phase: rows 0 to 14 with a long pulse, then row 15 with the
 * column's own setup, pulse and hold
@@ -32,6 +33,7 @@
 .csparam window_s={window}
 .csparam sense_s={t_sae}
 .csparam overdrive_v={vod}
+.csparam swing_margin_v={sae_swing_margin}
 .csparam vref_low={vref - sense_offset_limit}
 .csparam vref_high={vref + sense_offset_limit}
 .csparam supply={vdd}
@@ -105,7 +107,7 @@ Xcol
 
 .options klu
 .save v(rwl15) v(sae) v(q0) v(q1) v(xcol.rbl0) v(xcol.rbl1)
-.tran 50p {stop}
+.tran {tran_step} {stop}
 
 .control
 run
@@ -115,6 +117,7 @@ echo "supply $&supply" > access_reads.txt
 echo "window $&window_s" >> access_reads.txt
 echo "sense $&sense_s" >> access_reads.txt
 echo "overdrive $&overdrive_v" >> access_reads.txt
+echo "swing_margin $&swing_margin_v" >> access_reads.txt
 echo "read $&read0_at 0 $&vref_low $&supply nominal" >> access_reads.txt
 echo "read $&read1_at 1 $&vref_high $&supply nominal" >> access_reads.txt
 echo "read $&weak_at 0 $&vref_low $&weak_level weak" >> access_reads.txt

@@ -22,7 +22,8 @@ STEP = 10e-12
 
 
 def schedule_text(starts=STARTS):
-    lines = [f"supply {SUPPLY}", f"window {WINDOW}", f"sense {SENSE}", "overdrive 0.012"]
+    lines = [f"supply {SUPPLY}", f"window {WINDOW}", f"sense {SENSE}", "overdrive 0.012",
+             "swing_margin 0.019"]
     lines.append(f"read {starts[0]} 0 {VREF - LIMIT} {SUPPLY} nominal")
     lines.append(f"read {starts[1]} 1 {VREF + LIMIT} {SUPPLY} nominal")
     lines.append(f"read {starts[2]} 0 {VREF - LIMIT} 0.6 weak")
@@ -153,7 +154,7 @@ def test_worst_of_nothing_fails():
 
 def test_swing_and_margin_at_sense_enable(tmp_path):
     result = figures(access_figures(waves(), schedule(tmp_path), weak_judged=False))
-    # RBL falls 0.4 V in 1 ns for a 0, so by SAE at 1.2 ns + 25 ps it is 0.4 V down
+    # RBL falls 0.4 V in 1 ns for a 0 and then stays, so by SAE it is 0.4 V down
     assert result["swing_mv"] == pytest.approx([400], abs=1)
     assert result["margin0_mv"] == pytest.approx([(VREF - LIMIT - (SUPPLY - 0.4)) * 1e3], abs=1)
     assert result["margin1_mv"] == pytest.approx([(SUPPLY - 0.01 - VREF - LIMIT) * 1e3], abs=1)
@@ -253,3 +254,20 @@ def test_post_script_fails_without_a_corner_or_a_file(tmp_path):
     (tmp_path / "access_wave.txt").unlink()
     no_file = run_post(tmp_path, "tt")
     assert no_file.returncode != 0 and "access_ns" not in no_file.stdout
+
+
+def test_weak_crossings_are_timed_from_rwl_while_sae_is_low(tmp_path):
+    result = figures(access_figures(waves(), schedule(tmp_path), weak_judged=False))
+    # RBL falls 0.4 V/ns from its start, 25 ps before RWL reaches half its level
+    target = SUPPLY - (VREF - LIMIT - 0.012)
+    assert result["weak_cross_ns"] == pytest.approx([target / 0.4 - 0.025], abs=1e-3)
+    assert result["weak_margin_cross_ns"] == pytest.approx([(target + 0.019) / 0.4 - 0.025], abs=1e-3)
+
+
+def test_crossing_after_sae_is_not_printed(tmp_path):
+    early = schedule_text().replace(f"sense {SENSE}", "sense 1e-10")
+    data = waves()
+    data["v(sae)"] = [SUPPLY if any(start + 0.1e-9 <= when < start + WINDOW for start in STARTS) else 0.0
+                      for when in data["time"]]
+    result = figures(access_figures(data, schedule(tmp_path, early), weak_judged=False))
+    assert "weak_cross_ns" not in result and "weak_margin_cross_ns" not in result

@@ -9,6 +9,12 @@ from vestile.measure import MeasureError
 WAVES = ("v(rwl15)", "v(sae)", "v(q0)", "v(q1)", "v(xcol.rbl0)", "v(xcol.rbl1)")
 COLUMNS = (("even", "v(q0)", "v(xcol.rbl0)"), ("odd", "v(q1)", "v(xcol.rbl1)"))
 
+# Lines of the schedule file before its reads, in the order of Schedule
+HEADER_KEYS = ("supply", "window", "sense", "overdrive", "swing_margin")
+
+# SAE at this fraction of the supply marks the sample of RBL for the swing
+SENSE_FRACTION = 0.05
+
 
 @dataclass(frozen=True)
 class Read:
@@ -25,6 +31,7 @@ class Schedule:
     window: float
     sense: float
     overdrive: float
+    swing_margin: float
     reads: tuple
 
 
@@ -38,7 +45,8 @@ class Result:
     failed: str
     swing: float
     margin: float
-    cross: float
+    cross: float | None
+    margin_cross: float | None
     lift: float
 
 
@@ -66,7 +74,7 @@ def read_schedule(path) -> Schedule:
         if not fields:
             continue
         key = fields[0]
-        if key in ("supply", "window", "sense", "overdrive") and len(fields) == 2:
+        if key in HEADER_KEYS and len(fields) == 2:
             if key in values:
                 raise MeasureError(f"{path}:{number}: {key} given twice")
             values[key] = _number(fields[1], path, number)
@@ -79,7 +87,7 @@ def read_schedule(path) -> Schedule:
             reads.append(Read(start, int(value), vref, level, fields[5]))
         else:
             raise MeasureError(f"{path}:{number}: cannot read '{line.strip()}'")
-    missing = [key for key in ("supply", "window", "sense", "overdrive") if key not in values]
+    missing = [key for key in HEADER_KEYS if key not in values]
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)} line")
     if not reads:
@@ -89,7 +97,7 @@ def read_schedule(path) -> Schedule:
     starts = [read.start for read in reads]
     if starts != sorted(starts) or len(set(starts)) != len(starts):
         raise MeasureError(f"{path}: the reads are not in order of time")
-    return Schedule(values["supply"], values["window"], values["sense"], values["overdrive"], tuple(reads))
+    return Schedule(*(values[key] for key in HEADER_KEYS), tuple(reads))
 
 
 def read_waves(path) -> dict:
@@ -166,18 +174,20 @@ def read_result(waves, schedule: Schedule, read: Read, column: str) -> Result:
     if rwl is None:
         raise MeasureError(f"RWL does not rise to half of {read.level:.4g} V after {read.start:.4g} s")
     end = min(rwl + window, time[-1])
-    sense = crossing(time, waves["v(sae)"], supply / 2, True, rwl, end)
+    # RBL as SAE starts to rise, before the input switches kick it
+    sense = crossing(time, waves["v(sae)"], SENSE_FRACTION * supply, True, rwl, end)
     if sense is None:
         raise MeasureError(f"SAE does not rise within the window of the read at {read.start:.4g} s")
-
-    # RBL at SAE, from its level before RWL rose
     before = value_at(time, rbl, read.start)
     at_sense = value_at(time, rbl, sense)
     swing = before - at_sense
     margin = read.vref - at_sense if read.value == 0 else at_sense - read.vref
-    target = read.vref - schedule.overdrive
-    passed = crossing(time, rbl, target, False, rwl, end) if read.value == 0 else None
-    cross = (passed - rwl) if passed is not None else window
+    # RWL to RBL past VREF less V_od, and further by the swing margin, while
+    # SAE is still low; None where RBL gets there only later or never
+    crosses = []
+    for target in (read.vref - schedule.overdrive, read.vref - schedule.overdrive - schedule.swing_margin):
+        passed = crossing(time, rbl, target, False, rwl, sense) if read.value == 0 else None
+        crosses.append(None if passed is None else passed - rwl)
 
     # Q must start at the other value, cross half the supply towards this one
     # and still be there at the end of the window
@@ -193,7 +203,7 @@ def read_result(waves, schedule: Schedule, read: Read, column: str) -> Result:
     if not failed and toggled is None:
         failed = f"Q does not cross half the supply towards {read.value}"
     access = window if failed else toggled - rwl
-    return Result(column, read.kind, read.value, access, failed, swing, margin, cross, before - supply)
+    return Result(column, read.kind, read.value, access, failed, swing, margin, *crosses, before - supply)
 
 
 def worst(values):
@@ -239,7 +249,9 @@ def access_figures(waves, schedule: Schedule, weak_judged: bool):
     lines.append(("margin0_mv", f"{min(odd['nominal', 0].margin, even['nominal', 0].margin) * 1e3:.4f}"))
     lines.append(("margin1_mv", f"{min(odd['nominal', 1].margin, even['nominal', 1].margin) * 1e3:.4f}"))
     lines.append(("weak_margin_mv", f"{min(odd['weak', 0].margin, even['weak', 0].margin) * 1e3:.4f}"))
-    lines.append(("weak_cross_ns", f"{odd['weak', 0].cross * 1e9:.6g}"))
-    lines.append(("cross_ns", f"{odd['nominal', 0].cross * 1e9:.6g}"))
+    for name, value in (("weak_cross_ns", odd["weak", 0].cross), ("weak_margin_cross_ns", odd["weak", 0].margin_cross),
+                        ("cross_ns", odd["nominal", 0].cross)):
+        if value is not None:
+            lines.append((name, f"{value * 1e9:.6g}"))
     lines.append(("lift_mv", f"{worst(result.lift for result in results) * 1e3:.4f}"))
     return lines
