@@ -17,8 +17,11 @@ $(STAMP): pyproject.toml
 build: $(STAMP)
 	$(VENV)/bin/vestile build
 
+# One run of the extracted col16 takes 3.8 GB, so at most five run at once
+COL16_JOBS := $(shell n=$$(nproc); echo $$((n < 5 ? n : 5)))
+
 signoff: build
-	signoff run signoff/col16.toml
+	signoff run signoff/col16.toml -j $(COL16_JOBS)
 
 # The page is written after a failed run too, so that it shows the miss, but
 # not after an error or a signal, and the target keeps signoff's status.
