@@ -10,6 +10,7 @@ import pytest
 from vestile.views.datasheet import CORNERS, SAMPLES, DatasheetError, read_run, render
 
 ROOT = Path(__file__).parent.parent
+ACCESS_RUN = ROOT / "tests" / "cases" / "access_run"
 NOMINALS = {
     "writetrip": {"trip_v": 0.90, "trip_1to0_v": 0.90, "trip_0to1_v": 0.86},
     "read_current": {"read_ua": 36.0, "leak_selected_one_fa": 1000.0, "leak_unselected_zero_fa": 600.0},
@@ -22,6 +23,7 @@ def run_folder(tmp_path, values, report=None):
                                                                 "verdict": "OPEN"}))
     lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},mV,layout" for row, where, value in values]
     (tmp_path / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    shutil.copytree(ACCESS_RUN / "spec" / "access", tmp_path / "spec" / "access")
     return tmp_path
 
 
@@ -454,4 +456,138 @@ def test_decision_deck_without_a_bracket_fails(tmp_path, line):
     (folder / "spec" / "decision" / "tt" / "run.sp").write_text(f"* decision\n{line}")
     with pytest.raises(DatasheetError, match="vod_bracket") as error:
         decision_section(folder, "col16")
+    print(error.value)
+
+
+# Column timing
+
+def access_log(corner):
+    """Figures of the access fixture at one corner, the last value of each name."""
+    lines = (ACCESS_RUN / "spec" / "access" / corner / "post.log").read_text().splitlines()
+    return dict((name, float(value)) for name, value in (line.split(" = ") for line in lines))
+
+
+def timing_text(tmp_path, corner=None, change=None):
+    """The column timing section, after change(post.log path) at one corner of the run."""
+    (tmp_path / "run").mkdir()
+    folder = run_folder(tmp_path / "run", [("bitcell_area", "the bounding box of bitcell8t", 8.9)])
+    if change:
+        change(folder / "spec" / "access" / corner / "post.log")
+    text = render(ROOT, folder, characterised(tmp_path / "characterise"))
+    return text.split("Column timing\n-------------")[1]
+
+
+def set_figures(values):
+    """A change of a post.log that sets or adds `name = value` lines."""
+    def change(path):
+        lines = [line for line in path.read_text().splitlines() if line.split(" = ")[0] not in values]
+        lines += [f"{name} = {value}" for name, value in values.items()]
+        path.write_text("".join(f"{line}\n" for line in lines))
+    return change
+
+
+def test_column_timing_holds_every_corner_of_the_run(tmp_path):
+    from vestile.cells import column
+
+    text = timing_text(tmp_path)
+    print(text)
+    judged = column.T_SAE_CORNER
+    for corner in CORNERS:
+        log = access_log(corner)
+        even = max(log["nominal0_even_ns"], log["nominal1_even_ns"])
+        odd = max(log["nominal0_odd_ns"], log["nominal1_odd_ns"])
+        weak = f"{max(log['weak0_even_ns'], log['weak0_odd_ns']):.3f}" if corner == judged else "not judged"
+        assert table_row(text, "Read access", corner) == [corner, f"{even:.3f}", f"{odd:.3f}", weak, "at most 4"]
+        weak = f"{log['weak_margin_mv']:.1f}" if corner == judged else "not judged"
+        assert table_row(text, "Margins at t_sae", corner) == [
+            corner, f"{log['margin0_mv']:.1f}", f"{log['margin1_mv']:.1f}", weak, f"{log['swing_mv']:.1f}",
+            f"more than {column.DECISION_OVERDRIVE_V * 1000:g}"]
+
+    # design values come from the column module, and each table names the run
+    assert f"{column.T_SAE_S * 1e9:.4g} ns" in text and f"set at {judged}" in text
+    assert f"{column.WEAK_RWL_V:.4f} V" in text and f"{column.WEAK_READ_CURRENT_A * 1e6:.2f} uA" in text
+    for value in (column.WRITE_PULSE_S, column.WRITE_SETUP_S, column.WRITE_HOLD_S, column.WRITE_RECOVERY_S):
+        assert f"     - {value * 1e9:.4g} ns" in text
+    assert text.count("``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN") == 2
+    assert ".. image:: col16/read_timing.png" in text and ".. image:: col16/write_timing.png" in text
+    assert "failed" not in text.split("Read access")[1].replace("A read that failed", "")
+
+
+@pytest.mark.parametrize("read0, read1", [(2.9, 3.1), (3.1, 2.9)])
+def test_worse_of_the_two_reads_is_given(tmp_path, read0, read1):
+    text = timing_text(tmp_path, "ss_hot", set_figures({"nominal0_odd_ns": read0, "nominal1_odd_ns": read1,
+                                                        "nominal0_even_ns": read1, "nominal1_even_ns": read0}))
+    row = table_row(text, "Read access", "ss_hot")
+    print(row)
+    assert row[1:3] == ["3.100", "3.100"]
+
+
+@pytest.mark.parametrize("weak_even, weak_odd", [(3.2, 3.3), (3.3, 3.2)])
+def test_weak_cell_is_the_worse_of_its_two_columns(tmp_path, weak_even, weak_odd):
+    from vestile.cells import column
+
+    text = timing_text(tmp_path, column.T_SAE_CORNER, set_figures({"weak0_even_ns": weak_even,
+                                                                   "weak0_odd_ns": weak_odd}))
+    row = table_row(text, "Read access", column.T_SAE_CORNER)
+    print(row)
+    assert row[3] == "3.300"
+
+
+def test_failed_read_is_given_with_a_note(tmp_path):
+    text = timing_text(tmp_path, "tt", set_figures({"nominal1_odd_ns": 8, "nominal1_odd_failed": 1}))
+    row = table_row(text, "Read access", "tt")
+    print(row)
+    assert row[1] == f"{max(access_log('tt')['nominal0_even_ns'], access_log('tt')['nominal1_even_ns']):.3f}"
+    assert row[2] == "8.000 (read of 1 failed)"
+    row = table_row(text, "Margins at t_sae", "tt")
+    print(row)
+    assert row[2] == f"{access_log('tt')['margin1_mv']:.1f} (read of 1 failed)"
+    assert "failed" not in row[1] + row[4]
+
+
+def test_missing_corner_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="sf_cold does not exist") as error:
+        timing_text(tmp_path, "sf_cold", lambda path: shutil.rmtree(path.parent))
+    print(error.value)
+
+
+@pytest.mark.parametrize("figure", ["margin1_mv", "nominal0_even_ns", "weak0_odd_ns"])
+def test_missing_figure_fails(tmp_path, figure):
+    def change(path):
+        path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                                if not line.startswith(f"{figure} ")))
+
+    with pytest.raises(DatasheetError, match=f"0 values of {figure}, not one") as error:
+        timing_text(tmp_path, "ff_cold", change)
+    print(error.value)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("margin1_mv = 37.7x", "margin1_mv is not a number"),
+    ("swing_mv = nan", "swing_mv is nan"),
+    ("access: RWL does not rise", "unreadable line"),
+    ("nominal2_odd_failed = 1", "names no read"),
+])
+def test_garbled_post_log_fails(tmp_path, line, message):
+    def change(path):
+        path.write_text(path.read_text() + line + "\n")
+
+    with pytest.raises(DatasheetError, match=message) as error:
+        timing_text(tmp_path, "fs_hot", change)
+    print(error.value)
+
+
+@pytest.mark.parametrize("damage", ["removed", "binary", "twice"])
+def test_unreadable_post_log_fails(tmp_path, damage):
+    def change(path):
+        if damage == "removed":
+            path.unlink()
+        elif damage == "binary":
+            path.write_bytes(b"\xff\xfe\x00margin0_mv = 1\n")
+        else:
+            path.write_text(path.read_text() + "margin0_mv = 400\n")
+
+    message = {"removed": "cannot read", "binary": "not text", "twice": "2 values of margin0_mv"}[damage]
+    with pytest.raises(DatasheetError, match=message) as error:
+        timing_text(tmp_path, "tt", change)
     print(error.value)

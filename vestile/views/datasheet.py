@@ -429,6 +429,169 @@ def sense_section(folder: Path, characterised: Path, name: str, run: str) -> lis
     return lines + offset_section(folder, name, run) + decision_section(characterised / "decision" / "nominal", name)
 
 
+# Reads of the access bench in the order of the tables, and how a note names each
+READ_TEXT = {"nominal0_even": "read of 0", "nominal1_even": "read of 1", "nominal0_odd": "read of 0",
+             "nominal1_odd": "read of 1", "weak0_even": "weak-cell read", "weak0_odd": "weak-cell read"}
+ACCESS_FIGURES = [f"{read}_ns" for read in READ_TEXT] + ["swing_mv", "margin0_mv", "margin1_mv", "weak_margin_mv"]
+POST_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def post_figures(path: Path) -> dict:
+    """Every `name = number` line of a post.log, each name with the values it was printed with."""
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise DatasheetError(f"cannot read {path}: {problem.strerror}") from None
+    except UnicodeDecodeError:
+        raise DatasheetError(f"{path} is not text") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = POST_LINE.match(line.strip())
+        if not match:
+            raise DatasheetError(f"{path}:{number}: unreadable line '{line.strip()}'")
+        name, value = match.groups()
+        try:
+            value = float(value)
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: {name} is not a number ('{value}')") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: {name} is {value}")
+        found.setdefault(name, []).append(value)
+    return found
+
+
+def access_corner(folder: Path, corner: str):
+    """Figures of the access bench at one corner of a run, and the reads that failed there."""
+    corner_folder = folder / "spec" / "access" / corner
+    if not corner_folder.is_dir():
+        raise DatasheetError(f"{corner_folder} does not exist, so the run has no access figures at {corner}")
+    path = corner_folder / "post.log"
+    found = post_figures(path)
+    figures = {}
+    for name in ACCESS_FIGURES:
+        values = found.get(name, [])
+        if len(values) != 1:
+            raise DatasheetError(f"{path} has {len(values)} values of {name}, not one")
+        figures[name] = values[0]
+
+    # a failed read prints the window as its time and a line of its own
+    failed = set()
+    for name, values in found.items():
+        if not name.endswith("_failed") or not any(values):
+            continue
+        read = name.removesuffix("_failed")
+        if read not in READ_TEXT:
+            raise DatasheetError(f"{path}: {name} names no read of the access bench")
+        failed.add(read)
+    return figures, failed
+
+
+def with_failures(text: str, reads, failed) -> str:
+    notes = list(dict.fromkeys(READ_TEXT[read] for read in reads if read in failed))
+    if not notes:
+        return text
+    return f"{text} ({' and '.join(notes)} failed)"
+
+
+def worse_read(figures: dict, failed, reads) -> str:
+    """The slower of some reads in ns, with a note of any that failed."""
+    slowest = max(reads, key=lambda read: figures[f"{read}_ns"])
+    return with_failures(f"{figures[f'{slowest}_ns']:.3f}", reads, failed)
+
+
+def column_timing_section(folder: Path, run: str) -> list[str]:
+    """Read and write sequence, design values, and access and margins at every corner of the sign-off run."""
+    from vestile.cells import column
+    from vestile.measure.access import SENSE_FRACTION
+
+    found = {corner: access_corner(folder, corner) for corner in CORNERS}
+    judged = column.T_SAE_CORNER
+    vod = column.DECISION_OVERDRIVE_V * 1000
+    offset = column.OFFSET_LIMIT_V * 1000
+    limit = column.READ_ACCESS_LIMIT_S * 1e9
+    lines = ["", "Column timing", "-------------", "",
+             "You read a row in three steps. PCHB is low between accesses and holds every read bitline (RBL) at",
+             "VDD. PCHB rises to release the bitlines, and then RWL of the row rises. A cell that holds 0",
+             "discharges its RBL, and a cell that holds 1 leaves it high. SAE rises ``t_sae`` after RWL",
+             "reaches half its level, each sense amplifier compares its RBL with VREF, and Q goes high when",
+             "RBL is above VREF, so a stored 1 reads as 1. Q is held until SAE rises again.", "",
+             "A write drives the whole row. You raise WE and set D at least the setup time before WWL of the",
+             "row rises, hold WWL high for ``t_wp``, and keep D and WE for the hold time after WWL falls. PCHB",
+             "must not rise until the write recovery time after WE falls, because a read bitline released while",
+             "its write bitline is still rising takes that rise through their coupling.", "",
+             "The timing is set by the design values below, which ``vestile build`` writes to",
+             "``build/spice/column.spice`` for the benches. Each is defined in ``vestile/cells/column.py``.", ""]
+    lines += list_table(["value", "design value", "name in column.py"], [
+        ["VREF, on INN", f"{column.VREF_V:.4f} V", "``VREF_V``"],
+        ["V_od, decision overdrive", f"{vod:g} mV", "``DECISION_OVERDRIVE_V``"],
+        ["decision window", f"{column.DECISION_WINDOW_S * 1e9:g} ns", "``DECISION_WINDOW_S``"],
+        [f"t_sae, RWL at half its level to SAE at half VDD, set at {judged}", f"{column.T_SAE_S * 1e9:.4g} ns",
+         "``T_SAE_S``, ``T_SAE_CORNER``"],
+        [f"swing margin, the weak read's further fall at t_sae beyond VREF less {offset:g} mV and V_od",
+         f"{column.SAE_SWING_MARGIN:g} of the read swing, {column.SAE_SWING_MARGIN_V * 1000:.1f} mV",
+         "``SAE_SWING_MARGIN``"],
+        ["RWL level of the weak cell", f"{column.WEAK_RWL_V:.4f} V", "``WEAK_RWL_V``"],
+        [f"read current that the weak cell stands for, mean - 6 sigma at {judged}",
+         f"{column.WEAK_READ_CURRENT_A * 1e6:.2f} uA", "``WEAK_READ_CURRENT_A``"],
+        ["t_wp, WWL pulse width", f"{column.WRITE_PULSE_S * 1e9:.4g} ns", "``WRITE_PULSE_S``"],
+        ["setup of D and WE before WWL rises", f"{column.WRITE_SETUP_S * 1e9:.4g} ns", "``WRITE_SETUP_S``"],
+        ["hold of D and WE after WWL falls", f"{column.WRITE_HOLD_S * 1e9:.4g} ns", "``WRITE_HOLD_S``"],
+        ["write recovery, WE at half VDD falling to PCHB at half VDD rising",
+         f"{column.WRITE_RECOVERY_S * 1e9:.4g} ns", "``WRITE_RECOVERY_S``"],
+    ])
+    lines += ["", ".. image:: col16/write_timing.png", "   :width: 560", "",
+              "The write diagram is drawn from the design values by ``doc/timing.py``.", "",
+              "Read access", "~~~~~~~~~~~", "",
+              "The access time runs from RWL at half its level to Q at half VDD. The access bench writes row 15,",
+              "the farthest from the amplifiers, through the write drivers with the timing above, and then reads",
+              "it three times: a 0, a 1, and a 0 of a weak cell. VREF is moved",
+              f"{offset:g} mV against every read, so the figures hold for any amplifier that meets the offset",
+              "limit. Columns 0 and 1 are measured, one on",
+              "an even and one on the heavier, odd read bitline, and each is given as the worse of reading 0 and",
+              "reading 1. The weak cell is the cell of row 15 read with RWL at only",
+              f"{column.WEAK_RWL_V:.4f} V. It stands for a cell six sigma weak at {judged} alone, so its read is",
+              "given and held to the limit at that corner only. The row ``read_access`` holds every figure in",
+              "the table to the limit.",
+              "A read that failed is given as the bench's whole window, with a note. The figures come",
+              f"from the run {run}.", ""]
+    rows = []
+    for corner in CORNERS:
+        figures, failed = found[corner]
+        weak = (worse_read(figures, failed, ["weak0_even", "weak0_odd"]) if corner == judged
+                else "not judged")
+        rows.append([corner, worse_read(figures, failed, ["nominal0_even", "nominal1_even"]),
+                     worse_read(figures, failed, ["nominal0_odd", "nominal1_odd"]), weak, f"at most {limit:g}"])
+    lines += list_table(["corner", "even column (ns)", "odd column (ns)", f"weak cell at {judged} (ns)",
+                         "limit (ns)"], rows)
+
+    lines += ["", "Margins at t_sae", "~~~~~~~~~~~~~~~~", "",
+              f"The margin of a read is the distance of RBL beyond VREF, moved {offset:g} mV against the read, at the",
+              f"instant SAE starts to rise ({SENSE_FRACTION * 100:g} % of VDD). It must exceed V_od ({vod:g} mV),",
+              "so that an amplifier at the offset limit still resolves within its decision window. Each margin is the",
+              "lesser of the even and odd column, and the swing is the fall of the odd RBL from its precharged",
+              f"level at the same instant in the read of 0. The figures come from the same run {run}.", ""]
+    rows = []
+    for corner in CORNERS:
+        figures, failed = found[corner]
+        weak = (with_failures(f"{figures['weak_margin_mv']:.1f}", ["weak0_even", "weak0_odd"], failed)
+                if corner == judged else "not judged")
+        rows.append([corner,
+                     with_failures(f"{figures['margin0_mv']:.1f}", ["nominal0_even", "nominal0_odd"], failed),
+                     with_failures(f"{figures['margin1_mv']:.1f}", ["nominal1_even", "nominal1_odd"], failed),
+                     weak, with_failures(f"{figures['swing_mv']:.1f}", ["nominal0_odd"], failed),
+                     f"more than {vod:g}"])
+    lines += list_table(["corner", "read of 0 (mV)", "read of 1 (mV)", f"weak cell at {judged} (mV)",
+                         "swing, odd read of 0 (mV)", "margin limit (mV)"], rows)
+
+    lines += ["", f"The read diagram shows the odd column at {judged} in the same run, the read of 0 of a nominal",
+              "cell over the read of 0 of the weak cell, with time taken from RWL at half its level in each",
+              "read. It is drawn by ``doc/timing.py`` from the waveforms that the access bench saves.", "",
+              ".. image:: col16/read_timing.png", "   :width: 560"]
+    return lines
+
+
 def render(root: Path, folder: Path, characterised: Path, crossings: Path | None = None) -> str:
     report, table, stamp = read_run(folder)
     area = table.get(("bitcell_area", "the bounding box of bitcell8t"))
@@ -504,6 +667,7 @@ def render(root: Path, folder: Path, characterised: Path, crossings: Path | None
         "   :width: 480",
     ]
     lines += sense_section(folder, characterised, report["name"], run)
+    lines += column_timing_section(folder, run)
     return "\n".join(lines) + "\n"
 
 

@@ -59,7 +59,7 @@ Two scripts draw a cell at other sizes into `build/study/NAME`, check and extrac
 
 ## Datasheet
 
-`vestile datasheet` writes the text and tables of `doc/datasheet.rst`. If the leakage, decision, crossings or offset run is missing, the page says so and names the command that makes it. A missing write trip or read current run, and any run that is there but cannot be read, stop it with an error. The pictures are not drawn by any make target. You draw them by hand from the same sign-off run, after installing the `doc` extra (`.venv/bin/python -m pip install -e '.[test,doc]'`):
+`vestile datasheet` writes the text and tables of `doc/datasheet.rst`. If the leakage, decision, crossings or offset run is missing, the page says so and names the command that makes it. A missing write trip or read current run, a corner of the access bench missing from the sign-off run, and any run that is there but cannot be read, stop it with an error. The pictures are not drawn by any make target. You draw them by hand from the same sign-off run, after installing the `doc` extra (`.venv/bin/python -m pip install -e '.[test,doc]'`):
 
 ```
 .venv/bin/python doc/butterfly.py
@@ -69,6 +69,8 @@ Two scripts draw a cell at other sizes into `build/study/NAME`, check and extrac
 `$PYTHON_EXE doc/col16_pictures.py` draws `doc/col16/*.png` from `build/gds/col16.gds`, the whole column and close-ups of its periphery.
 
 `doc/butterfly.py` writes `doc/butterfly.png`, and `doc/sense_offset.py` writes `doc/sense_offset.png`, the histogram of the offset samples at the corner with the largest abs(mean) + 3 sigma. Both take `--run DIR` and `-o PATH`.
+
+`.venv/bin/python doc/timing.py` draws `doc/col16/read_timing.png` from the access waveforms of the same run at the corner that sets `t_sae`, and `doc/col16/write_timing.png` from the design values in `vestile/cells/column.py` and takes `--run DIR` and `-o DIR` as well.
 
 ## Continuous integration
 
