@@ -15,13 +15,14 @@
 .param tran_step=50p
 
 * one write phase: rows 0 to 14 with a long pulse, then row 15 with the
-* column's own setup, pulse and hold
+* column's own setup, pulse and hold; every edge takes 50 ps, so each of
+* these times holds between the 50% points of its edges
 .param fill_to={fill_setup + edge + fill_width}
 .param swap_at={fill_to + edge + fill_hold}
 .param row_on={swap_at + t_write_setup}
-.param row_off={row_on + edge + t_wp}
-.param write_end={row_off + edge + t_write_hold}
-.param rwl_on={write_end + edge + t_write_recovery + edge + settle}
+.param row_off={row_on + t_wp}
+.param write_end={row_off + t_write_hold}
+.param rwl_on={write_end + t_write_recovery + edge + settle}
 .param phase={rwl_on + window + edge}
 
 .param phase1=0
@@ -70,11 +71,11 @@ Vwwl wwl15 0 pwl(0 0
 
 * precharge released t_write_recovery after WE falls, and low again after the window
 Vpchb pchb 0 pwl(0 0
-+ {phase1 + write_end + edge + t_write_recovery} 0 {phase1 + write_end + 2 * edge + t_write_recovery} {vdd}
++ {phase1 + write_end + t_write_recovery} 0 {phase1 + write_end + t_write_recovery + edge} {vdd}
 + {phase2 - edge} {vdd} {phase2} 0
-+ {phase2 + write_end + edge + t_write_recovery} 0 {phase2 + write_end + 2 * edge + t_write_recovery} {vdd}
++ {phase2 + write_end + t_write_recovery} 0 {phase2 + write_end + t_write_recovery + edge} {vdd}
 + {phase3 - edge} {vdd} {phase3} 0
-+ {phase3 + write_end + edge + t_write_recovery} 0 {phase3 + write_end + 2 * edge + t_write_recovery} {vdd})
++ {phase3 + write_end + t_write_recovery} 0 {phase3 + write_end + t_write_recovery + edge} {vdd})
 
 * read word line of row 15, full for the first two reads, weak_rwl for the third
 Vrwl rwl15 0 pwl(0 0
