@@ -474,6 +474,85 @@ The user's ``vestile signoff col16 ... --seed 7`` will draw other mismatch sampl
 
 ``write_trip_mismatch_fs_cold`` stands 3.5 mV inside its limit in the unseeded run and 10.6 mV in this draw. The second review put its movement from one draw to the next at about 6 mV, so another draw can still miss it; that margin is the bitcell's, and it stays named here as the row nearest its limit. The offset's second draw at sf_cold with seed 11 is in section Choice of the input pair.
 
+Write timing
+------------
+
+A write raises WE and sets D, then pulses WWL. D and WE stay until WWL has fallen. The three times below are design values in ``vestile/cells/column.py``, and ``vestile build`` writes them to ``build/spice/column.spice`` for the benches. Every time is taken at 50% of VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - value
+     - parameter
+     - design value
+     - set against
+   * - write pulse
+     - ``t_wp``
+     - 330 ps
+     - three times the shortest pulse at fs_hot, 107.42 ps
+   * - setup of D and WE before WWL rises
+     - ``t_write_setup``
+     - 1.5 ns
+     - the slowest fall of a write bitline, 961.98 ps at sf_cold
+   * - hold of D and WE after WWL falls
+     - ``t_write_hold``
+     - 100 ps
+     - twice the 50 ps edge of WWL
+
+``benches/write_pulse.sp`` (bench ``write_pulse``) writes row 15 of the extracted col16 through its write drivers. D alternates, so that the even columns are written to 1 and the odd columns to 0, and every cell first takes the inverse value in a long write. WE is then low for 1.4 ns before it rises again, and WWL15 comes from an ideal source with 50 ps edges. The first run of the deck uses the design setup, pulse and hold, with D and WE changing together and D inverted again at the end of the hold while WE is still high, and prints ``design_write_ok``. The deck then sets D 1.3 ns before WE and raises WWL 1 ns after WE, so that both bitlines have settled, and halves the pulse width within one ngspice process until the bracket is under 0.5 ps. Each run is judged by Q - QB of all sixteen cells of row 15 at its end. The deck prints the shortest pulse that writes (``shortest_pulse_ps``) and the time from WE at 50% to the slowest low write bitline at 10% of VDD, with D set ahead (``bitline_fall_ps``) and with D and WE changing together (``design_bitline_fall_ps``). The run ``signoff sim signoff/col16.toml write_pulse --corner tt,ss_hot,ff_cold,fs_hot,sf_cold -j 2 --out build/signoff/wp`` printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - shortest pulse (ps)
+     - bitline fall, D ahead (ps)
+     - bitline fall, D with WE (ps)
+     - design write
+   * - tt
+     - 89.06
+     - 142.60
+     - 512.28
+     - 1
+   * - ss_hot
+     - 105.08
+     - 179.08
+     - 565.01
+     - 1
+   * - ff_cold
+     - 74.22
+     - 92.71
+     - 474.37
+     - 1
+   * - fs_hot
+     - 107.42
+     - 177.06
+     - 449.39
+     - 1
+   * - sf_cold
+     - 79.30
+     - 115.10
+     - 961.98
+     - 1
+
+fs_hot is the slowest corner for the pulse, as expected, with ss_hot only 2.3 ps behind it. The figures are 1.55 times those of ``review_write_pulse`` (second review, case 2) at fs_hot and up to 2.0 times at sf_cold, taken at 50% of VDD. That bench has 20 ps edges, counts only the flat top and drives the bitlines ideally. At fs_hot its 49 ps of flat top are 69 ps at 50%. Of the further 38 ps, the longer edges account for about 21 ps (see the edge term below), and the bitline and driver for the rest.
+
+The shortest pulse at fs_hot can be estimated by hand from the kit's currents and the load of the storage node. ``tests/cases/write_currents.sp`` (bench ``write_currents``) gives them for the cell's devices, and the run ``signoff sim signoff/col16.toml write_currents --corner fs_hot`` printed the figures used here. A write of 0 into Q is taken in two steps, followed by the cost of the edges.
+
+#. Q falls from VDD to the trip point of the inverter that it drives, 0.659 V (``trip_v``). The pass gate (0.95/0.15 um, WWL at VDD, WBL at 0) carries 115.3, 107.9 and 99.8 uA at Q = 1.2, 0.929 and 0.659 V, and the pull-up (0.42/0.18 um, QB at 0) 0, 13.6 and 21.0 uA against it. The mean net current by Simpson's rule is 95.2 uA. Q holds 3.95 fF at 0.929 V in the extracted ``bitcell8t`` with WWL on and QB held at 0 (``node_ff``), so this step takes 3.95 fF x 0.541 V / 95.2 uA = 22.4 ps.
+#. QB then rises from 0 to the trip point. The other pass gate, a source follower from WBLB at VDD, gives 115.3, 8.5 and 0 uA at QB = 0, 0.330 and 0.659 V, and the pull-up of QB, with Q taken as low, 26.0, 24.2 and 21.0 uA. The mean is 48.8 uA, so this step takes 3.95 fF x 0.659 V / 48.8 uA = 53.3 ps.
+#. Over an edge of WWL the pass gate carries on average 0.153 of its full current (``edge_fraction``), so each 50 ps edge is worth 7.7 ps at full current, where the width at 50% counts 25 ps. The pulse must be 50 x (1 - 2 x 0.153) = 34.7 ps longer than its time at full current.
+
+The estimate is 22.4 + 53.3 + 34.7 = 110.4 ps, against 107.42 ps from the bench. For the cell alone the estimate is high, because the two steps overlap and the second takes the pull-down of QB as off. With 20 ps edges it gives 89.6 ps against the 69 ps of ``review_write_pulse``. The bitline and driver, which it leaves out, make up most of that difference in col16. ``tests/test_column.py::test_write_pulse_estimate_agrees_with_the_bench`` runs ``write_currents`` and holds the estimate within a factor of 1.5 of the bench's figure.
+
+The pulse must also write the cells that mismatch makes slower than the nominal one. At fs_hot the write trip of 40 mismatch samples has a mean of 0.877 V and a sigma of 17.0 mV (section Bitcell write margin), so a cell at the mean plus six sigma trips at 0.979 V, 111 mV above the nominal 0.868 V. The bench stands in for that cell by lowering the high level of WWL by the same amount. The run ``signoff sim signoff/col16.toml write_pulse --corner fs_hot --at wwl_high=1.089 -j 1 --out build/signoff/wp_weak`` gave a shortest pulse of 163.28 ps, 1.52 times the nominal figure. ``t_wp`` is 330 ps, three times the nominal figure rounded up to 10 ps and 2.02 times the weak cell's. The rest is kept for what the bench leaves out. Its word line is an ideal source with no row driver and no wiring resistance, and section fs at -40 C, a crossing that the five corners miss, trips 19 mV higher than fs_hot (0.887 V nominal).
+
+The setup must cover the fall of the low write bitline. With D set ahead, WE alone takes the bitline to 10% of VDD in 93 to 179 ps. With D and WE changing together, a write of 0 also waits for the driver's inverter to raise DB, which drives the gates of a 4.2 um pull-down and a pull-up through a 0.84 um p-channel device. That device is slowest at sf_cold, where the bitline reaches 10% of VDD 961.98 ps after WE. The setup is 1.5 ns, 1.56 times that. The design write was run after a write of the inverse word with WE low for 1.4 ns. A shorter gap between two writes to the same column leaves the previously low bitline below VDD, because the driver raises it through 0.84 um pull-ups, and was not checked.
+
+WWL falls from 50% to 0 V in 25 ps, and D's own 50 ps edge starts 25 ps before its 50% point. A hold of 100 ps therefore leaves 50 ps between WWL at 0 V and the first movement of D. The design write checks the worst case, in which D inverts at the end of the hold while WE is still high and the driver pulls the other bitline low at once.
+
+``tests/test_column.py`` holds the three values to these figures and margins without running col16, and checks that ``build/spice/column.spice`` carries them. It also runs the bench on ``tests/cases/ideal_col16``, a column of ideal cells and bitlines whose shortest pulse and bitline fall are known, to check the search, the choice of the slowest bitline and the judgement of the design pulse.
+
 Column layout
 -------------
 
@@ -517,8 +596,8 @@ take the kick of every SAE edge.
 The write driver's pull-down is two 4.2 um devices in series. A deck run while it was drawn, which is not
 in the repository, took a 30 fF WBL to 0.12 V in 141 ps after WE on the schematic and in 231 ps on
 the extracted cell, at section fs, 85 C and 1.2 V. Pull-downs of 1.68 um took 372 ps on the
-schematic. The write pulse and its timing are set by the access bench
-(``vestile:review2:write_timing``).
+schematic. The write pulse and its timing are set in section Write timing, and the access bench is still to write
+with them (``vestile:review2:write_timing``).
 
 The extraction of col16 with resistance and capacitance (``pex``) took 65 s of wall time and
 0.45 GB at most, measured with ``/usr/bin/time -v`` around ``signoff run signoff/col16.toml --only

@@ -1,5 +1,6 @@
 """Column design value tests"""
 
+import math
 import re
 import shutil
 import subprocess
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import gdstk
 import pytest
-from signoffsim import signoff_sim
+from signoffsim import pointed_config, signoff_sim
 
 from vestile import cells
 from vestile.cells import column
@@ -112,10 +113,21 @@ def test_spice_holds_every_value_once():
     print(text)
     assert text.splitlines()[0] == column.HEADER
     assert "vestile build" in column.HEADER and "vestile/cells/column.py" in column.HEADER
-    assert len(re.findall(r"^\.param ", text, re.M)) == 5
+    assert len(re.findall(r"^\.param ", text, re.M)) == 8
     assert parameters(text) == pytest.approx({
         "vref": column.VREF_V, "vod": column.DECISION_OVERDRIVE_V, "sense_offset_limit": column.OFFSET_LIMIT_V,
-        "decision_window": column.DECISION_WINDOW_S, "rbl_cap": column.RBL_CAP_F}, rel=1e-9)
+        "decision_window": column.DECISION_WINDOW_S, "rbl_cap": column.RBL_CAP_F, "t_wp": column.WRITE_PULSE_S,
+        "t_write_setup": column.WRITE_SETUP_S, "t_write_hold": column.WRITE_HOLD_S}, rel=1e-9)
+
+
+def test_built_column_file_carries_the_write_timing():
+    path = ROOT / "build" / "spice" / "column.spice"
+    assert path.is_file(), "run vestile build first"
+    found = parameters(path.read_text())
+    print({name: found.get(name) for name in ("t_wp", "t_write_setup", "t_write_hold")})
+    assert found["t_wp"] == pytest.approx(column.WRITE_PULSE_S, rel=1e-9)
+    assert found["t_write_setup"] == pytest.approx(column.WRITE_SETUP_S, rel=1e-9)
+    assert found["t_write_hold"] == pytest.approx(column.WRITE_HOLD_S, rel=1e-9)
 
 
 def test_build_writes_the_column_file(kit, tmp_path, monkeypatch):
@@ -210,3 +222,162 @@ def test_high_level_is_that_of_the_droop_bench(tmp_path):
     print(f"H {high} V from {found}")
     assert precharged == pytest.approx(column.PRECHARGE_V, abs=1e-6)
     assert high == pytest.approx(column.RBL_HIGH_V, abs=1e-6)
+
+
+# Figures of the write runs that vestile/cells/column.py names, by corner
+SHORTEST_PULSE_PS = {"tt": 89.0625, "ss_hot": 105.078, "ff_cold": 74.2187, "fs_hot": 107.422, "sf_cold": 79.2969}
+WE_BITLINE_FALL_PS = {"tt": 142.6, "ss_hot": 179.081, "ff_cold": 92.71, "fs_hot": 177.061, "sf_cold": 115.101}
+DATA_BITLINE_FALL_PS = {"tt": 512.282, "ss_hot": 565.008, "ff_cold": 474.374, "fs_hot": 449.392, "sf_cold": 961.98}
+
+
+def test_write_pulse_has_its_margin_over_the_slowest_corner():
+    slowest = max(SHORTEST_PULSE_PS, key=SHORTEST_PULSE_PS.get)
+    print(f"slowest {slowest} {SHORTEST_PULSE_PS[slowest]} ps, t_wp {column.WRITE_PULSE_S * 1e12:.1f} ps, "
+          f"weak cell {column.WEAK_WRITE_PULSE_S * 1e12:.2f} ps")
+    assert slowest == "fs_hot"
+    assert column.SHORTEST_WRITE_PULSE_S == pytest.approx(SHORTEST_PULSE_PS["fs_hot"] * 1e-12, rel=1e-6)
+
+    # three times the nominal figure, and still above the weak cell's
+    assert column.WRITE_PULSE_MARGIN >= 3
+    assert column.WRITE_PULSE_S >= column.WRITE_PULSE_MARGIN * column.SHORTEST_WRITE_PULSE_S
+    assert column.WRITE_PULSE_S - column.WRITE_PULSE_MARGIN * column.SHORTEST_WRITE_PULSE_S < 10e-12
+    assert column.SHORTEST_WRITE_PULSE_S < column.WEAK_WRITE_PULSE_S
+    assert column.WRITE_PULSE_S >= 2 * column.WEAK_WRITE_PULSE_S
+
+
+def test_write_setup_covers_the_slowest_bitline_fall():
+    print(f"setup {column.WRITE_SETUP_S * 1e12:.0f} ps, fall {max(DATA_BITLINE_FALL_PS.values())} ps "
+          f"with D, {max(WE_BITLINE_FALL_PS.values())} ps after D")
+    assert column.BITLINE_FALL_S == pytest.approx(max(DATA_BITLINE_FALL_PS.values()) * 1e-12, rel=1e-6)
+    assert column.WE_BITLINE_FALL_S == pytest.approx(max(WE_BITLINE_FALL_PS.values()) * 1e-12, rel=1e-6)
+
+    # D through the driver's inverter is the slower path at every corner
+    assert all(DATA_BITLINE_FALL_PS[corner] > WE_BITLINE_FALL_PS[corner] for corner in WE_BITLINE_FALL_PS)
+    assert column.WRITE_SETUP_MARGIN >= 1.5
+    assert column.WRITE_SETUP_S >= column.WRITE_SETUP_MARGIN * column.BITLINE_FALL_S
+
+
+def test_write_hold_covers_the_word_line_fall():
+    print(f"hold {column.WRITE_HOLD_S * 1e12:.0f} ps, WWL edge {column.WORD_LINE_EDGE_S * 1e12:.0f} ps")
+    assert column.WORD_LINE_EDGE_S > 0
+    assert column.WRITE_HOLD_S >= 2 * column.WORD_LINE_EDGE_S
+
+
+def write_pulse_estimate(found, edge):
+    """Shortest write pulse at 50% of VDD by hand, from the figures of tests/cases/write_currents.sp."""
+    supply = 1.2
+    trip = found["trip_v"]
+    load = found["node_ff"] * 1e-15
+
+    # Q falls from VDD to the trip point through the pass gate against the pull-up
+    fall = [found[f"pass_{point}_ua"] - found[f"pull_{point}_ua"] for point in ("top", "middle", "trip")]
+    fall_current = (fall[0] + 4 * fall[1] + fall[2]) / 6 * 1e-6
+    fall_time = load * (supply - trip) / fall_current
+
+    # QB then rises to the trip point through the other pass gate and its pull-up
+    rise = [found[f"raise_{point}_ua"] + found[f"pull_{point}_ua"] for point in ("bottom", "half", "trip")]
+    rise_current = (rise[0] + 4 * rise[1] + rise[2]) / 6 * 1e-6
+    rise_time = load * trip / rise_current
+
+    # each word-line edge gives a fraction of its length at full current
+    return fall_time + rise_time + edge * (1 - 2 * found["edge_fraction"])
+
+
+def test_write_pulse_estimate_by_hand():
+    found = {"trip_v": 0.65909, "node_ff": 3.9493, "edge_fraction": 0.1534,
+             "pass_top_ua": 115.29, "pull_top_ua": 0.0, "pass_middle_ua": 107.86, "pull_middle_ua": 13.622,
+             "pass_trip_ua": 99.791, "pull_trip_ua": 21.004, "pull_bottom_ua": 25.955, "pull_half_ua": 24.162,
+             "raise_bottom_ua": 115.29, "raise_half_ua": 8.4986, "raise_trip_ua": 0.0051}
+    estimate = write_pulse_estimate(found, 50e-12)
+    print(f"estimate {estimate * 1e12:.2f} ps")
+    assert estimate == pytest.approx(110.4e-12, abs=0.1e-12)
+
+    # a missing figure fails
+    del found["raise_half_ua"]
+    with pytest.raises(KeyError):
+        write_pulse_estimate(found, 50e-12)
+
+
+def test_write_pulse_estimate_agrees_with_the_bench(tmp_path):
+    found = signoff_sim(tmp_path, "write_currents", "--corner", "fs_hot")["fs_hot"]
+    estimate = write_pulse_estimate(found, column.WORD_LINE_EDGE_S)
+    ratio = estimate / column.SHORTEST_WRITE_PULSE_S
+    print(f"{found}\nestimate {estimate * 1e12:.2f} ps, bench {column.SHORTEST_WRITE_PULSE_S * 1e12:.2f} ps, "
+          f"ratio {ratio:.3f}")
+
+    # the figures of the design review, section Write timing
+    assert found["trip_v"] == pytest.approx(0.65909, abs=1e-4)
+    assert found["node_ff"] == pytest.approx(3.9493, rel=1e-3)
+    assert estimate == pytest.approx(110.4e-12, abs=0.5e-12)
+
+    # near enough that an error of a factor of 2 in either would show
+    assert 1 / 1.5 < ratio < 1.5
+
+
+def ideal_column_config(tmp_path, **values):
+    """A configuration whose col16 is tests/cases/ideal_col16 with some of its parameters changed."""
+    text = (ROOT / "tests" / "cases" / "ideal_col16" / "col16.spice").read_text()
+    for name, value in values.items():
+        line = re.search(rf"^\.param {name}=\S+$", text, re.M)
+        assert line, f"the ideal col16 has no parameter {name}"
+        text = text.replace(line.group(0), f".param {name}={value}")
+    folder = tmp_path / "_".join(f"{name}_{value}" for name, value in values.items()) if values else tmp_path / "ideal"
+    folder.mkdir()
+    (folder / "col16.spice").write_text(text)
+    return str(pointed_config(folder / "ideal_col16.toml", schematic=folder))
+
+
+def ideal_run(tmp_path, **values):
+    return signoff_sim(tmp_path, "write_pulse", "--corner", "tt", "--schematic", "-j", "1",
+                       config=ideal_column_config(tmp_path, **values))["tt"]
+
+
+def test_write_pulse_bench_on_an_ideal_column(tmp_path):
+    # the shortest pulse is cell_tau ln 2 and the fall 10 kohm x 20 fF x ln 10
+    found = ideal_run(tmp_path)
+    print(found)
+    assert found["shortest_pulse_ps"] == pytest.approx(200 * math.log(2), rel=0.02)
+    assert found["bitline_fall_ps"] == pytest.approx(200 * math.log(10), rel=0.02)
+    assert found["design_bitline_fall_ps"] == pytest.approx(200 * math.log(10), rel=0.02)
+    assert found["design_write_ok"] == 1
+
+
+@pytest.mark.parametrize("heavier", ["wbl3_cap", "wblb4_cap"])
+def test_write_pulse_bench_takes_the_slowest_bitline_of_either_kind(tmp_path, heavier):
+    # a heavier WBL in an odd column, or a heavier WBLB in an even column
+    found = ideal_run(tmp_path, **{heavier: "30f"})
+    print(found)
+    assert found["bitline_fall_ps"] == pytest.approx(300 * math.log(10), rel=0.02)
+    assert found["design_bitline_fall_ps"] == pytest.approx(300 * math.log(10), rel=0.02)
+
+
+@pytest.mark.parametrize("needed, written", [(0.95, 1), (1.05, 0)])
+def test_write_pulse_bench_judges_the_design_pulse(tmp_path, needed, written):
+    # cells that need 5% less and 5% more than t_wp
+    found = ideal_run(tmp_path, cell_tau=f"{column.WRITE_PULSE_S * needed / math.log(2):.4g}")
+    print(found)
+    assert found["design_write_ok"] == written
+    assert found["shortest_pulse_ps"] == pytest.approx(column.WRITE_PULSE_S * needed * 1e12, rel=0.02)
+
+
+def test_write_pulse_bench_prints_no_pulse_past_its_bracket(tmp_path):
+    # a cell that needs 693 ps, past the widest trial of 400 ps
+    found = ideal_run(tmp_path, cell_tau="1n")
+    print(found)
+    assert found["widest_written"] == 0
+    assert "shortest_pulse_ps" not in found
+
+
+def test_write_pulse_bench_fails_without_the_storage_nodes(tmp_path):
+    folder = tmp_path / "renamed"
+    folder.mkdir()
+    text = (ROOT / "tests" / "cases" / "ideal_col16" / "col16.spice").read_text()
+    (folder / "col16.spice").write_text(text.replace("x15_", "row15_"))
+    config = str(pointed_config(folder / "ideal_col16.toml", schematic=folder))
+    print(f"signoff sim {config} write_pulse --corner tt --schematic")
+    result = subprocess.run(["signoff", "sim", config, "write_pulse", "--corner", "tt", "--schematic",
+                             "--out", str(tmp_path / "out"), "-j", "1"], cwd=ROOT, capture_output=True, text=True,
+                            timeout=300)
+    print(result.stdout)
+    assert result.returncode != 0
+    assert "Error" in result.stdout

@@ -14,3 +14,5 @@
 | `crossings_run/` | a run folder of `signoff run signoff/crossings.toml` with made-up figures for the bitcell's rows and the `sense_offset` lines of the crossings run of this issue (`report.json`, `spec/values.csv`), and `table.rst`, the table that `vestile crossings` must write from it, checked by reading each line | written for the tests |
 | `ideal_sense_latch.spice` | a behavioural `sense_latch` whose offset, hysteresis, rise and fall time constants, output swing and input capacitance are parameters, so that the offset and decision benches must return known values; a test of the benches, not a cell | written for the tests |
 | `offset_ramp.sp` | the second method for the offset, which ramps INP slowly through VREF and back while SAE fires once every 40 ns, and prints the mean and half difference of the two flips. It is the bench `offset_ramp` of `signoff/col16.toml`, whose samples share their seeds with those of `offset` | written for the tests |
+| `write_currents.sp` | the currents of the pass gate, pull-up and opposite pass gate of `bitcell8t` at the points of the hand estimate of the shortest write pulse, the trip point of the inverter that Q drives, the pass gate's mean current over a word-line edge, and the load of Q in the extracted cell. It is the bench `write_currents` of `signoff/col16.toml` | written for the tests |
+| `ideal_col16/col16.spice` | a `col16` of ideal cells and write bitlines for `benches/write_pulse.sp`. Each cell of row 15 is written by a pulse of at least `cell_tau` ln 2, and each write bitline reaches 10% of VDD 10 kohm x C x ln 10 after WE, with WBL3 and WBLB4 on capacitances of their own | written for the tests |
