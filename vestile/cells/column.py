@@ -110,21 +110,32 @@ EDGES_S = 100e-12
 
 READ_BUDGET_MARGIN_S = READ_ACCESS_LIMIT_S - (T_SAE_ESTIMATE_S + DECISION_TIME_S + EDGES_S)
 
-# Sense delay t_sae, from RWL at half its level to SAE at half VDD. It is
-# set at the corner where the weak cell is weakest, by the access bench's
-# weak-cell read on the extracted col16: the time at which the odd RBL has
-# passed VREF less the offset limit and V_od, and a further SAE_SWING_MARGIN
-# of READ_SWING_V. The margin covers the lag of GP behind RBL through the
-# input switch, INPUT_SWITCH_TAU_S at the weak cell's slope of about
-# 100 mV/ns, which is 16 mV.
+# Sense delay t_sae, from RWL at half its level to SAE at half VDD, set at
+# fs_hot, where the six-sigma weak cell reads least. It is the time at which
+# the weak cell (RWL at WEAK_RWL_V) has taken the odd RBL of the extracted
+# col16 past VREF less the offset limit and V_od, and further by a margin of
+# SAE_SWING_MARGIN of READ_SWING_V (19.1 mV). The margin covers the lag of
+# GP behind RBL through the input switch, INPUT_SWITCH_TAU_S at the weak
+# cell's slope of about 100 mV/ns, or 16 mV. The run
+#   signoff sim signoff/col16.toml access --corner fs_hot --at t_sae=3e-9
+# which fires SAE late so that RBL falls on the amplifier's input load alone,
+# printed weak_cross_ns = 1.0709 and weak_margin_cross_ns = 1.2588, from a
+# released level 16.753 mV above VDD (lift_mv), and t_sae is the second
+# rounded up to 10 ps.
 T_SAE_CORNER = "fs_hot"
 SAE_SWING_MARGIN = 0.2
 SAE_SWING_MARGIN_V = SAE_SWING_MARGIN * READ_SWING_V
+WEAK_MARGIN_CROSS_S = 1.2588e-9
 T_SAE_S = 1.26e-9
 
-# Write recovery, from WE at half VDD falling to PCHB at half VDD rising. A
-# read bitline released while its write bitline is still rising takes the
-# rise through their 6.7 fF of coupling.
+# The read budget of R18 with t_sae from that run in place of the estimate
+READ_TIMING_MARGIN_S = READ_ACCESS_LIMIT_S - (T_SAE_S + DECISION_TIME_S + EDGES_S)
+
+# Write recovery, from WE at half VDD falling to PCHB at half VDD rising.
+# The write driver brings a low write bitline back to VDD through a 0.84 um
+# p-channel device in about 2 ns, and an odd RBL released before that takes
+# the rest of the rise through the 6.7 fF between WBL and RBL. Released
+# 0.15 ns after WE, RBL rose 87 mV over VDD during the weak read at fs_hot.
 WRITE_RECOVERY_S = 2e-9
 
 # Write timing. All times are at 50% of VDD, from the runs
