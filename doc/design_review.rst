@@ -25,11 +25,11 @@ First review
    * - R3
      - read access has nothing to measure for one data value
      - the access bench at every corner for both data values, and a deck in which a stuck Q prints a figure above 4 ns; the SR latch of ``sense_latch``, which keeps Q while the comparator resets: ``tests/test_sense_latch.py::test_sr_latch_holds_q_through_reset`` (``tests/cases/sense_hold.sp`` at the five corners)
-     - the SR latch shown; the access bench open, ``col16:spec:read_access``
+     - shown: ``read_access`` met at the five corners in ``signoff run signoff/col16.toml``, every read toggling Q (section Read timing); a stuck Q, a lost write and a Q that toggles back each print the 8 ns window in ``tests/test_access.py``
    * - R4
      - the two sized faults cannot fail their rows
      - the ``[[fault]]`` entries of ``signoff/col16.toml`` and the ``t_sae`` calculation checked against a simulation of the weak cell
-     - ``half_width_pair`` shown: one input device at four of its eight 1 um fingers fails ``sense_offset`` in the faults check of ``signoff run signoff/col16.toml``, by 0.91 mV (section Choice of the input pair); ``narrow_read_pulldown`` open, ``vestile:fault:narrow_read_pulldown``
+     - shown: ``half_width_pair`` fails ``sense_offset`` in the faults check of ``signoff run signoff/col16.toml``, by 0.91 mV (section Choice of the input pair); ``narrow_read_pulldown`` fails ``read_access`` through the weak-cell read at fs_hot, RBL 4.89 mV short of the moved VREF, and the ``t_sae`` calculation is checked against the bench's weak cell and by hand (section Read timing)
    * - R5
      - primitives short at pattern and dummy edges; wrong width convention
      - width convention: LVS of the two-finger RA and RD of ``bitcell8t`` (``w`` total, ``nf=2``) in ``signoff run signoff/col16.toml``; patterns, ratios, finger counts, dummies and rings: every example of ``signoff/primitives.toml`` clean in DRC and LVS with sizes; unequal drains: ``tests/test_check.py`` (A larger, then B larger)
@@ -53,7 +53,7 @@ First review
    * - R10
      - memory of parallel array runs
      - peak memory of the pattern bench on the extracted array
-     - open, ``col16:spec:pattern_errors`` and ``vestile:budgets:ngspice_memory``; one transient of the extracted col16 already needs more than 2.5 GB (section Column layout)
+     - open, ``col16:spec:pattern_errors`` and ``vestile:budgets:ngspice_memory``; one run of the access bench on the extracted col16 peaked at 3.93 GB (section Read timing), so col16 runs with ``-j 5`` at most in ``.ci/run`` and ``make signoff``
    * - R11
      - area figure is the drawn box, not the pitch
      - ``tests/test_bitcell.py::test_bounding_box_equals_pitch``, and the drawn box of ``bitcell8t`` in signoff's ``bitcell8t.area_um2``
@@ -66,7 +66,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan. None of the parts they concern is built yet, so each is written here as the rule that the part must follow and stands in ``signoff/pending``.
+These cases were found by reading the plan. Each is written here as the rule that the part must follow, and stands in ``signoff/pending`` until the part is built.
 
 The first two were simulated on the extracted ``bitcell8t``, and both held for the plan:
 
@@ -85,11 +85,11 @@ The first two were simulated on the extracted ``bitcell8t``, and both held for t
    * - 1
      - The VREF and ``t_sae`` budget must leave the offset limit of 30 mV plus a stated decision overdrive on both sides of VREF. The high level of RBL is taken with RWL on and N1 discharged, so charge sharing is in it. The access bench also reads a cell six sigma weak at ss_hot.
      - the access bench on col16, with the weak-cell read
-     - held in simulation; not built yet, ``vestile:review2:vref_budget``
+     - shown: VREF leaves 30 mV and V_od on both sides, the high level with N1 discharged and fifteen cells holding 0 stays 36.3 to 45.2 mV above VREF moved up by 30 mV, and the weak cell is read at fs_hot, where it is weakest, not ss_hot (section Read timing)
    * - 2
      - The write pulse width and the order of D, WE and WWL are design values beside ``t_sae``, printed in the datasheet. The access bench writes both values through the write drivers with that timing at every corner, and a lost write counts as a wrong read.
      - the access bench on col16 at five corners
-     - held in simulation; not built yet, ``vestile:review2:write_timing``
+     - shown: ``t_wp``, setup and hold are design values (section Write timing) and the access bench writes row 15 with them at every corner before each read, a lost write printing the 8 ns window; the datasheet prints them
    * - 3
      - The sizing loop drives INP from a floating RBL capacitance in its delay bench and constrains the swing at ``t_sae`` with the candidate's own input load. A member is marked signed off only after the access bench has passed with it in col16.
      - ``benches/decision.sp`` drives INP from a floating ``RBL_CAP_F``, the load of col16's odd read bitline without its amplifier (59.1 fF), and prints ``inp_cap_ff`` and ``inp_cap_reset_ff``, which ``tests/test_offset.py::test_input_capacitance_agrees_with_small_signal_load`` holds to the small-signal load of ``tests/cases/input_load_ac.sp`` and between two hand bounds from the gate area on GP; the sizing tests and the final sign-off of the Pareto members
@@ -117,7 +117,7 @@ Review of the column plan
    * - R15
      - read access does not respond to read current
      - the ``narrow_read_pulldown`` fault failing ``spec:read_access`` through the weak-cell read, and the hand check of ``swing_mv``
-     - open, ``col16:spec:read_access``
+     - shown: ``t_sae`` set by the weak cell's swing with a stated margin before the fault was run, the weak read printed under ``access_ns`` at fs_hot, ``narrow_read_pulldown`` failing ``spec:read_access`` through it, and ``swing_mv`` held to I t / C in ``tests/test_read_timing.py`` (section Read timing)
    * - R16
      - the sizing run is over its budget
      - the stage times of a timed ``vestile size sense --pop 8 --gen 3``
@@ -141,7 +141,7 @@ Review of the read path and the sense amplifier's repair
    * - R18
      - the read path cannot close 4 ns at the slowest decision corner
      - the decision runs at five corners on the chosen pair with INP on the odd bitline's load, and the line of section Read budget, held by ``tests/test_column.py::test_read_budget_line_closes_with_its_margin``; ``read_access`` met at every corner
-     - the decision runs and the line shown, with 0.55 ns to spare; ``read_access`` open, ``col16:spec:read_access``
+     - shown: the line closes with the simulated ``t_sae`` of 1.26 ns, 0.413 ns inside 4 ns, and ``read_access`` is met at every corner, at most 3.138 ns at ss_hot (section Read timing)
    * - R19
      - neither extraction holds the column's own resistance on SAE, VREF and the supplies
      - the two col16 RC runs and the bound of ``read_access_rc``
@@ -153,7 +153,7 @@ Review of the read path and the sense amplifier's repair
    * - R21
      - CI does not close on two cores with the column's benches
      - the stage times of ``.ci/run`` on eight cores and pinned to two, in each issue's closing note
-     - open, ``vestile:budgets:col16_signoff``
+     - open, ``vestile:budgets:col16_signoff``; the stage times with the access bench and ``narrow_read_pulldown`` are in the closing note of the timing issue
    * - R22
      - the user's seeded sign-off can fail a row that CI passes
      - the seed-7 figures of every sampled row, section Second draws
@@ -439,9 +439,9 @@ Read budget
 * The decision time at V_od is the slower direction at the slowest corner, from SAE at half VDD to Q at half VDD for an input of 12 mV: 2.227 ns at ss_hot with Q falling (1.85, 1.58, 1.94 and 2.01 ns at tt, ff_cold, fs_hot and sf_cold).
 * The edges, RWL from half VDD to the cell's full current and the edge of SAE, are given 0.1 ns.
 
-1.121 + 2.227 + 0.1 = 3.45 ns, 0.55 ns inside the 4 ns of ``read_access``. ``tests/test_column.py::test_read_budget_line_closes_with_its_margin`` holds the line and its parts. The timing issue that follows sets ``t_sae`` by simulation of the weak cell on the extracted column and confirms the line with the access bench; until then ``read_access`` stands in ``signoff/pending``.
+1.121 + 2.227 + 0.1 = 3.45 ns, 0.55 ns inside the 4 ns of ``read_access``. ``tests/test_column.py::test_read_budget_line_closes_with_its_margin`` holds the line and its parts. Section Read timing sets ``t_sae`` by simulation of the weak cell on the extracted column, 1.26 ns, and confirms the line with the access bench, 0.413 ns inside 4 ns.
 
-The line holds at the five corners, not at every crossing. The decision bench, run once at the crossings with ``signoff sim signoff/crossings.toml decision --corner ss_cold,ff_hot_slow_wires,ss_hot_fast_wires,fs_cold,sf_hot,tt --at delay_input=0.012``, gave a V_od of 21.5 mV at ss_cold (Q falling) and 12 mV at fs_cold, and a decision time at 12 mV of 2.64 ns at ss_cold and 2.24 ns at fs_cold, against 3 to 11 mV and at most 2.23 ns elsewhere. The weak cell is weaker at the cold crossings too. ``signoff sim signoff/col16.toml read_current --corner ss_hot --at temp=-40 --samples 40`` and the same at fs_hot gave a mean - 6 sigma of 8.61 uA at ss_cold (mean 36.52, sigma 4.65 uA) and 3.54 uA at fs_cold (mean 32.19, sigma 4.78 uA), against 10.22 uA at fs_hot. At fs_cold the hand estimate of ``t_sae`` would be near 2.9 ns, and the line cannot close there. The bench's own check that the selected cell leaks a measurable current into RBL failed in 2 and 3 of those samples, whose leakage at -40 C read as 0 A, so the figures were taken from the read currents of all 40 samples. The five corners are the specification's, and ``read_access`` is held at those, but the plan's crossings rule asks for the block to be mended or the case listed, so the case is listed as ``vestile:crossings:read_path_cold``. The timing issue must set ``t_sae`` knowing it.
+The line holds at the five corners, not at every crossing. The decision bench, run once at the crossings with ``signoff sim signoff/crossings.toml decision --corner ss_cold,ff_hot_slow_wires,ss_hot_fast_wires,fs_cold,sf_hot,tt --at delay_input=0.012``, gave a V_od of 21.5 mV at ss_cold (Q falling) and 12 mV at fs_cold, and a decision time at 12 mV of 2.64 ns at ss_cold and 2.24 ns at fs_cold, against 3 to 11 mV and at most 2.23 ns elsewhere. The weak cell is weaker at the cold crossings too. ``signoff sim signoff/col16.toml read_current --corner ss_hot --at temp=-40 --samples 40`` and the same at fs_hot gave a mean - 6 sigma of 8.61 uA at ss_cold (mean 36.52, sigma 4.65 uA) and 3.54 uA at fs_cold (mean 32.19, sigma 4.78 uA), against 10.22 uA at fs_hot. At fs_cold the hand estimate of ``t_sae`` would be near 2.9 ns, and the line cannot close there. The bench's own check that the selected cell leaks a measurable current into RBL failed in 2 and 3 of those samples, whose leakage at -40 C read as 0 A, so the figures were taken from the read currents of all 40 samples. The five corners are the specification's, and ``read_access`` is held at those, but the plan's crossings rule asks for the block to be mended or the case listed, so the case is listed as ``vestile:crossings:read_path_cold``. The access bench at the crossings (section Read timing) confirms it.
 
 Weak read cell
 --------------
@@ -548,6 +548,169 @@ At that equal current, the shifted port and the lowered-RWL cell take 977.8 and 
 The nominal fingers at the same level read 10.59 uA, 3.7% above the extracted cell. With RWL at VDD they read 36.82 uA against the extracted cell's 34.67 uA, the gap between single schematic fingers and the extracted port that section Read current gives. The schematic cell reads 15.00 uA at the level because of its two-finger devices, so the level must be found on the extracted cell and not on the schematic.
 
 ``tests/test_weak_read.py`` holds these results. It checks the bench at fs_hot against ``WEAK_RWL_V`` within 1 mV and ``WEAK_READ_CURRENT_A`` within 1%, and checks that targets just above the full read current, not positive, below the leakage at RWL = 0 or unreadable give no level. It also checks the deck's sigma against the kit's model within 0.01 mV and the sampled sigma against the 95% interval. For the comparison, the extracted cell must read within 1% of the weak current and discharge within 5% of the hand estimate, the shifted port at six sigma must read under a third of the weak current and take over three times as long, and the equal shift must lie between 3.5 and 4.2 sigma and discharge within 5% of the extracted cell.
+
+Read timing
+-----------
+
+A read precharges RBL with PCHB low, releases it, raises RWL and raises SAE ``t_sae`` later. The amplifier decides when SAE rises, and its SR latch holds Q until the next decision. The values below are design values in ``vestile/cells/column.py``, and ``vestile build`` writes them to ``build/spice/column.spice`` for the benches. Every time is taken between the 50% points of its edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - value
+     - parameter
+     - design value
+     - set against
+   * - sense delay, RWL to SAE
+     - ``t_sae``
+     - 1.26 ns
+     - the six-sigma weak cell at fs_hot past VREF less 30 mV and V_od, and 19.1 mV further
+   * - swing margin at ``t_sae``
+     - ``sae_swing_margin``
+     - 19.1 mV, 20% of the 95.3 mV swing
+     - the lag of GP behind RBL through the input switch, 16 mV at the weak cell's slope
+   * - write recovery, WE falling to PCHB rising
+     - ``t_write_recovery``
+     - 2 ns
+     - the rise of the write bitline through the write driver's 0.84 um pull-up
+   * - RWL of the weak cell
+     - ``weak_rwl``
+     - 0.922375 V
+     - a nominal cell reading the six-sigma-low 10.22 uA at fs_hot (section Weak read cell)
+
+The access bench
+~~~~~~~~~~~~~~~~
+
+``benches/access.sp`` (bench ``access``, the figure of ``read_access``) writes row 15 of the extracted col16 through its write drivers with the column's setup, pulse and hold, and reads it three times: a 0, a 1 and a 0 of the weak cell, whose RWL rises only to ``weak_rwl``. Every column takes the same data, so that VREF can be moved 30 mV against each read, down for a 0 and up for a 1. Q starts high, so every read must toggle Q. Before each read the fifteen other rows are written, with a long pulse, to the opposite of row 15. Under a read of 1 they hold 0 and leak RBL down, and the cell read had held 0 before, so its N1 is discharged (second review, case 1). Under a read of 0 they hold 1 and do not help it. ``benches/access.py`` reads the waveforms with ``vestile/measure/access.py``. It prints ``access_ns`` from RWL at half its level to Q at half VDD for the even and the odd column, each the worse of the reads of 0 and 1, and a third time at fs_hot (``T_SAE_CORNER``) for the weak read. A read whose Q does not start at the other value, does not cross half VDD towards its own, or has left it at the end of the 8 ns window prints 8 ns, so a lost write or a wrong read fails the row. The bench also prints ``swing_mv``, the fall of the odd RBL from its level when RWL starts to rise to its level as SAE reaches 5% of VDD, before the input switches kick it, and the margins at that instant, RBL's distance beyond the moved VREF.
+
+The deck runs with ``.options klu`` and a ``.tran`` step of 50 ps. In ``signoff sim signoff/col16.toml access --corner fs_hot --at tran_step=2e-11,1e-10,2e-10``, beside the 50 ps run, every read time at 50 ps lay within 4.5 ps of the 20 ps run (the read of 1 of the odd column, 2.4470 against 2.4515 ns), while 100 ps moved that read by 6.6 ps and 200 ps by 33.8 ps. 50 ps is therefore the largest of the steps tried that keeps every figure within 5 ps. One run of the deck at tt, repeated outside signoff as ``/usr/bin/time -v ngspice -b run.sp`` in its run folder, took 95.6 s of user time and 4.3 s of system time in 100.1 s, with a peak resident set of 3.93 GB.
+
+Setting t_sae
+~~~~~~~~~~~~~
+
+``t_sae`` is set at fs_hot, where the read port's six-sigma-low current is least of the five corners (10.22 uA, against 13.28 uA at ss_hot). The run ``signoff sim signoff/col16.toml access --corner fs_hot --at t_sae=3e-9`` fires SAE late, so that the odd RBL falls on the amplifier's input load while SAE is low. The weak cell took it past VREF less 30 mV and V_od (1.104683 V) 1.0709 ns after RWL (``weak_cross_ns``), and 19.1 mV further 1.2588 ns after RWL (``weak_margin_cross_ns``). ``t_sae`` is that time rounded up to 10 ps, 1.26 ns.
+
+By hand, the weak cell must take RBL from its released level, 16.8 mV above VDD in the same run (``lift_mv``, below), to 1.104683 V less 19.1 mV, a fall of 131.1 mV. On the bitline's 60.0 fF and the amplifier's 43.5 fF at 10.22 uA that takes 103.5 fF x 131.1 mV / 10.22 uA = 1.328 ns, 5.5% more than the bench's 1.2588 ns. The estimate of section Read budget, 1.121 ns, left out the released level and the margin and added the switch's lag as time.
+
+Three effects on RBL were found by this bench and are in these figures:
+
+* The release of the precharge lifts RBL. As PCHB rises, the precharge device's gate overlap and channel charge push the floating bitline above VDD, by 15.6 to 37.6 mV over the five corners and the crossings (``lift_mv``, least at the ff_hot crossing and most at sf_cold). This raises the high level and lengthens the fall that a read of 0 needs.
+* A read that follows a write of 0 too closely takes the recovery of the write bitline. The driver brings a low WBL back to VDD through its 0.84 um p-channel device in about 2 ns, and the odd RBL, which runs beside WBL over the whole array, couples to it by 6.7 fF of its 103.5 fF. With the precharge released 0.1 ns after WE, ``signoff sim signoff/col16.toml access --corner fs_hot --at t_write_recovery=1e-10`` printed ``lift_mv`` = 54.80 against 16.75 mV with 2 ns, and the weak read failed at 8 ns with RBL 48.9 mV above the moved VREF at ``t_sae``. The write recovery ``t_write_recovery`` of 2 ns is therefore a design value of the column, and the access bench keeps it between every write and read.
+* SAE kicks the floating bitline up as it rises, through the input switch's gate and the 1.77 fF between SAE and the odd RBL, by about 28 mV at fs_hot and 47 mV at sf_cold. The amplifier samples GP as the switch opens, so this kick reaches the decision only through the part that arrives before then. The decision bench, whose INP floats on the same load, holds it in V_od, and the access bench takes the swing before it.
+
+The high level is met with room. A read of 1 leaves RBL 36.3 to 45.2 mV above VREF moved up by 30 mV at the five corners (``margin1_mv``, least at ff_cold), against the V_od of 12 mV. The lift of the release, which the droop bench of the second review's case 1 did not have, holds it up.
+
+Read access at five corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The run ``signoff sim signoff/col16.toml access --corner tt,ss_hot,ff_cold,fs_hot,sf_cold``, on the design values above, printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - even 0 / 1 (ns)
+     - odd 0 / 1 (ns)
+     - weak even / odd (ns)
+     - margin at ``t_sae``, 0 / 1 / weak (mV)
+     - swing, odd 0 / weak (mV)
+   * - tt
+     - 2.6917 / 2.4821
+     - 2.6178 / 2.4097
+     - 2.6286 / 2.5627
+     - 821.3 / 36.78 / 176.58
+     - 923.66 / 279.72
+   * - ss_hot
+     - 3.1380 / 2.7193
+     - 3.0144 / 2.6363
+     - 3.0955 / 3.0757
+     - 438.44 / 38.12 / 56.47
+     - 543.84 / 162.78
+   * - ff_cold
+     - 2.3926 / 2.2739
+     - 2.3426 / 2.2060
+     - 2.3456 / 2.2971
+     - 1066.9 / 36.26 / 352.27
+     - 1167.8 / 453.93
+   * - fs_hot
+     - 2.9779 / 2.5193
+     - 2.8515 / 2.4545
+     - 2.9987 / 3.0144
+     - 385.43 / 37.17 / 25.55
+     - 483.59 / 124.20
+   * - sf_cold
+     - 2.8105 / 2.4771
+     - 2.7530 / 2.3796
+     - 2.7912 / 2.7405
+     - 1088.6 / 45.18 / 552.73
+     - 1203.4 / 669.16
+
+``read_access`` is met at every corner, at most 3.138 ns at ss_hot, where the even column reads 0 slowest. The weak read, which the row holds at fs_hot only, takes 3.014 ns there, with 25.55 mV beyond the moved VREF at ``t_sae``. At the other corners the weak read keeps the fs_hot level of RWL, which stands for another current, and is printed as ``weak_access_ns`` but not judged. The margin of a read of 0 is the weak read's at fs_hot, 25.55 mV against the V_od of 12 mV.
+
+This confirms the read budget of section Read budget (R18) by simulation. With ``t_sae`` at 1.26 ns, the line is 1.26 + 2.227 + 0.1 = 3.587 ns, 0.413 ns inside 4 ns (``READ_TIMING_MARGIN_S``), and every read of the table lies inside it. VREF, V_od and the window stand.
+
+Two hand checks hold the bench's figures, in ``tests/test_read_timing.py``. The swing at SAE is the read current times the time over the load. At fs_hot the sample lies 1.2375 ns after RWL, so the nominal cell's 34.67 uA gives 414.5 mV against the bench's 483.59 mV, and the weak cell's 10.22 uA gives 122.2 mV against 124.20 mV. The nominal figure is 17% high because the amplifier's 43.5 fF lies behind the input switch and follows a fast fall late. The access time is ``t_sae`` plus the decision delay of the amplifier, which ``benches/decision.sp`` measures from SAE to Q through the comparator and the SR latch. ``signoff sim signoff/col16.toml decision --corner fs_hot --at delay_input=0.0256,0.386``, at the weak and the nominal read's margins, gave a falling delay of 1.756 and 1.458 ns, so 3.016 and 2.718 ns, against 3.014 and 2.852 ns from the access bench.
+
+The planted fault
+~~~~~~~~~~~~~~~~~
+
+``tests/faults/narrow_read_pulldown.patch`` keeps one of the two 0.42 um fingers of RD in every cell. The drawing breaks the read row's diffusion between the VSS contact and the N1 contact beside the removed gate, which the 0.555 um between those contacts allows at the diffusion spacing of 0.27 um, and the netlist agrees, so LVS passes. With the patch applied, ``signoff sim signoff/col16.toml access --corner fs_hot`` in a patched copy printed 8 ns for the weak read of the odd column, with RBL 4.89 mV above the moved VREF at ``t_sae`` (``weak_margin_mv`` = -4.8925) after a swing of 93.82 mV, against 25.55 mV beyond it after 124.20 mV on the clean column. The narrowed port develops 76% of the clean column's swing. The weak read of the even column, with its lighter bitline, still passed in 3.418 ns, and the nominal reads in at most 3.015 ns. The weak cell reads below the current ``t_sae`` was set for, so RBL has not passed the moved VREF at ``t_sae``, the odd column's Q stays high, and the read prints 8 ns. The nominal reads pass, as R15 expected, so the fault is caught through the weak-cell read only, and ``signoff run signoff/col16.toml`` holds it as the ``[[fault]]`` entry ``narrow_read_pulldown``, which must fail ``spec:read_access``.
+
+At the crossings
+~~~~~~~~~~~~~~~~
+
+The access bench was run once at the crossings that the five corners miss, as ``signoff sim signoff/col16.toml access`` at ss_hot and fs_hot with ``--at temp=-40`` (ss_cold and fs_cold) and at sf_cold and ff_cold with ``--at temp=85`` (sf_hot and ff_hot). The corners' R and C settings reach only the kit's resistors and capacitors, none of which col16 holds, so ss_hot itself stands for the ss crossing with fast wires, and ff_cold at 85 C for the ff crossing with slow wires. 
+
+The nominal reads hold 4 ns at every crossing, and the weak read fails at both cold ones:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - worst nominal read (ns)
+     - weak read (ns)
+     - weak margin at ``t_sae`` (mV)
+     - high margin (mV)
+     - lift (mV)
+   * - ss_cold, RWL at the fs_hot level
+     - 3.4876
+     - 8, failed
+     - -31.95
+     - 47.15
+     - 36.92
+   * - ss_cold, RWL at 0.93226 V (8.61 uA)
+     - 3.4876
+     - 8, failed
+     - -20.11
+     - 47.15
+     - 36.92
+   * - fs_cold, RWL at the fs_hot level
+     - 3.1044
+     - 8, failed
+     - -44.47
+     - 37.37
+     - 20.01
+   * - fs_cold, RWL at 0.89667 V (3.54 uA)
+     - 3.1044
+     - 8, failed
+     - -64.01
+     - 37.37
+     - 20.01
+   * - sf_hot
+     - 2.4837
+     - 2.4101
+     - 542.94
+     - 36.98
+     - 22.79
+   * - ff_hot
+     - 2.3429
+     - 2.2655
+     - 397.64
+     - 36.44
+     - 15.59
+
+The rows with their own levels put each cold crossing's own six-sigma-low read current on RWL. That current, 8.61 uA at ss_cold and 3.54 uA at fs_cold (section Read budget), was set into ``signoff sim signoff/col16.toml weak_read --corner ss_hot,fs_hot --at temp=-40 --at weak_read_current=8.61e-6,3.54e-6``, which gave the two levels, and the access runs took them with ``--at weak_rwl=``. A six-sigma weak cell is therefore not read within ``t_sae`` at either cold crossing. The five corners are the specification's and ``read_access`` holds at all of them, so the case stays listed as ``vestile:crossings:read_path_cold`` with these figures. Mending it would need a later ``t_sae`` at the cold crossings, which one fixed ``t_sae`` cannot give within 4 ns, or a read port that keeps more of its current at -40 C.
+
 
 Second draws of the sampled rows
 --------------------------------
@@ -708,8 +871,8 @@ with them (``vestile:review2:write_timing``).
 The extraction of col16 with resistance and capacitance (``pex``) took 65 s of wall time and
 0.45 GB at most, measured with ``/usr/bin/time -v`` around ``signoff run signoff/col16.toml --only
 drc,lvs,pex -j 6`` of every cell. That netlist holds 4768 devices, 63141 resistors and 45412
-capacitors. One transient of it, ``benches/col16_read.sp`` (a write and a read of row 15 in 10 ns),
-had not finished when signoff stopped it after 30 minutes, at a peak of 3.96 GB, in the run
+capacitors. One transient of it, ``benches/col16_read.sp`` (a write and a read of row 15 in 10 ns,
+since replaced by ``benches/access.sp``), had not finished when signoff stopped it after 30 minutes, at a peak of 3.96 GB, in the run
 ``signoff sim signoff/col16.toml col16_read --corner tt`` with six offset simulations beside it.
 With capacitance only, 11544 capacitors and no resistors, the extraction took 10 s and the same
 transient 118 s at a peak of 3.82 GB, and it read all sixteen bits back (``read_errors = 0``). The

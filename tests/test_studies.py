@@ -23,7 +23,7 @@ def test_copy_judges_only_the_drawn_cells(tmp_path):
     assert [cell["name"] for cell in config["cell"]] == ["sense_latch"]
     # benches on a cell of their own go with it; the amplifier's benches stay
     benches = {bench["name"] for bench in config["bench"]}
-    assert "col16_read" not in benches and {"offset", "decision", "input_load_ac"} <= benches
+    assert "access" not in benches and {"offset", "decision", "input_load_ac"} <= benches
     assert config["library"]["layout"] == f"{tmp_path}/gds/{{cell}}.gds"
     assert config["spice"]["include"] == [f"{tmp_path}/spice/column.spice"]
 

@@ -11,7 +11,7 @@ make signoff
 make test
 ```
 
-`make signoff` creates the virtual environment in `.venv`, builds every cell into `build/` and runs `signoff run signoff/col16.toml`. `make test` builds, runs the layout check on every built cell and runs the tests with pytest. Set `VENV` to keep the virtual environment in another folder.
+`make signoff` creates the virtual environment in `.venv`, builds every cell into `build/` and runs `signoff run signoff/col16.toml` with at most five jobs, because one simulation of the extracted col16 takes 3.8 GB. `make test` builds, runs the layout check on every built cell and runs the tests with pytest. Set `VENV` to keep the virtual environment in another folder.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means the column is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the run still counts as open work.
 
@@ -41,7 +41,7 @@ Each file is written to a temporary name in its folder and moved into place once
 |---|---|
 | `make venv` | creates `.venv` and installs vestile with its test tools, once |
 | `make build` | runs `vestile build` |
-| `make signoff` | builds, then runs `signoff run signoff/col16.toml` |
+| `make signoff` | builds, then runs `signoff run signoff/col16.toml -j 5` (fewer on a smaller machine) |
 | `make crossings` | builds, runs `signoff run signoff/crossings.toml -j 2` on the bitcell and the sense amplifier at the corner crossings, and writes `doc/crossings.rst` from that run with `vestile crossings` |
 | `make characterise` | builds, then runs with `signoff sim` the `leakage` and `decision` benches nominal at every corner, and the `read_current` and `writetrip` benches with 40 mismatch samples and a nominal run at every corner, into `build/characterise/BENCH/CORNER` and `build/characterise/BENCH/nominal`, which `vestile datasheet` reads |
 | `make check` | builds, then runs `vestile check --all` |
