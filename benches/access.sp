@@ -6,6 +6,9 @@
 * Q starts high, so every read toggles Q, and a lost write or a wrong read
 * leaves Q where it was. The unselected rows hold the opposite of row 15:
 * 0 under a read of 1, which leaks RBL down, and 1 under a read of 0.
+* Only the instance line names col16. The sources and the measurement use
+* row 15, the first two columns and the top-cell labels RBL0 and RBL1, so
+* another array of sixteen rows takes this deck with its own instance line.
 .param edge=50p
 .param fill_width=1.5n
 .param fill_setup=0.5n

@@ -6,7 +6,7 @@ bitcell8t datasheet
 ``bitcell8t`` is an 8T cell: a 6T storage latch with a two-transistor read port (RA on RWL in series
 with RD on QB), drawn under the kit's logic rules. Reading never disturbs the storage nodes. Every
 figure below comes from the extracted cell (Magic, R and C) simulated by the project's benches in
-the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 23:37 UTC, commit b3628ad, sources 84639b3b2826).
+the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict PARTIAL, 2026-12-26 04:21 UTC, commit a66fe5a with uncommitted changes, sources 006388beb8a7).
 
 Size
 ----
@@ -418,7 +418,7 @@ The offset is the input, INP less INN with INN at VREF, above which Q resolves h
 ``offset`` finds it by bisection, once with Q held low and once with Q held high before SAE
 rises, and gives the mean of the two thresholds. A positive offset means that INP must exceed
 INN by that much. The figures come from 40 mismatch samples at each corner of the run
-``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-25 23:37 UTC, commit b3628ad, sources 84639b3b2826).
+``signoff run signoff/col16.toml`` (signoff 1.6c, verdict PARTIAL, 2026-12-26 04:21 UTC, commit a66fe5a with uncommitted changes, sources 006388beb8a7).
 The sigma is the sample standard deviation (n - 1), and the worst sample is the one of
 greatest absolute value, with its sign. The row ``sense_offset`` holds abs(mean) + 3 sigma to
 at most 30 mV at every corner.
@@ -568,3 +568,171 @@ a read bitline carries while it falls.
    * - sf_cold
      - 5.40
      - 43.79
+
+Column timing
+-------------
+
+You read a row in three steps. PCHB is low between accesses and holds every read bitline (RBL) at
+VDD. PCHB rises to release the bitlines, and then RWL of the row rises. A cell that holds 0
+discharges its RBL, and a cell that holds 1 leaves it high. SAE rises ``t_sae`` after RWL
+reaches half its level, each sense amplifier compares its RBL with VREF, and Q goes high when
+RBL is above VREF, so a stored 1 reads as 1. Q is held until SAE rises again.
+
+A write drives the whole row. You raise WE and set D at least the setup time before WWL of the
+row rises, hold WWL high for ``t_wp``, and keep D and WE for the hold time after WWL falls. PCHB
+must not rise until the write recovery time after WE falls, because a read bitline released while
+its write bitline is still rising takes that rise through their coupling.
+
+The timing is set by the design values below, which ``vestile build`` writes to
+``build/spice/column.spice`` for the benches. Each is defined in ``vestile/cells/column.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - value
+     - design value
+     - name in column.py
+   * - VREF, on INN
+     - 1.1467 V
+     - ``VREF_V``
+   * - V_od, decision overdrive
+     - 12 mV
+     - ``DECISION_OVERDRIVE_V``
+   * - decision window
+     - 2.5 ns
+     - ``DECISION_WINDOW_S``
+   * - t_sae, RWL at half its level to SAE at half VDD, set at fs_hot
+     - 1.26 ns
+     - ``T_SAE_S``, ``T_SAE_CORNER``
+   * - swing margin, the weak read's further fall at t_sae beyond VREF less 30 mV and V_od
+     - 0.2 of the read swing, 19.1 mV
+     - ``SAE_SWING_MARGIN``
+   * - RWL level of the weak cell
+     - 0.9224 V
+     - ``WEAK_RWL_V``
+   * - read current that the weak cell stands for, mean - 6 sigma at fs_hot
+     - 10.22 uA
+     - ``WEAK_READ_CURRENT_A``
+   * - t_wp, WWL pulse width
+     - 0.33 ns
+     - ``WRITE_PULSE_S``
+   * - setup of D and WE before WWL rises
+     - 1.5 ns
+     - ``WRITE_SETUP_S``
+   * - hold of D and WE after WWL falls
+     - 0.1 ns
+     - ``WRITE_HOLD_S``
+   * - write recovery, WE at half VDD falling to PCHB at half VDD rising
+     - 2 ns
+     - ``WRITE_RECOVERY_S``
+
+.. image:: col16/write_timing.png
+   :width: 560
+
+The write diagram is drawn from the design values by ``doc/timing.py``.
+
+Read access
+~~~~~~~~~~~
+
+The access time runs from RWL at half its level to Q at half VDD. The access bench writes row 15,
+the farthest from the amplifiers, through the write drivers with the timing above, and then reads
+it three times: a 0, a 1, and a 0 of a weak cell. VREF is moved
+30 mV against every read, so the figures hold for any amplifier that meets the offset
+limit. Columns 0 and 1 are measured, one on
+an even and one on the heavier, odd read bitline, and each is given as the worse of reading 0 and
+reading 1. The weak cell is the cell of row 15 read with RWL at only
+0.9224 V. It stands for a cell six sigma weak at fs_hot alone, so its read is
+given and held to the limit at that corner only. The row ``read_access`` holds every figure in
+the table to the limit.
+A read that failed is given as the bench's whole window, with a note. The figures come
+from the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict PARTIAL, 2026-12-26 04:21 UTC, commit a66fe5a with uncommitted changes, sources 006388beb8a7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - even column (ns)
+     - odd column (ns)
+     - weak cell at fs_hot (ns)
+     - limit (ns)
+   * - tt
+     - 2.692
+     - 2.618
+     - not judged
+     - at most 4
+   * - ss_hot
+     - 3.138
+     - 3.014
+     - not judged
+     - at most 4
+   * - ff_cold
+     - 2.393
+     - 2.343
+     - not judged
+     - at most 4
+   * - fs_hot
+     - 2.978
+     - 2.851
+     - 3.014
+     - at most 4
+   * - sf_cold
+     - 2.811
+     - 2.753
+     - not judged
+     - at most 4
+
+Margins at t_sae
+~~~~~~~~~~~~~~~~
+
+The margin of a read is the distance of RBL beyond VREF, moved 30 mV against the read, at the
+instant SAE starts to rise (5 % of VDD). It must exceed V_od (12 mV),
+so that an amplifier at the offset limit still resolves within its decision window. Each margin is the
+lesser of the even and odd column, and the swing is the fall of the odd RBL from its precharged
+level at the same instant in the read of 0. The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict PARTIAL, 2026-12-26 04:21 UTC, commit a66fe5a with uncommitted changes, sources 006388beb8a7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - read of 0 (mV)
+     - read of 1 (mV)
+     - weak cell at fs_hot (mV)
+     - swing, odd read of 0 (mV)
+     - margin limit (mV)
+   * - tt
+     - 821.3
+     - 36.8
+     - not judged
+     - 923.7
+     - more than 12
+   * - ss_hot
+     - 438.4
+     - 38.1
+     - not judged
+     - 543.8
+     - more than 12
+   * - ff_cold
+     - 1066.9
+     - 36.3
+     - not judged
+     - 1167.8
+     - more than 12
+   * - fs_hot
+     - 385.4
+     - 37.2
+     - 25.6
+     - 483.6
+     - more than 12
+   * - sf_cold
+     - 1088.6
+     - 45.2
+     - not judged
+     - 1203.4
+     - more than 12
+
+The read diagram shows the odd column at fs_hot in the same run, the read of 0 of a nominal
+cell over the read of 0 of the weak cell, with time taken from RWL at half its level in each
+read. It is drawn by ``doc/timing.py`` from the waveforms that the access bench saves.
+
+.. image:: col16/read_timing.png
+   :width: 560
