@@ -583,7 +583,7 @@ The access bench
 
 ``benches/access.sp`` (bench ``access``, the figure of ``read_access``) writes row 15 of the extracted col16 through its write drivers with the column's setup, pulse and hold, and reads it three times: a 0, a 1 and a 0 of the weak cell, whose RWL rises only to ``weak_rwl``. Every column takes the same data, so that VREF can be moved 30 mV against each read, down for a 0 and up for a 1. Q starts high, so every read must toggle Q. Before each read the fifteen other rows are written, with a long pulse, to the opposite of row 15. Under a read of 1 they hold 0 and leak RBL down, and the cell read had held 0 before, so its N1 is discharged (second review, case 1). Under a read of 0 they hold 1 and do not help it. ``benches/access.py`` reads the waveforms with ``vestile/measure/access.py``. It prints ``access_ns`` from RWL at half its level to Q at half VDD for the even and the odd column, each the worse of the reads of 0 and 1, and a third time at fs_hot (``T_SAE_CORNER``) for the weak read. A read whose Q does not start at the other value, does not cross half VDD towards its own, or has left it at the end of the 8 ns window prints 8 ns, so a lost write or a wrong read fails the row. The bench also prints ``swing_mv``, the fall of the odd RBL from its level when RWL starts to rise to its level as SAE reaches 5% of VDD, before the input switches kick it, and the margins at that instant, RBL's distance beyond the moved VREF.
 
-The deck runs with ``.options klu`` and a ``.tran`` step of 50 ps. In ``signoff sim signoff/col16.toml access --corner fs_hot --at tran_step=2e-11,1e-10,2e-10``, beside the 50 ps run, every read time at 50 ps lay within 4.5 ps of the 20 ps run (the read of 1 of the odd column, 2.4470 against 2.4515 ns), while 100 ps moved that read by 6.6 ps and 200 ps by 33.8 ps. 50 ps is therefore the largest of the steps tried that keeps every figure within 5 ps. One run of the deck at tt, repeated outside signoff as ``/usr/bin/time -v ngspice -b run.sp`` in its run folder, took 95.6 s of user time and 4.3 s of system time in 100.1 s, with a peak resident set of 3.93 GB.
+The deck runs with ``.options klu`` and a ``.tran`` step of 50 ps. In ``signoff sim signoff/col16.toml access --corner fs_hot --at tran_step=2e-11,5e-11,1e-10,2e-10``, every read time at 50 ps lay within 4.7 ps of the 20 ps run (the read of 1 of the odd column, 2.4545 against 2.4592 ns), while 100 ps moved that read by 7.0 ps and 200 ps by 32.2 ps. 50 ps is therefore the largest of the steps tried that keeps every figure within 5 ps. One run of the deck at tt, repeated outside signoff as ``/usr/bin/time -v ngspice -b run.sp`` in its run folder, took 95.6 s of user time and 4.3 s of system time in 100.1 s, with a peak resident set of 3.93 GB.
 
 Setting t_sae
 ~~~~~~~~~~~~~

@@ -110,7 +110,7 @@ def read_waves(path) -> dict:
     if not lines:
         raise MeasureError(f"{path}: empty")
     names = lines[0].split()
-    if names[1:] != list(WAVES):
+    if names != ["time", *WAVES]:
         raise MeasureError(f"{path}: vectors {' '.join(names[1:])}, expected {' '.join(WAVES)}")
     columns = [[] for _ in names]
     for number, line in enumerate(lines[1:], 2):
