@@ -594,9 +594,9 @@ By hand, the weak cell must take RBL from its released level, 16.8 mV above VDD 
 
 Three effects on RBL were found by this bench and are in these figures:
 
-* The release of the precharge lifts RBL. As PCHB rises, the precharge device's gate overlap and channel charge push the floating bitline above VDD, by 15.6 to 37.6 mV over the five corners and the crossings (``lift_mv``, least at the ff_hot crossing and most at sf_cold). This raises the high level and lengthens the fall that a read of 0 needs.
+* The release of the precharge lifts RBL. When RWL starts to rise, the floating bitline stands 15.6 to 37.6 mV above VDD over the five corners and the crossings (``lift_mv``, least at the ff_hot crossing and most at sf_cold). Most of it arrives with the rising edge of PCHB, so the gate overlap and channel charge of the precharge device are the likely path, which was not traced further. This raises the high level and lengthens the fall that a read of 0 needs.
 * A read that follows a write of 0 too closely takes the recovery of the write bitline. The driver brings a low WBL back to VDD through its 0.84 um p-channel device in about 2 ns, and the odd RBL, which runs beside WBL over the whole array, couples to it by 6.7 fF of its 103.5 fF. With the precharge released 0.1 ns after WE, ``signoff sim signoff/col16.toml access --corner fs_hot --at t_write_recovery=1e-10`` printed ``lift_mv`` = 54.80 against 16.75 mV with 2 ns, and the weak read failed at 8 ns with RBL 48.9 mV above the moved VREF at ``t_sae``. The write recovery ``t_write_recovery`` of 2 ns is therefore a design value of the column, and the access bench keeps it between every write and read.
-* SAE kicks the floating bitline up as it rises, through the input switch's gate and the 1.77 fF between SAE and the odd RBL, by about 28 mV at fs_hot and 47 mV at sf_cold. The amplifier samples GP as the switch opens, so this kick reaches the decision only through the part that arrives before then. The decision bench, whose INP floats on the same load, holds it in V_od, and the access bench takes the swing before it.
+* SAE kicks the floating bitline up as it rises, through the input switch's gate and the 1.77 fF between SAE and the odd RBL. An earlier version of ``benches/access.py`` took the margins at SAE's 50% point and read -2.5 mV for the weak read at fs_hot, against 25.6 mV as SAE starts to rise, so the kick had added about 28 mV by the 50% point. The amplifier samples GP as the switch opens, so only the part of the kick that arrives before then reaches the decision. The swing and margins are therefore taken as SAE starts to rise, and the access times hold the whole effect.
 
 The high level is met with room. A read of 1 leaves RBL 36.3 to 45.2 mV above VREF moved up by 30 mV at the five corners (``margin1_mv``, least at ff_cold), against the V_od of 12 mV. The lift of the release, which the droop bench of the second review's case 1 did not have, holds it up.
 
