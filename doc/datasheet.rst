@@ -6,7 +6,7 @@ bitcell8t datasheet
 ``bitcell8t`` is an 8T cell: a 6T storage latch with a two-transistor read port (RA on RWL in series
 with RD on QB), drawn under the kit's logic rules. Reading never disturbs the storage nodes. Every
 figure below comes from the extracted cell (Magic, R and C) simulated by the project's benches in
-the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict PARTIAL, 2026-12-26 04:21 UTC, commit a66fe5a with uncommitted changes, sources 006388beb8a7).
+the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 05:03 UTC, commit f2f580c, sources 006388beb8a7).
 
 Size
 ----
@@ -418,7 +418,7 @@ The offset is the input, INP less INN with INN at VREF, above which Q resolves h
 ``offset`` finds it by bisection, once with Q held low and once with Q held high before SAE
 rises, and gives the mean of the two thresholds. A positive offset means that INP must exceed
 INN by that much. The figures come from 40 mismatch samples at each corner of the run
-``signoff run signoff/col16.toml`` (signoff 1.6c, verdict PARTIAL, 2026-12-26 04:21 UTC, commit a66fe5a with uncommitted changes, sources 006388beb8a7).
+``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 05:03 UTC, commit f2f580c, sources 006388beb8a7).
 The sigma is the sample standard deviation (n - 1), and the worst sample is the one of
 greatest absolute value, with its sign. The row ``sense_offset`` holds abs(mean) + 3 sigma to
 at most 30 mV at every corner.
@@ -645,7 +645,7 @@ reading 1. The weak cell is the cell of row 15 read with RWL at only
 given and held to the limit at that corner only. The row ``read_access`` holds every figure in
 the table to the limit.
 A read that failed is given as the bench's whole window, with a note. The figures come
-from the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict PARTIAL, 2026-12-26 04:21 UTC, commit a66fe5a with uncommitted changes, sources 006388beb8a7).
+from the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 05:03 UTC, commit f2f580c, sources 006388beb8a7).
 
 .. list-table::
    :header-rows: 1
@@ -688,7 +688,7 @@ The margin of a read is the distance of RBL beyond VREF, moved 30 mV against the
 instant SAE starts to rise (5 % of VDD). It must exceed V_od (12 mV),
 so that an amplifier at the offset limit still resolves within its decision window. Each margin is the
 lesser of the even and odd column, and the swing is the fall of the odd RBL from its precharged
-level at the same instant in the read of 0. The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict PARTIAL, 2026-12-26 04:21 UTC, commit a66fe5a with uncommitted changes, sources 006388beb8a7).
+level at the same instant in the read of 0. The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 05:03 UTC, commit f2f580c, sources 006388beb8a7).
 
 .. list-table::
    :header-rows: 1
