@@ -17,7 +17,7 @@ First review
    * - R1
      - CI over 60 minutes on two cores
      - ``.ci/run`` prints each stage's time; one run of it pinned to two cores (``taskset -c 0,1``) is recorded in the closing note of each issue that adds to CI, the bitcell's and the sense amplifier's
-     - shown for the cells built so far; with the chosen input pair, ``.ci/run`` took 33.9 minutes on eight cores at commit 0ee8eb7 (tests 514 s, ``signoff run signoff/col16.toml`` 1489 s, of which the spec 222 s and the faults 1267 s) and 43.4 minutes pinned to two cores at commit 8165ae2 (tests 530 s, ``signoff run signoff/col16.toml`` 2032 s, of which the spec 838 s and the faults 1193 s), most of it in the 400 offset runs of the offset row and its fault; signoff ran each of the five faults with ``-j 1``, so ``half_width_pair`` alone took as long as the faults stage; CI runs ``col16.toml`` and ``primitives.toml``, and ``sense.toml`` is left to the sizing smoke run, so the bound is measured again as cells are added
+     - shown for the cells built so far; with the access bench and ``narrow_read_pulldown``, ``.ci/run`` took 39.0 minutes on eight cores at commit f2f580c (tests 585 s, ``signoff run signoff/col16.toml -j 5`` 1727 s, of which the spec 443 s and the faults 1283 s); with the chosen input pair it took 33.9 minutes on eight cores at commit 0ee8eb7 (tests 514 s, ``signoff run signoff/col16.toml`` 1489 s, of which the spec 222 s and the faults 1267 s) and 43.4 minutes pinned to two cores at commit 8165ae2 (tests 530 s, ``signoff run signoff/col16.toml`` 2032 s, of which the spec 838 s and the faults 1193 s), most of it in the 400 offset runs of the offset row and its fault; signoff ran each of the five faults with ``-j 1``, so ``half_width_pair`` alone took as long as the faults stage; CI runs ``col16.toml`` and ``primitives.toml``, and ``sense.toml`` is left to the sizing smoke run, so the bound is measured again as cells are added
    * - R2
      - sizing run over its budget
      - the sizing issue's timed run of ``vestile size sense --pop 8 --gen 3``
