@@ -109,11 +109,11 @@ repeat 12
 
   * time the slowest low write bitline from WE at 50% to 10% of VDD
   if trial lt 2
-    meas tran we_rise when v(we)=half rise=1
+    meas tran we_rise when v(we)=half rise=1 > /dev/null
     let slowest = 0
     foreach bitline wblb0 wbl1 wblb2 wbl3 wblb4 wbl5 wblb6 wbl7 wblb8 wbl9 wblb10 wbl11 wblb12 wbl13 wblb14 wbl15
       let low_at = -1
-      meas tran low_at when v(xcol.$bitline)=low_level fall=1 td=$&we_rise
+      meas tran low_at when v(xcol.$bitline)=low_level fall=1 td=$&we_rise > /dev/null
       let level = low_at - we_rise
       * a bitline that never falls counts as the rest of the run
       if low_at lt 0

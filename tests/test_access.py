@@ -271,3 +271,18 @@ def test_crossing_after_sae_is_not_printed(tmp_path):
                       for when in data["time"]]
     result = figures(access_figures(data, schedule(tmp_path, early), weak_judged=False))
     assert "weak_cross_ns" not in result and "weak_margin_cross_ns" not in result
+
+
+def test_post_script_needs_no_gdstk(tmp_path):
+    # signoff runs the post script under a plain python3, which has no gdstk
+    (tmp_path / "access_reads.txt").write_text(schedule_text())
+    write_waves(tmp_path / "access_wave.txt", waves())
+    script = str(ROOT / "benches" / "access.py")
+    blocked = ("import runpy, sys; sys.modules['gdstk'] = None; sys.argv = [sys.argv[1]]; "
+               "runpy.run_path(sys.argv[0], run_name='__main__')")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="fs_hot")
+    result = subprocess.run([sys.executable, "-c", blocked, script], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert len(re.findall(r"^access_ns = ", result.stdout, re.M)) == 3

@@ -1,6 +1,14 @@
 """Cells of the block"""
 
-from vestile.cells.base import Built
+
+# The cells load gdstk, so Built is imported on first use only. The bench
+# post scripts import vestile.cells.column under a plain python3 that has no
+# gdstk.
+def __getattr__(name):
+    if name == "Built":
+        from vestile.cells.base import Built
+        return Built
+    raise AttributeError(f"module 'vestile.cells' has no attribute '{name}'")
 
 
 def _bitcell8t():
@@ -60,7 +68,7 @@ def examples() -> dict:
     return EXAMPLES
 
 
-def build(name: str) -> Built:
+def build(name: str) -> "Built":
     every = {**CELLS, **examples()}
     if name not in every:
         known = ", ".join(sorted(every))
