@@ -15,9 +15,11 @@ Xzero 0 vdd vdd 0 rbl_zero q_zero qb_zero vdd 0 bitcell8t
 * node. The post script checks that every cell kept its value.
 .nodeset v(q_read)=0 v(qb_read)={vdd} v(q_one)={vdd} v(qb_one)=0 v(q_zero)=0 v(qb_zero)={vdd}
 
-* Lower gmin to 1e-18 S. The leakage into RBL is a few fA at the cold corners,
-* and the 1e-15 S of benches/leakage.sp still added 6 fA at sf_cold.
-.option gmin=1e-18
+* Lower gmin to 1e-17 S. The leakage into RBL is a few fA at the cold corners,
+* and the 1e-15 S of benches/leakage.sp still added 6 fA at sf_cold. At 1e-18 S
+* an unselected cell at ff_cold, whose leakage lies below the model's
+* resolution, read exactly 0 A; gmin across its junctions adds at most 0.1 fA.
+.option gmin=1e-17
 
 .control
 op

@@ -113,9 +113,9 @@ The amplifier's seven metal 3 lines are numbered -3 to 3 from the left, with SAE
 
 * The even RBL leaves the precharge cell on metal 2, jogs to line -2 in channel G1 and enters INP of
   its amplifier in row A.
-* The odd RBL jogs to line 1 in G1, turns to metal 4, and runs down over amplifier A just inside the
-  slot's left edge, where the amplifier has only its rings and supply lines. In G2 it drops onto
-  line -2 and enters INP of its amplifier in row B.
+* The odd RBL jogs to line 1 in G1, turns to metal 4, and runs down over amplifier A near the slot's
+  left edge, where the amplifier has only its rings and supply lines. In G2 it drops onto line -2 and
+  enters INP of its amplifier in row B.
 * Q of amplifier A crosses to line -1 in G2, runs over amplifier B in metal 4 on the same line as
   the odd RBL above it, and leaves the block on line 0. Q of amplifier B leaves on line -2.
 * INN, SAE and the input switches' VDD of each amplifier rise on lines 2, 0 and 3 to the buses of the
@@ -124,6 +124,11 @@ The amplifier's seven metal 3 lines are numbered -3 to 3 from the left, with SAE
   pieces of their own on line 3. Metal 4 straps on line 3 join the VDD piece to the VDD bus below the
   amplifier and the VSS piece to the VSS bus above it. Without them the comparator's VSS would reach
   the rest of VSS only through the substrate.
+* In row A the VSS strap runs on down to the VDD strap, so line 3 carries a supply over the whole
+  height of the amplifier. It lies between the odd RBL of its own pair and that of the next pair to
+  the right, which would otherwise couple 1.5 fF to each other over the 115 um run. The odd RBL sits
+  0.3 um further right than the neighbour's strap requires, to keep its own capacitance to that
+  strap low.
 * Where two amplifiers stand side by side, the top cell fills the gap between their n-wells and
   implants.
 
@@ -208,22 +213,51 @@ minutes (Design review findings, section Column layout). Two planted faults guar
 Extracted bitline load
 ----------------------
 
-The run ``signoff extract signoff/col16.toml col16``, on the build with the amplifier's chosen
-input pair, extracted the read bitlines with their wiring as follows, with capacitance only as
-configured. The figure is the sum of every capacitor in ``build/extracted/col16.spice`` with one
-terminal on the bitline and the other elsewhere, so the device junctions are not in it. With the
-user's input pair, whose amplifier was 7.6 um shorter, the odd bitlines carried 47.1 to 47.4 fF.
+The run ``signoff extract signoff/col16.toml col16`` extracts the read bitlines with capacitance
+only, as configured, and ``.venv/bin/python benches/rbl_coupling.py build/extracted/col16.spice``
+sums its capacitors for every column. The wiring is every capacitor in the netlist with one terminal
+on the bitline and the other elsewhere, so the device junctions are not in it. The coupling is every
+capacitor between the column's read node, its RBL with the held input GP of its amplifier, and the
+read node of another column. The droop is the fall of a bitline that stays high when every other read
+node falls to 0 V, the coupling over the wiring, the devices of sixteen cells and the precharge
+(11.69 fF) and the amplifier's input load (43.41 fF), times 1.2 V.
 
 .. list-table::
    :header-rows: 1
 
    * - bitline
-     - wiring capacitance (fF)
-   * - RBL0, RBL2, RBL14 (even)
-     - 28.62, 30.46, 30.47
-   * - RBL1, RBL3, RBL15 (odd)
-     - 48.32, 48.15, 47.85
+     - wiring (fF)
+     - coupling (fF)
+     - droop (mV)
+   * - RBL0 (even, at the edge)
+     - 28.05
+     - 1.14
+     - 16.5
+   * - RBL2 to RBL12 (even)
+     - 29.78 to 29.79
+     - 1.98
+     - 28.0
+   * - RBL14 (even)
+     - 29.81
+     - 1.91
+     - 26.9
+   * - RBL1 (odd)
+     - 46.49
+     - 1.91
+     - 22.6
+   * - RBL3 to RBL13 (odd)
+     - 49.66 to 49.68
+     - 1.99
+     - 22.8
+   * - RBL15 (odd, at the edge)
+     - 49.45
+     - 1.15
+     - 13.2
 
-An odd bitline carries its metal 4 run over amplifier A, which adds about 18 fF, mostly to the
-supply rings and lines under it. The sense delay must therefore be set for an odd column, and the
-decision bench takes the heaviest odd bitline's load (``RBL_CAP_F`` in ``vestile/cells/column.py``).
+An odd bitline carries its metal 4 run over amplifier A, which adds about 20 fF, mostly to the
+supply rings and lines under it and to the strap on line 3 beside it. The sense delay must therefore
+be set for an odd column, and the decision bench takes the heaviest odd bitline's load
+(``RBL_CAP_F`` in ``vestile/cells/column.py``). Most of the coupling lies in the array, where the
+read ports of neighbouring cells face each other across the cell edge, about 0.74 fF from each
+neighbouring column. The even bitlines, with less wiring, fall furthest, and the worst droop is a
+term of the VREF budget (``RBL_COUPLING_V``).

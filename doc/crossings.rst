@@ -20,7 +20,7 @@ Figures at each crossing
 ------------------------
 
 Every figure comes from the extracted cells (Magic, R and C) simulated by the project's benches
-in the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict PASS, 2026-12-25 23:13 UTC, commit b3628ad).
+in the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict PASS, 2026-12-26 16:03 UTC, commit 939bfb0 with uncommitted changes).
 You make the run and this page with ``make crossings``, which runs ``signoff run signoff/crossings.toml -j 2``
 and then ``vestile crossings`` on its folder.
 
@@ -60,7 +60,7 @@ and then ``vestile crossings`` on its folder.
    * - Write trip, WWL voltage (V)
      - at most 0.95
      - 0.816996
-     - 0.77482
+     - 0.775819
      - 0.798728
      - **0.887395**
      - 0.69188
@@ -70,27 +70,27 @@ and then ``vestile crossings`` on its folder.
    * - Write trip under mismatch, abs(mean) + 3 sigma of 40 samples (V)
      - at most 0.95
      - 0.879114
-     - 0.834699
+     - 0.83465
      - 0.859513
-     - **0.94648**
-     - 0.753091
-     - 0.847953
+     - **0.946338**
+     - 0.753093
+     - 0.847958
      - not run
      - not run
    * - Sense amplifier input offset, abs(mean) + 3 sigma of 40 samples (mV)
      - from -30 to 30
-     - 13.4864
-     - 14.4993
-     - 14.0437
-     - 13.019
-     - **15.2907**
-     - 14.1377
+     - 13.2337
+     - 14.1878
+     - 13.8948
+     - 12.9828
+     - **14.8981**
+     - 13.9029
      - not run
      - not run
    * - Standby leakage (pA, stretch)
      - at most 100
      - 0.021
-     - **369.44** (missed)
+     - **369.439** (missed)
      - 16.515
      - 0.077
      - 59.786

@@ -6,7 +6,7 @@ bitcell8t datasheet
 ``bitcell8t`` is an 8T cell: a 6T storage latch with a two-transistor read port (RA on RWL in series
 with RD on QB), drawn under the kit's logic rules. Reading never disturbs the storage nodes. Every
 figure below comes from the extracted cell (Magic, R and C) simulated by the project's benches in
-the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 05:03 UTC, commit f2f580c, sources 006388beb8a7).
+the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 16:23 UTC, commit 939bfb0 with uncommitted changes, sources 5c51cd70863f).
 
 Size
 ----
@@ -161,7 +161,7 @@ of section fs at -40 C to the same limit.
    * - tt
      - 0.7876
      - 0.7953
-     - 17.6
+     - 17.5
      - 0.8480
      - 0.8408
    * - ss_hot
@@ -172,15 +172,15 @@ of section fs at -40 C to the same limit.
      - 0.8527
    * - ff_cold
      - 0.7722
-     - 0.7799
+     - 0.7798
      - 17.4
-     - 0.8320
-     - 0.8258
+     - 0.8319
+     - 0.8252
    * - fs_hot
      - 0.8684
      - 0.8770
      - 17.0
-     - 0.9280
+     - 0.9279
      - 0.9212
    * - sf_cold
      - 0.6854
@@ -204,16 +204,16 @@ Each direction on its own:
    * - tt
      - 1 to 0
      - 0.7868
-     - 0.7825
+     - 0.7824
      - 18.2
-     - 0.8371
+     - 0.8370
      - 0.8216
    * - tt
      - 0 to 1
      - 0.7876
      - 0.7883
      - 19.5
-     - 0.8467
+     - 0.8468
      - 0.8408
    * - ss_hot
      - 1 to 0
@@ -232,28 +232,28 @@ Each direction on its own:
    * - ff_cold
      - 1 to 0
      - 0.7706
-     - 0.7671
+     - 0.7670
      - 18.1
      - 0.8213
      - 0.8060
    * - ff_cold
      - 0 to 1
      - 0.7722
-     - 0.7729
-     - 19.5
-     - 0.8312
-     - 0.8258
+     - 0.7728
+     - 19.4
+     - 0.8311
+     - 0.8252
    * - fs_hot
      - 1 to 0
      - 0.8684
      - 0.8646
-     - 17.6
+     - 17.7
      - 0.9176
      - 0.9020
    * - fs_hot
      - 0 to 1
      - 0.8684
-     - 0.8698
+     - 0.8697
      - 19.4
      - 0.9278
      - 0.9212
@@ -294,23 +294,23 @@ six-sigma-low current, mean - 6 sigma, which is lowest at fs_hot (10.2 uA).
      - 55.13
      - 55.31
      - 5.47
-     - 22.52
-     - 40.38
+     - 22.51
+     - 40.37
    * - ss_hot
-     - 35.91
+     - 35.90
      - 36.10
      - 3.80
      - 13.28
      - 25.77
    * - ff_cold
-     - 79.15
      - 79.14
+     - 79.13
      - 7.33
      - 35.16
      - 59.12
    * - fs_hot
      - 34.67
-     - 34.88
+     - 34.87
      - 4.11
      - 10.22
      - 23.83
@@ -319,7 +319,7 @@ six-sigma-low current, mean - 6 sigma, which is lowest at fs_hot (10.2 uA).
      - 84.85
      - 7.15
      - 41.97
-     - 65.14
+     - 65.13
 
 The same runs give the leakage into RBL at VDD of a selected cell holding 1 (RWL at VDD) and
 of an unselected cell holding 0 (RWL at 0). Fifteen unselected cells share RBL with the read cell.
@@ -340,22 +340,22 @@ Even if all fifteen leaked as much as the greatest sample of any corner, they wo
      - 31.3
      - 97.1
      - 481
-     - 39.4
+     - 39.5
      - 138
      - 1379
    * - ss_hot
      - 1062
-     - 1141
-     - 1590
+     - 1142
+     - 1591
      - 586
      - 699
      - 2080
    * - ff_cold
-     - 0.777
-     - 3.78
-     - 25.5
+     - 0.860
+     - 3.82
+     - 25.6
      - 1.05
-     - 6.80
+     - 6.82
      - 91.7
    * - fs_hot
      - 1110
@@ -365,7 +365,7 @@ Even if all fifteen leaked as much as the greatest sample of any corner, they wo
      - 830
      - 2810
    * - sf_cold
-     - 1.97
+     - 2.05
      - 11.4
      - 84.5
      - 2.58
@@ -376,7 +376,7 @@ Low supply
 ----------
 
 The specification fixes the supply at 1.2 V, so the figures at 1.08 V bind nothing. They come from
-the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict PASS, 2026-12-25 23:13 UTC), made by ``make crossings``, on the extracted cell with
+the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict PASS, 2026-12-26 16:03 UTC), made by ``make crossings``, on the extracted cell with
 nominal wires at 85 C.
 
 .. list-table::
@@ -418,7 +418,7 @@ The offset is the input, INP less INN with INN at VREF, above which Q resolves h
 ``offset`` finds it by bisection, once with Q held low and once with Q held high before SAE
 rises, and gives the mean of the two thresholds. A positive offset means that INP must exceed
 INN by that much. The figures come from 40 mismatch samples at each corner of the run
-``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 05:03 UTC, commit f2f580c, sources 006388beb8a7).
+``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 16:23 UTC, commit 939bfb0 with uncommitted changes, sources 5c51cd70863f).
 The sigma is the sample standard deviation (n - 1), and the worst sample is the one of
 greatest absolute value, with its sign. The row ``sense_offset`` holds abs(mean) + 3 sigma to
 at most 30 mV at every corner.
@@ -435,41 +435,41 @@ at most 30 mV at every corner.
      - limit (mV)
    * - tt
      - 40
-     - 1.88
-     - 4.09
-     - 14.14
-     - +14.50
+     - 1.84
+     - 4.02
+     - 13.90
+     - +13.75
      - at most 30
    * - ss_hot
      - 40
-     - 1.81
-     - 4.08
-     - 14.04
-     - +14.00
+     - 1.80
+     - 4.03
+     - 13.89
+     - +13.50
      - at most 30
    * - ff_cold
      - 40
      - 1.74
-     - 4.05
-     - 13.88
-     - +14.00
+     - 3.96
+     - 13.63
+     - +13.50
      - at most 30
    * - fs_hot
      - 40
-     - 1.38
-     - 4.10
-     - 13.67
-     - +13.50
+     - 1.27
+     - 4.04
+     - 13.37
+     - +12.75
      - at most 30
    * - sf_cold
      - 40
-     - 2.08
-     - 4.05
-     - 14.23
-     - +14.75
+     - 2.01
+     - 4.02
+     - 14.08
+     - +14.25
      - at most 30
 
-abs(mean) + 3 sigma is largest at sf_cold (14.23 mV). The histogram shows the
+abs(mean) + 3 sigma is largest at sf_cold (14.08 mV). The histogram shows the
 40 samples of that corner with the limits at -30 and +30 mV. It is drawn by
 ``doc/sense_offset.py``.
 
@@ -489,19 +489,19 @@ VREF, the decision window and V_od are design values, which ``vestile build`` wr
      - design value
      - source
    * - VREF, on INN
-     - 1.1467 V
-     - ``VREF_V`` in ``vestile/cells/column.py``, the RBL high level at ss_hot less the offset limit and V_od
+     - 1.1170 V
+     - ``VREF_V`` in ``vestile/cells/column.py``, the RBL high level at ss_hot less the coupling from the neighbouring bitlines, the offset limit and V_od
    * - decision window
      - 2.5 ns
      - ``DECISION_WINDOW_S`` in ``vestile/cells/column.py``
    * - V_od
-     - 12 mV
+     - 13 mV
      - ``DECISION_OVERDRIVE_V`` in ``vestile/cells/column.py``
 
 The figures below come from the run ``signoff sim signoff/col16.toml decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --out build/characterise/decision/nominal -j 2``, made by ``make characterise``, without mismatch.
 INP floats on the load of col16's heavier, odd read bitline without its amplifier, and Q starts
 at the opposite of the value that it must reach. The delay runs from SAE at half VDD to Q at half VDD for an input of
-30 mV + V_od (42 mV). V_od is the least input that brings Q to its full level
+30 mV + V_od (43 mV). V_od is the least input that brings Q to its full level
 (0.9 or 0.1 VDD) within the decision window.
 
 .. list-table::
@@ -513,36 +513,36 @@ at the opposite of the value that it must reach. The delay runs from SAE at half
      - V_od, Q rising (mV)
      - V_od, Q falling (mV)
    * - tt
-     - 1179
-     - 1470
-     - 6.5
-     - 4.0
+     - 1200
+     - 1518
+     - 7.0
+     - 4.5
    * - ss_hot
-     - 1430
-     - 1831
-     - 8.0
-     - 11.0
+     - 1462
+     - 1886
+     - 8.5
+     - 13.0
    * - ff_cold
-     - 964
-     - 1214
+     - 989
+     - 1254
      - 6.5
      - 3.0
    * - fs_hot
-     - 1248
-     - 1657
-     - 3.0
+     - 1283
+     - 1714
      - 3.5
+     - 4.5
    * - sf_cold
-     - 1225
-     - 1526
+     - 1247
+     - 1570
      - 11.5
-     - 7.0
+     - 7.5
 
 Input capacitance
 ~~~~~~~~~~~~~~~~~
 
 The capacitance on INP is measured in the same run with a charge step on INP, read 3 ns later,
-less the bitline's load (60.0 fF, ``RBL_CAP_F`` in ``vestile/cells/column.py``), once with SAE
+less the bitline's load (61.4 fF, ``RBL_CAP_F`` in ``vestile/cells/column.py``), once with SAE
 high after a decision and once with SAE low. With SAE low the hold capacitor and the input
 device settle behind the input switch within the 3 ns, so the figure is the whole load that
 a read bitline carries while it falls.
@@ -554,20 +554,20 @@ a read bitline carries while it falls.
      - SAE high (fF)
      - SAE low (fF)
    * - tt
-     - 5.34
-     - 43.72
+     - 5.39
+     - 43.66
    * - ss_hot
-     - 5.54
-     - 43.67
+     - 5.57
+     - 43.59
    * - ff_cold
-     - 5.17
-     - 43.85
+     - 5.22
+     - 43.82
    * - fs_hot
-     - 7.83
-     - 43.69
+     - 6.90
+     - 43.61
    * - sf_cold
-     - 5.40
-     - 43.79
+     - 5.46
+     - 43.71
 
 Column timing
 -------------
@@ -593,19 +593,22 @@ The timing is set by the design values below, which ``vestile build`` writes to
      - design value
      - name in column.py
    * - VREF, on INN
-     - 1.1467 V
+     - 1.1170 V
      - ``VREF_V``
+   * - fall of a high RBL whose neighbouring bitlines all fall, in the VREF budget
+     - 28.0 mV
+     - ``RBL_COUPLING_V``
    * - V_od, decision overdrive
-     - 12 mV
+     - 13 mV
      - ``DECISION_OVERDRIVE_V``
    * - decision window
      - 2.5 ns
      - ``DECISION_WINDOW_S``
    * - t_sae, RWL at half its level to SAE at half VDD, set at fs_hot
-     - 1.26 ns
+     - 1.64 ns
      - ``T_SAE_S``, ``T_SAE_CORNER``
    * - swing margin, the weak read's further fall at t_sae beyond VREF less 30 mV and V_od
-     - 0.2 of the read swing, 19.1 mV
+     - 0.2 of the read swing, 25.2 mV
      - ``SAE_SWING_MARGIN``
    * - RWL level of the weak cell
      - 0.9224 V
@@ -636,16 +639,18 @@ Read access
 
 The access time runs from RWL at half its level to Q at half VDD. The access bench writes row 15,
 the farthest from the amplifiers, through the write drivers with the timing above, and then reads
-it three times: a 0, a 1, and a 0 of a weak cell. VREF is moved
-30 mV against every read, so the figures hold for any amplifier that meets the offset
-limit. Columns 0 and 1 are measured, one on
-an even and one on the heavier, odd read bitline, and each is given as the worse of reading 0 and
-reading 1. The weak cell is the cell of row 15 read with RWL at only
+it four times: a 0, a 1, a 0 of a weak cell, and the word 0x0842. VREF comes from an
+ideal voltage source and is moved 30 mV against every read, so the figures hold for any
+amplifier that meets the offset limit. In the first three reads every column holds the same bit,
+and columns 0 and 1 are measured, one on an even and one on the heavier, odd read bitline, each
+given as the worse of reading 0 and reading 1. The word holds 1 in columns 1, 6 and 11 only, so each of these
+bitlines must stay high while its neighbours fall, and the table gives the slowest of the three.
+Every other Q must stay at 0. The weak cell is the cell of row 15 read with RWL at only
 0.9224 V. It stands for a cell six sigma weak at fs_hot alone, so its read is
 given and held to the limit at that corner only. The row ``read_access`` holds every figure in
 the table to the limit.
 A read that failed is given as the bench's whole window, with a note. The figures come
-from the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 05:03 UTC, commit f2f580c, sources 006388beb8a7).
+from the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 16:23 UTC, commit 939bfb0 with uncommitted changes, sources 5c51cd70863f).
 
 .. list-table::
    :header-rows: 1
@@ -653,31 +658,37 @@ from the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 202
    * - corner
      - even column (ns)
      - odd column (ns)
+     - lone 1s of 0x0842 (ns)
      - weak cell at fs_hot (ns)
      - limit (ns)
    * - tt
-     - 2.692
-     - 2.618
+     - 3.129
+     - 3.057
+     - 2.775
      - not judged
      - at most 4
    * - ss_hot
-     - 3.138
-     - 3.014
+     - 3.587
+     - 3.467
+     - 2.973
      - not judged
      - at most 4
    * - ff_cold
-     - 2.393
-     - 2.343
+     - 2.829
+     - 2.777
+     - 2.602
      - not judged
      - at most 4
    * - fs_hot
-     - 2.978
-     - 2.851
-     - 3.014
+     - 3.422
+     - 3.295
+     - 2.812
+     - 3.404
      - at most 4
    * - sf_cold
-     - 2.811
-     - 2.753
+     - 3.304
+     - 3.235
+     - 2.831
      - not judged
      - at most 4
 
@@ -685,10 +696,11 @@ Margins at t_sae
 ~~~~~~~~~~~~~~~~
 
 The margin of a read is the distance of RBL beyond VREF, moved 30 mV against the read, at the
-instant SAE starts to rise (5 % of VDD). It must exceed V_od (12 mV),
+instant SAE starts to rise (5 % of VDD). It must exceed V_od (13 mV),
 so that an amplifier at the offset limit still resolves within its decision window. Each margin is the
-lesser of the even and odd column, and the swing is the fall of the odd RBL from its precharged
-level at the same instant in the read of 0. The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 05:03 UTC, commit f2f580c, sources 006388beb8a7).
+lesser of the even and odd column, that of the lone 1s the least of columns 1, 6 and 11, and the
+swing is the fall of the odd RBL from its precharged level at the same instant in the read of 0.
+The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 16:23 UTC, commit 939bfb0 with uncommitted changes, sources 5c51cd70863f).
 
 .. list-table::
    :header-rows: 1
@@ -696,39 +708,45 @@ level at the same instant in the read of 0. The figures come from the same run `
    * - corner
      - read of 0 (mV)
      - read of 1 (mV)
+     - lone 1s of 0x0842 (mV)
      - weak cell at fs_hot (mV)
      - swing, odd read of 0 (mV)
      - margin limit (mV)
    * - tt
-     - 821.3
-     - 36.8
+     - 979.6
+     - 66.9
+     - 41.2
      - not judged
-     - 923.7
-     - more than 12
+     - 1111.6
+     - more than 13
    * - ss_hot
-     - 438.4
+     - 589.0
+     - 68.3
+     - 50.4
+     - not judged
+     - 724.0
+     - more than 13
+   * - ff_cold
+     - 1072.1
+     - 66.4
      - 38.1
      - not judged
-     - 543.8
-     - more than 12
-   * - ff_cold
-     - 1066.9
-     - 36.3
-     - not judged
-     - 1167.8
-     - more than 12
+     - 1202.7
+     - more than 13
    * - fs_hot
-     - 385.4
-     - 37.2
-     - 25.6
-     - 483.6
-     - more than 12
+     - 503.6
+     - 67.1
+     - 51.9
+     - 33.5
+     - 631.4
+     - more than 13
    * - sf_cold
-     - 1088.6
-     - 45.2
+     - 1073.6
+     - 75.8
+     - 53.2
      - not judged
-     - 1203.4
-     - more than 12
+     - 1218.0
+     - more than 13
 
 The read diagram shows the odd column at fs_hot in the same run, the read of 0 of a nominal
 cell over the read of 0 of the weak cell, with time taken from RWL at half its level in each

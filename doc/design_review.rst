@@ -25,11 +25,11 @@ First review
    * - R3
      - read access has nothing to measure for one data value
      - the access bench at every corner for both data values, and a deck in which a stuck Q prints a figure above 4 ns; the SR latch of ``sense_latch``, which keeps Q while the comparator resets: ``tests/test_sense_latch.py::test_sr_latch_holds_q_through_reset`` (``tests/cases/sense_hold.sp`` at the five corners)
-     - shown: ``read_access`` met at the five corners in ``signoff run signoff/col16.toml``, every read toggling Q (section Read timing); a stuck Q, a lost write and a Q that toggles back each print the 8 ns window in ``tests/test_access.py``
+     - shown: ``read_access`` met at the five corners in ``signoff run signoff/col16.toml``, every read of a whole word toggling Q and the read of 0x0842 toggling its lone 1s (section Read timing); a stuck Q, a lost write and a Q that toggles back each print the 8 ns window in ``tests/test_access.py``
    * - R4
      - the two sized faults cannot fail their rows
      - the ``[[fault]]`` entries of ``signoff/col16.toml`` and the ``t_sae`` calculation checked against a simulation of the weak cell
-     - shown: ``half_width_pair`` fails ``sense_offset`` in the faults check of ``signoff run signoff/col16.toml``, by 0.91 mV (section Choice of the input pair); ``narrow_read_pulldown`` fails ``read_access`` through the weak-cell read at fs_hot, RBL 4.89 mV short of the moved VREF, and the ``t_sae`` calculation is checked against the bench's weak cell and by hand (section Read timing)
+     - open for ``half_width_pair``, ``col16:faults:half_width_pair``: with VREF lowered for the coupling of the read bitlines it gives at most 26.20 mV, under the row's 30 mV (section Choice of the input pair); shown for ``narrow_read_pulldown``, which fails ``read_access`` through the weak-cell read at fs_hot, RBL 5.47 mV short of the moved VREF, and the ``t_sae`` calculation is checked against the bench's weak cell and by hand (section Read timing)
    * - R5
      - primitives short at pattern and dummy edges; wrong width convention
      - width convention: LVS of the two-finger RA and RD of ``bitcell8t`` (``w`` total, ``nf=2``) in ``signoff run signoff/col16.toml``; patterns, ratios, finger counts, dummies and rings: every example of ``signoff/primitives.toml`` clean in DRC and LVS with sizes; unequal drains: ``tests/test_check.py`` (A larger, then B larger)
@@ -141,7 +141,7 @@ Review of the read path and the sense amplifier's repair
    * - R18
      - the read path cannot close 4 ns at the slowest decision corner
      - the decision runs at five corners on the chosen pair with INP on the odd bitline's load, and the line of section Read budget, held by ``tests/test_column.py::test_read_budget_line_closes_with_its_margin``; ``read_access`` met at every corner
-     - shown: the line closes with the simulated ``t_sae`` of 1.26 ns, 0.413 ns inside 4 ns, and ``read_access`` is met at every corner, at most 3.138 ns at ss_hot (section Read timing)
+     - shown: the line closes with the simulated ``t_sae`` of 1.64 ns, 0.007 ns inside 4 ns, and ``read_access`` is met at every corner, at most 3.587 ns at ss_hot (section Read timing)
    * - R19
      - neither extraction holds the column's own resistance on SAE, VREF and the supplies
      - the two col16 RC runs and the bound of ``read_access_rc``
@@ -157,7 +157,11 @@ Review of the read path and the sense amplifier's repair
    * - R22
      - the user's seeded sign-off can fail a row that CI passes
      - the seed-7 figures of every sampled row, section Second draws
-     - shown: every sampled row met in the seed-7 draw; ``write_trip_mismatch_fs_cold`` is 3.5 mV inside its limit in the unseeded run, and stays the row nearest its limit
+     - shown: every sampled row met in the seed-7 draw; ``write_trip_mismatch_fs_cold`` is 3.7 mV inside its limit in the unseeded run, and stays the row nearest its limit
+   * - R23
+     - a lone 1 among falling neighbours reads as 0
+     - the access bench's read of 0x0842 at every corner
+     - shown at every corner, with 28.0 mV of coupling in VREF (section Coupling of the read bitlines)
 
 Bitcell write margin
 --------------------
@@ -391,7 +395,7 @@ Each candidate below was drawn, checked and extracted, and measured with ``.venv
      - 119.86, 569.3
      - rejected, decision
 
-Attempts 11 and 12 are the two tried toward the team's goal of 15 mV, a wider and a longer pair. The drawn attempt 10 meets the goal at the five corners with 0.9 mV to spare, but not at every corner crossing (below), so the goal row keeps its figure.
+Attempts 11 and 12 are the two tried toward the team's goal of 15 mV, a wider and a longer pair. The drawn attempt 10, with VREF at 1.117023 V, meets the goal at the five corners and at every corner crossing (below).
 
 The output gates decided the speed at sf_cold. In the first screening runs, with gates of four 0.42 um fingers, a pair of ``w=4`` needed 197 mV to bring Q up within 2.5 ns at sf_cold, and 7 to 28 mV at the other corners. A transient of one decision of 30 mV at sf_cold, on attempt 6's sizes with those gates, showed ON at 0.11 V 1.1 ns after SAE rose, while Q reached 0.91 V only 2.6 ns after it. The pull-up of the NAND gate, a p-channel finger of 0.42 um, had a threshold of 0.99 to 1.02 V at sf_cold in the kit's model (``@m...[vth]`` of the extracted device), so with its gate at 0.1 V it carried 3.8 uA. The schematic, which writes the same device as one of four fingers (``w=1.68 nf=4``), had Q at 0.93 V 1.1 ns after SAE, which is the model difference recorded as ``vestile:misses:schematic_fingers``. Fingers of 1 um (``gate_p_w=4``) brought the same pair to 19 mV (attempt 5). On attempt 6's sizes with the narrow pull-ups, n-channel gates of 0.84 um fingers (``gate_n_w=3.36``) made it worse, beyond the bench's bracket of 256 mV, as they load Q and QB more.
 
@@ -399,11 +403,35 @@ Four more screening runs with the decision bench and the small-signal load alone
 
 Attempt 10 is drawn: the input pair of eight 1 um fingers, 0.5 um long, hold capacitors of four 0.5 um fingers, 0.6 um long, and pull-ups of the output gates of four 1 um fingers. It meets the row with 15.9 mV to spare and decides as fast as any candidate that meets it. It makes each amplifier 7.6 um taller than the user's pair did, and col16 15.2 um taller, 323.18 um in all.
 
-With the pair chosen and VREF at 1.146683 V, ``signoff run signoff/col16.toml`` gave abs(mean) + 3 sigma of 14.14, 14.04, 13.88, 13.67 and 14.23 mV at tt, ss_hot, ff_cold, fs_hot and sf_cold, with means of 1.4 to 2.1 mV and sigmas of 4.05 to 4.10 mV. A second draw at the worst corner, ``signoff sim signoff/col16.toml offset --corner sf_cold --samples 40 --seed 11``, gave 13.93 mV with a sigma of 4.19 mV. At the corner crossings, ``signoff run signoff/crossings.toml`` gave 13.02 mV at fs_cold to 15.29 mV at sf_hot (page Corner crossings of bitcell8t and sense_latch). The row is met everywhere with at least 14.7 mV to spare. The team's goal of 15 mV is met at the five corners and in the second draw, and missed at the sf_hot crossing by 0.29 mV, so ``vestile:goals:sense_offset_15mv`` stays with that figure; attempt 11 is the step toward it that is left.
+With the pair chosen and VREF at 1.117023 V, ``signoff run signoff/col16.toml -j 5`` gave abs(mean) + 3 sigma of 13.90, 13.89, 13.63, 13.37 and 14.08 mV at tt, ss_hot, ff_cold, fs_hot and sf_cold, with means of 1.3 to 2.0 mV and sigmas of 3.96 to 4.04 mV. A second draw at the worst corner, ``signoff sim signoff/col16.toml offset --corner sf_cold --samples 40 --seed 11``, gave 13.41 mV. At the corner crossings, ``signoff run signoff/crossings.toml`` gave 12.98 mV at fs_cold to 14.90 mV at sf_hot (page Corner crossings of bitcell8t and sense_latch). The row is met everywhere with at least 15.1 mV to spare, and the team's goal of 15 mV is met at the five corners, at every crossing and in the second draw.
 
-The fault ``half_width_pair`` takes device A of the chosen pair down to four of its eight 1 um fingers. In the faults check of ``signoff run signoff/col16.toml`` it failed ``sense_offset`` at 30.91 mV at sf_cold and 30.09 mV at tt, against 14.23 and 14.14 mV for the clean cell, and passed at the other three corners (21.6 to 27.6 mV), so the fault is caught. It is caught by less than 1 mV: the planted cell's mean offset is only 1.6 to 11.5 mV over the corners, and its sigma 6.5 to 6.8 mV against the clean cell's 4.1 mV. With the user's pair the same fault gave 262.6 mV. A likely reason, not traced further, is that halving device A halves both its current and its share of the capacitance on X, so that X and Y still fall at nearly the same rate. CI draws the same samples every run, so the gate holds, but a draw with another seed could pass the planted cell; the design is not changed for that.
+The fault ``half_width_pair`` takes device A of the chosen pair down to four of its eight 1 um fingers, and ``sense_offset`` does not catch it. In the faults check of ``signoff run signoff/col16.toml -j 5`` the planted cell gave 24.32, 22.22, 20.97, 21.92 and 26.20 mV at tt, ss_hot, ff_cold, fs_hot and sf_cold, under the 30 mV of the row, with means of -2.7 to 7.5 mV and sigmas of 6.2 to 6.5 mV against the clean cell's 4.0 mV. A likely reason, not traced further, is that halving device A halves both its current and its share of the capacitance on X, so that X and Y still fall at nearly the same rate. The planted cell's mean offset grows with the input common mode, by about 0.14 mV for each mV of VREF. The drawn VREF was run in the faults check, and a VREF 0.6 mV above it, two budgets that would raise it further and the VREF that the column had before its coupling term were each run with ``signoff sim signoff/col16.toml offset --corner sf_cold,tt --samples 40 --at vref=...`` in a patched copy:
 
-The swing that a six-sigma weak cell develops in 1 ns, by hand: 10.22 uA (mean - 6 sigma at fs_hot, bitcell datasheet) into the odd bitline's 48.32 fF of wiring, 11.7 fF of its devices and the amplifier's 43.5 fF, 103.5 fF in all, gives 10.22 uA x 1 ns / 103.5 fF = 98.8 mV on RBL. On the wiring and the amplifier alone, 91.8 fF, it would be 111.3 mV, so the 11.7 fF of the cells' and the precharge's devices cost 12.5 mV. GP lags INP by the switch's 156 ps at fs_hot, so the pair sees 10.22 uA x 0.844 ns / 103.5 fF = 83.4 mV.
+.. list-table::
+   :header-rows: 1
+
+   * - VREF
+     - how it would be reached
+     - planted cell at sf_cold / tt (mV)
+   * - 1.117023 V
+     - the drawn column, with the coupling of section Coupling of the read bitlines, in the faults check
+     - 26.20 / 24.32
+   * - 1.117653 V
+     - the column with the droop of the cell before its read port's contact rose in li
+     - 26.27 / 24.48
+   * - 1.1229 V
+     - the even bitlines loaded to the odd ones' 104.8 fF, so that the coupling term falls to the odd column's 22.8 mV
+     - 27.19 / 25.42
+   * - 1.1333 V
+     - the lift of the precharge release counted in the high level, at its least of 15.6 mV
+     - 28.57 / 27.43
+   * - 1.146683 V
+     - no coupling term, as before the read of 0x0842 showed the coupling
+     - 30.91 / 30.09
+
+The row catches the planted cell only above about 1.1415 V, which would leave 3.6 mV for the coupling of the read bitlines against the 28.0 mV that the extracted column has, so a lone 1 would read as 0 again. The fault is therefore listed as ``col16:faults:half_width_pair`` with its figure on the drawn column, 26.20 mV at sf_cold. The design is not weakened to catch it.
+
+The swing that a six-sigma weak cell develops in 1 ns, by hand: 10.22 uA (mean - 6 sigma at fs_hot, bitcell datasheet) into the odd bitline's 49.68 fF of wiring, 11.7 fF of its devices and the amplifier's 43.4 fF, 104.8 fF in all, gives 10.22 uA x 1 ns / 104.8 fF = 97.5 mV on RBL. On the wiring and the amplifier alone, 93.1 fF, it would be 109.8 mV, so the 11.7 fF of the cells' and the precharge's devices cost 12.3 mV. GP lags INP by the switch's 162 ps at fs_hot, so the pair sees 10.22 uA x 0.838 ns / 104.8 fF = 81.7 mV.
 
 Layout symmetry
 ~~~~~~~~~~~~~~~
@@ -428,20 +456,20 @@ The second method of the offset is ``tests/cases/offset_ramp.sp``, a slow ramp o
 
 The decision window runs from SAE at half VDD to Q at 90% or 10% of VDD, and V_od is the least input that resolves within it. With the user's pair and the output gates of 0.42 um fingers, the window was 3.5 ns and V_od 20 mV, set at ss_hot (``vod_mv`` 15 to 16 mV at VREF 1.1187 to 1.1387 V), with INP on the 21.3 fF of sixteen cells. The second review found that at sf_cold the same amplifier needed 43.5 mV, and that a window of 3.5 ns left too little of the 4 ns read access for the bitline (R18).
 
-The decision bench's INP now floats on ``RBL_CAP_F``, the load of col16's odd read bitline without its amplifier: the largest extracted wiring of the odd bitlines, 48.32 fF with the amplifier as drawn, with the junction and overlap capacitance of sixteen cells and the precharge, 11.7 fF, from ``benches/rbl_load.sp`` (``vestile/cells/column.py`` gives the runs). The window comes from the read budget below, and V_od is the larger of the rising and falling figures at the worst of the five corners. On the amplifier as drawn, in the study runs that ``vestile/cells/column.py`` names (VREF at 1.1387 V and INP on 59.1 fF), windows of 2, 2.25 and 2.5 ns gave a worst V_od of 61.5, 22.5 and 11.5 mV, each at ss_hot with Q falling, and 18.5, 14 and 11.5 mV at sf_cold with Q rising. The window is 2.5 ns, V_od is 11.5 mV rounded up to 12 mV, and VREF is 1.188683 - 0.030 - 0.012 = 1.146683 V, with H from ``review_rbl_droop`` at ss_hot (second review, case 1). With that VREF, ``signoff sim signoff/col16.toml decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --at delay_input=0.012`` printed ``vod_mv`` 6.5, 11, 6.5, 3.5 and 11.5 mV, all within 12 mV. These values are written once in ``vestile/cells/column.py``.
+The decision bench's INP now floats on ``RBL_CAP_F``, the load of col16's odd read bitline without its amplifier: the largest extracted wiring of the odd bitlines, 49.68 fF, with the junction and overlap capacitance of sixteen cells and the precharge, 11.7 fF, from ``benches/rbl_load.sp`` (``vestile/cells/column.py`` gives the runs). The window comes from the read budget below, and V_od is the larger of the rising and falling figures at the worst of the five corners, rounded up to whole mV. On the amplifier as drawn, in the study runs that ``vestile/cells/column.py`` names (VREF at 1.1387 V and INP on 59.1 fF), windows of 2, 2.25 and 2.5 ns gave a worst V_od of 61.5, 22.5 and 11.5 mV, each at ss_hot with Q falling, and 18.5, 14 and 11.5 mV at sf_cold with Q rising. The window is 2.5 ns. VREF is H less the coupling of a high bitline to its falling neighbours, the offset limit and V_od, 1.188054 - 0.028031 - 0.030 - 0.013 = 1.117023 V, with H from ``review_rbl_droop`` at ss_hot (second review, case 1) and the coupling from section Coupling of the read bitlines. With that VREF, ``signoff sim signoff/col16.toml decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --at delay_input=0.013`` printed ``vod_mv`` 7, 13, 6.5, 4.5 and 11.5 mV, so V_od is 13 mV. These values are written once in ``vestile/cells/column.py``.
 
 Read budget
 -----------
 
-``t_sae`` plus the decision time at V_od at the worst corner, plus the edges, is at most 4 ns, with a margin of 0.55 ns:
+``t_sae`` plus the decision time at V_od at the worst corner, plus the edges, is at most 4 ns, with a margin of 0.19 ns:
 
-* ``t_sae`` is estimated by hand at fs_hot, where the six-sigma weak cell is weakest. A read of 0 must take RBL from the precharged 1.2 V to VREF less 30 mV and V_od with VREF moved 30 mV against it, a swing of 11.3 + 2 x (30 + 12) = 95.3 mV. The weak cell's 10.22 uA charges the bitline's 60.0 fF and the amplifier's 43.5 fF, 103.5 fF in all, in 103.5 fF x 95.3 mV / 10.22 uA = 0.965 ns. GP follows INP through the switch with a time constant of 156 ps at fs_hot, which a ramp adds as a lag of at most that, so ``t_sae`` is about 1.121 ns from RWL.
-* The decision time at V_od is the slower direction at the slowest corner, from SAE at half VDD to Q at half VDD for an input of 12 mV: 2.227 ns at ss_hot with Q falling (1.85, 1.58, 1.94 and 2.01 ns at tt, ff_cold, fs_hot and sf_cold).
+* ``t_sae`` is estimated by hand at fs_hot, where the six-sigma weak cell is weakest. A read of 0 must take RBL from the precharged 1.2 V to VREF less 30 mV and V_od with VREF moved 30 mV against it, a swing of 11.9 + 28.0 + 2 x (30 + 13) = 126.0 mV. The weak cell's 10.22 uA charges the bitline's 61.4 fF and the amplifier's 43.4 fF, 104.8 fF in all, in 104.8 fF x 126.0 mV / 10.22 uA = 1.292 ns. GP follows INP through the switch with a time constant of 162 ps at fs_hot, which a ramp adds as a lag of at most that, so ``t_sae`` is about 1.454 ns from RWL.
+* The decision time at V_od is the slower direction at the slowest corner, from SAE at half VDD to Q at half VDD for an input of 13 mV: 2.253 ns at ss_hot with Q falling (1.87, 1.59, 1.98 and 2.01 ns at tt, ff_cold, fs_hot and sf_cold).
 * The edges, RWL from half VDD to the cell's full current and the edge of SAE, are given 0.1 ns.
 
-1.121 + 2.227 + 0.1 = 3.45 ns, 0.55 ns inside the 4 ns of ``read_access``. ``tests/test_column.py::test_read_budget_line_closes_with_its_margin`` holds the line and its parts. Section Read timing sets ``t_sae`` by simulation of the weak cell on the extracted column, 1.26 ns, and confirms the line with the access bench, 0.413 ns inside 4 ns.
+1.454 + 2.253 + 0.1 = 3.81 ns, 0.19 ns inside the 4 ns of ``read_access``. ``tests/test_column.py::test_read_budget_line_closes_with_its_margin`` holds the line and its parts. Section Read timing sets ``t_sae`` by simulation of the weak cell on the extracted column, 1.64 ns, and the line with that ``t_sae`` closes 0.007 ns inside 4 ns.
 
-The line holds at the five corners, not at every crossing. The decision bench, run once at the crossings with ``signoff sim signoff/crossings.toml decision --corner ss_cold,ff_hot_slow_wires,ss_hot_fast_wires,fs_cold,sf_hot,tt --at delay_input=0.012``, gave a V_od of 21.5 mV at ss_cold (Q falling) and 12 mV at fs_cold, and a decision time at 12 mV of 2.64 ns at ss_cold and 2.24 ns at fs_cold, against 3 to 11 mV and at most 2.23 ns elsewhere. The weak cell is weaker at the cold crossings too. ``signoff sim signoff/col16.toml read_current --corner ss_hot --at temp=-40 --samples 40`` and the same at fs_hot gave a mean - 6 sigma of 8.61 uA at ss_cold (mean 36.52, sigma 4.65 uA) and 3.54 uA at fs_cold (mean 32.19, sigma 4.78 uA), against 10.22 uA at fs_hot. At fs_cold the hand estimate of ``t_sae`` would be near 2.9 ns, and the line cannot close there. The bench's own check that the selected cell leaks a measurable current into RBL failed in 2 and 3 of those samples, whose leakage at -40 C read as 0 A, so the figures were taken from the read currents of all 40 samples. The five corners are the specification's, and ``read_access`` is held at those, but the plan's crossings rule asks for the block to be mended or the case listed, so the case is listed as ``vestile:crossings:read_path_cold``. The access bench at the crossings (section Read timing) confirms it.
+The line holds at the five corners, not at every crossing. The decision bench, run once at the crossings with ``signoff sim signoff/crossings.toml decision --corner ss_cold,ff_hot_slow_wires,ss_hot_fast_wires,fs_cold,sf_hot,tt --at delay_input=0.013``, gave a V_od of 25 mV at ss_cold (Q falling) and 13.5 mV at fs_cold, and a decision time at 13 mV of 2.65 ns at ss_cold and 2.27 ns at fs_cold, against 3 to 13 mV and at most 2.25 ns elsewhere. The weak cell is weaker at the cold crossings too. ``signoff sim signoff/col16.toml read_current --corner ss_hot --at temp=-40 --samples 40`` and the same at fs_hot gave a mean - 6 sigma of 8.61 uA at ss_cold (mean 36.52, sigma 4.65 uA) and 3.54 uA at fs_cold (mean 32.19, sigma 4.78 uA), against 10.22 uA at fs_hot. At fs_cold the hand estimate of ``t_sae`` would be near 3.9 ns, and the line cannot close there. The bench's own check that the selected cell leaks a measurable current into RBL failed in 2 and 3 of those samples, whose leakage at -40 C read as 0 A, so the figures were taken from the read currents of all 40 samples. The five corners are the specification's, and ``read_access`` is held at those, but the plan's crossings rule asks for the block to be mended or the case listed, so the case is listed as ``vestile:crossings:read_path_cold``. The access bench at the crossings (section Read timing) confirms it.
 
 Weak read cell
 --------------
@@ -458,9 +486,9 @@ The access bench reads a six-sigma weak cell at the farthest row of col16 by low
    * - ``weak_rwl_v``
      - 0.922375 V
    * - ``weak_read_ua``
-     - 10.2183 uA
+     - 10.2180 uA
    * - ``full_read_ua``, RWL at VDD
-     - 34.6715 uA
+     - 34.6704 uA
 
 The other corners are given for information, each with its own mean - 6 sigma from the bitcell datasheet. Only the fs_hot level is applied, because fs_hot sets ``t_sae``. Each row is ``signoff sim signoff/col16.toml weak_read --corner C --at weak_read_current=I --out build/signoff/weak_C``.
 
@@ -475,32 +503,32 @@ The other corners are given for information, each with its own mean - 6 sigma fr
    * - tt
      - 22.52
      - 0.938489
-     - 22.5223
-     - 55.1346
+     - 22.5214
+     - 55.1319
    * - ss_hot
      - 13.28
      - 0.930066
-     - 13.2821
-     - 35.9051
+     - 13.2818
+     - 35.904
    * - ff_cold
      - 35.16
      - 0.947278
-     - 35.1629
-     - 79.149
+     - 35.1604
+     - 79.1422
    * - fs_hot
      - 10.22
      - 0.922375
-     - 10.2183
-     - 34.6715
+     - 10.218
+     - 34.6704
    * - sf_cold
      - 41.97
-     - 0.950647
-     - 41.9657
-     - 84.784
+     - 0.95072
+     - 41.9758
+     - 84.778
 
 The second method puts the weakness into the devices instead of the word line. ``tests/cases/read_port_shifted.sp`` writes RA and RD as two single fingers of 0.42 um each, as extraction gives them, because two-finger devices read more current at fs in a schematic run (``vestile:misses:schematic_fingers``). The threshold of every finger is raised by the same number of sigma. The kit's ``nfet_01v8`` computes its own ``delvto`` from the mismatch draw and passes none through from the instance, so each shift is a DC source in series with the finger's gate. The sigma is taken from the kit's mismatch model in ``$PDK_ROOT/sky130A/libs.tech/combined/continuous``, which varies only the threshold. For one 0.42 by 0.15 um finger it is 3.356 mV / sqrt(w l) times the model's length, width and area factors (1.4187, 1.5483 and 1.8879), or 55.45 mV at every corner. As a check, ``signoff sim signoff/col16.toml finger_vth --corner fs_hot --schematic --samples 40 --out build/signoff/finger_vth -j 2`` read the threshold of a lone finger (``tests/cases/finger_vth.sp``) with a sigma of 62.80 mV over 40 samples. That is 13% above the model and inside the 95% interval of a 40-sample sigma (0.78 to 1.22 times).
 
-Each port of the deck also floats on 103.5 fF (``RBL_CAP_F`` and ``INPUT_LOAD_F``) charged to 1.2 V, and the deck times the read swing of 95.3 mV (``READ_SWING_V``) from the release of the bitline. Beside the shifted port it holds a nominal port of the same fingers at ``weak_rwl`` and a whole ``bitcell8t`` at ``weak_rwl``, which is the schematic cell under ``--schematic`` and the extracted cell without it. The deck was run both ways at fs_hot, as ``signoff sim signoff/col16.toml read_port_shifted --corner fs_hot --schematic --out build/signoff/read_port_shifted`` (schematic run) and the same without ``--schematic`` into ``build/signoff/read_port_shifted_extracted`` (extracted run). The kit's fingers read the same in both.
+Each port of the deck also floats on 104.8 fF (``RBL_CAP_F`` and ``INPUT_LOAD_F``) charged to 1.2 V, and the deck times the read swing of 126.0 mV (``READ_SWING_V``) from the release of the bitline. Beside the shifted port it holds a nominal port of the same fingers at ``weak_rwl`` and a whole ``bitcell8t`` at ``weak_rwl``, which is the schematic cell under ``--schematic`` and the extracted cell without it. The deck was run both ways at fs_hot, as ``signoff sim signoff/col16.toml read_port_shifted --corner fs_hot --schematic --out build/signoff/read_port_shifted`` (schematic run) and the same without ``--schematic`` into ``build/signoff/read_port_shifted_extracted`` (extracted run). The kit's fingers read the same in both.
 
 .. list-table::
    :header-rows: 1
@@ -508,27 +536,27 @@ Each port of the deck also floats on 103.5 fF (``RBL_CAP_F`` and ``INPUT_LOAD_F`
    * - read port
      - RWL
      - read at RBL = VDD (uA)
-     - swing of 95.3 mV (ps)
+     - swing of 126.0 mV (ps)
      - run
    * - extracted cell, nominal
      - 0.922375 V
-     - 10.2183
-     - 999.96
+     - 10.2180
+     - 1344.83
      - extracted
    * - single fingers, nominal
      - 0.922375 V
      - 10.5938
-     - 950.32
+     - 1278.61
      - schematic
    * - single fingers, every finger +6 sigma (332.7 mV)
      - VDD
      - 2.8372
-     - 3522.1
+     - 4727.1
      - schematic
    * - single fingers, every finger +3.860 sigma
      - VDD
      - 10.2219
-     - 977.78
+     - 1312.33
      - schematic
    * - single fingers, nominal
      - VDD
@@ -538,12 +566,12 @@ Each port of the deck also floats on 103.5 fF (``RBL_CAP_F`` and ``INPUT_LOAD_F`
    * - schematic cell of two-finger devices, nominal
      - 0.922375 V
      - 15.0017
-     - 669.88
+     - 900.73
      - schematic
 
-With both devices six sigma slow, the port reads 2.84 uA, 28% of the weak cell's current, and takes 3.52 ns for the swing against 1.00 ns for the lowered-RWL cell. Such a port is far beyond a six-sigma cell. An equal shift of 3.860 sigma on every finger already gives the six-sigma-low current of 10.22 uA.
+With both devices six sigma slow, the port reads 2.84 uA, 28% of the weak cell's current, and takes 4.73 ns for the swing against 1.34 ns for the lowered-RWL cell. Such a port is far beyond a six-sigma cell. An equal shift of 3.860 sigma on every finger already gives the six-sigma-low current of 10.22 uA.
 
-At that equal current, the shifted port and the lowered-RWL cell take 977.8 and 1000.0 ps for the swing, 2.3% apart. The hand estimate of the read budget, C times the swing over the current, gives 965.3 ps. The extracted cell's own capacitance on RBL, 1.99 fF at fs_hot (``RBL_CELL_CAP_F`` and ``RBL_CELL_DEVICE_F``), is counted here on top of the 103.5 fF, which already holds the sixteen cells of the column, and accounts for about 2% of its longer time. A word line lowered to 0.922 V therefore develops the swing like a cell whose devices are weak by the same current.
+At that equal current, the shifted port and the lowered-RWL cell take 1312.3 and 1344.8 ps for the swing, 2.5% apart. The hand estimate of the read budget, C times the swing over the current, gives 1291.6 ps. The extracted cell's own capacitance on RBL, 1.97 fF at fs_hot (``RBL_CELL_CAP_F`` and ``RBL_CELL_DEVICE_F``), is counted here on top of the 104.8 fF, which already holds the sixteen cells of the column, and accounts for about 2% of its longer time. A word line lowered to 0.922 V therefore develops the swing like a cell whose devices are weak by the same current.
 
 The nominal fingers at the same level read 10.59 uA, 3.7% above the extracted cell. With RWL at VDD they read 36.82 uA against the extracted cell's 34.67 uA, the gap between single schematic fingers and the extracted port that section Read current gives. The schematic cell reads 15.00 uA at the level because of its two-finger devices, so the level must be found on the extracted cell and not on the schematic.
 
@@ -563,11 +591,11 @@ A read precharges RBL with PCHB low, releases it, raises RWL and raises SAE ``t_
      - set against
    * - sense delay, RWL to SAE
      - ``t_sae``
-     - 1.26 ns
-     - the six-sigma weak cell at fs_hot past VREF less 30 mV and V_od, and 19.1 mV further
+     - 1.64 ns
+     - the six-sigma weak cell at fs_hot past VREF less 30 mV and V_od, and 25.2 mV further
    * - swing margin at ``t_sae``
      - ``sae_swing_margin``
-     - 19.1 mV, 20% of the 95.3 mV swing
+     - 25.2 mV, 20% of the 126.0 mV swing
      - the lag of GP behind RBL through the input switch, 16 mV at the weak cell's slope
    * - write recovery, WE falling to PCHB rising
      - ``t_write_recovery``
@@ -581,29 +609,68 @@ A read precharges RBL with PCHB low, releases it, raises RWL and raises SAE ``t_
 The access bench
 ~~~~~~~~~~~~~~~~
 
-``benches/access.sp`` (bench ``access``, the figure of ``read_access``) writes row 15 of the extracted col16 through its write drivers with the column's setup, pulse and hold, and reads it three times: a 0, a 1 and a 0 of the weak cell, whose RWL rises only to ``weak_rwl``. Every column takes the same data, so that VREF can be moved 30 mV against each read, down for a 0 and up for a 1. Q starts high, so every read must toggle Q. Before each read the fifteen other rows are written, with a long pulse, to the opposite of row 15. Under a read of 1 they hold 0 and leak RBL down, and the cell read had held 0 before, so its N1 is discharged (second review, case 1). Under a read of 0 they hold 1 and do not help it. ``benches/access.py`` reads the waveforms with ``vestile/measure/access.py``. It prints ``access_ns`` from RWL at half its level to Q at half VDD for the even and the odd column, each the worse of the reads of 0 and 1, and a third time at fs_hot (``T_SAE_CORNER``) for the weak read. A read whose Q does not start at the other value, does not cross half VDD towards its own, or has left it at the end of the 8 ns window prints 8 ns, so a lost write or a wrong read fails the row. The bench also prints ``swing_mv``, the fall of the odd RBL from its level when RWL starts to rise to its level as SAE reaches 5% of VDD, before the input switches kick it, and the margins at that instant, RBL's distance beyond the moved VREF.
+``benches/access.sp`` (bench ``access``, the figure of ``read_access``) writes row 15 of the extracted col16 through its write drivers with the column's setup, pulse and hold, and reads it four times: a 0, a 1, a 0 of the weak cell, whose RWL rises only to ``weak_rwl``, and the word 0x0842. In the first three every column takes the same data, so that VREF, from an ideal source, can be moved 30 mV against each read, down for a 0 and up for a 1. Q starts high, so each of these reads must toggle Q. The word holds a lone 1 in columns 1, 6 and 11, whose read bitlines must stay high while every neighbour falls, and VREF is moved up by 30 mV against them. Their Qs must toggle from the weak read's 0, and every other Q must stay at 0 through the whole window. Before each read the fifteen other rows are written, with a long pulse, to the opposite of row 15. Under a read of 1 they hold 0 and leak RBL down, and the cell read had held 0 before, so its N1 is discharged (second review, case 1). Under a read of 0 they hold 1 and do not help it. ``benches/access.py`` reads the waveforms with ``vestile/measure/access.py``. It prints ``access_ns`` from RWL at half its level to Q at half VDD for the even and the odd column, each the worse of the reads of 0 and 1, once for the word, the slowest of its lone 1s, and once more at fs_hot (``T_SAE_CORNER``) for the weak read. A read whose Q does not start at the other value, does not cross half VDD towards its own, or has left it at the end of the 8 ns window prints 8 ns, and so does the word when any of its sixteen bits is wrong, so a lost write or a wrong read fails the row. The bench also prints ``swing_mv``, the fall of the odd RBL from its level when RWL starts to rise to its level as SAE reaches 5% of VDD, before the input switches kick it, and the margins at that instant, RBL's distance beyond the moved VREF.
 
-The deck runs with ``.options klu`` and a ``.tran`` step of 50 ps. In ``signoff sim signoff/col16.toml access --corner fs_hot --at tran_step=2e-11,5e-11,1e-10,2e-10``, every read time at 50 ps lay within 4.7 ps of the 20 ps run (the read of 1 of the odd column, 2.4545 against 2.4592 ns), while 100 ps moved that read by 7.0 ps and 200 ps by 32.2 ps. 50 ps is therefore the largest of the steps tried that keeps every figure within 5 ps. One run of the deck at tt, repeated outside signoff as ``/usr/bin/time -v ngspice -b run.sp`` in its run folder, took 95.6 s of user time and 4.3 s of system time in 100.1 s, with a peak resident set of 3.93 GB.
+The deck runs with ``.options klu`` and a ``.tran`` step of 50 ps. In ``signoff sim signoff/col16.toml access --corner fs_hot --at tran_step=2e-11,1e-10,2e-10``, set beside the 50 ps run of ``signoff run signoff/col16.toml``, every read time at 50 ps lay within 0.7 ps of the 20 ps run (the even column's read of 0, 3.4217 against 3.4224 ns), while 100 ps moved a read by 3.9 ps and 200 ps by 18.7 ps. 50 ps keeps every read time within 1 ps of it. One run of the deck at tt, 58.5 ns of transient, repeated outside signoff as ``/usr/bin/time -v stdbuf -oL ngspice -b run.sp`` in a copy of its run folder, with signoff's ``.spiceinit`` (``SPICE_USERINIT_DIR``) and one thread, took 158.7 s of user time and 3.2 s of system time in 168.6 s beside other runs, with a peak resident set of 3.93 GB. Without that ``.spiceinit``, whose ``ngbehavior=hsa`` the kit's models expect, the same deck took 680.6 s and 5.03 GB.
+
+Coupling of the read bitlines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A read bitline that must stay high floats while the bitlines beside it fall, and the capacitance between them pulls it down. ``benches/rbl_coupling.py`` sums that capacitance on the extracted col16 for every column's read node, its RBL with the held input GP of its amplifier (page The column col16, section Extracted bitline load). An inner even column couples 1.98 fF to the other columns' read nodes and an inner odd one 1.99 fF. About 0.74 fF of it comes from each neighbouring column in the array, where the read ports of neighbouring cells face each other across the cell edge, and the rest from the routing of the pair to its amplifiers. With every other read node at 0 V, the even bitline, whose wiring is lighter, falls 28.0 mV and the odd one 22.8 mV. VREF takes the larger as ``RBL_COUPLING_V``.
+
+Two details of the layout keep the coupling at that. The odd RBL runs 115 um over amplifier A in metal 4, and the VSS strap on line 3 runs the amplifier's whole height between it and the odd RBL of the next pair. In each cell the right-hand contact of the read port rises in li to the metal 1 strap of RBL, so that no metal 1 of RBL hangs down at the cell edge beside the next column's contact.
+
+The read of 0x0842 in the access bench measures the same fall. Its lone 1s in columns 1, 6 and 11 are read while every other bitline falls, and the fall is the level of their RBL as SAE starts to rise, in the read of a whole word of 1s less that in the read of the word:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - RBL6, even (mV)
+     - RBL11, odd (mV)
+     - RBL0, a falling neighbour, at SAE (mV)
+   * - tt
+     - 26.4
+     - 21.8
+     - 30
+   * - ss_hot
+     - 16.7
+     - 17.3
+     - 304
+   * - ff_cold
+     - 28.9
+     - 22.2
+     - 9
+   * - fs_hot
+     - 14.4
+     - 14.6
+     - 444
+   * - sf_cold
+     - 28.9
+     - 20.4
+     - 11
+
+Where the neighbours reach 0 V before SAE, at ff_cold and sf_cold, the even bitline falls 28.9 mV against the 28.0 mV by hand, and the odd one 22.2 mV against 22.8 mV. ``tests/test_read_timing.py::test_fall_of_a_lone_one_is_the_coupling_term`` holds the even figure to the hand's within 10%. The lift of the precharge release holds the lone 1s 38.13 mV or more above the moved VREF, so the 0.9 mV by which the simulated fall exceeds ``RBL_COUPLING_V`` leaves V_od covered.
 
 Setting t_sae
 ~~~~~~~~~~~~~
 
-``t_sae`` is set at fs_hot, where the read port's six-sigma-low current is least of the five corners (10.22 uA, against 13.28 uA at ss_hot). The run ``signoff sim signoff/col16.toml access --corner fs_hot --at t_sae=3e-9`` fires SAE late, so that the odd RBL falls on the amplifier's input load while SAE is low. The weak cell took it past VREF less 30 mV and V_od (1.104683 V) 1.0709 ns after RWL (``weak_cross_ns``), and 19.1 mV further 1.2588 ns after RWL (``weak_margin_cross_ns``). ``t_sae`` is that time rounded up to 10 ps, 1.26 ns.
+``t_sae`` is set at fs_hot, where the read port's six-sigma-low current is least of the five corners (10.22 uA, against 13.28 uA at ss_hot). The run ``signoff sim signoff/col16.toml access --corner fs_hot --at t_sae=3e-9`` fires SAE late, so that the odd RBL falls on the amplifier's input load while SAE is low. The weak cell took it past VREF less 30 mV and V_od (1.074023 V) 1.3797 ns after RWL (``weak_cross_ns``), and 25.2 mV further 1.6303 ns after RWL (``weak_margin_cross_ns``). ``t_sae`` is that time rounded up to 10 ps, 1.64 ns.
 
-By hand, the weak cell must take RBL from its released level, 16.8 mV above VDD in the same run (``lift_mv``, below), to 1.104683 V less 19.1 mV, a fall of 131.1 mV. On the bitline's 60.0 fF and the amplifier's 43.5 fF at 10.22 uA that takes 103.5 fF x 131.1 mV / 10.22 uA = 1.328 ns, 5.5% more than the bench's 1.2588 ns. The estimate of section Read budget, 1.121 ns, left out the released level and the margin and added the switch's lag as time.
+By hand, the weak cell must take RBL from its released level, 16.8 mV above VDD in the same run (``lift_mv``, below), to 1.074023 V less 25.2 mV, a fall of 168.0 mV. On the bitline's 61.4 fF and the amplifier's 43.4 fF at 10.22 uA that takes 104.8 fF x 168.0 mV / 10.22 uA = 1.722 ns, 5.6% more than the bench's 1.6303 ns. The estimate of section Read budget, 1.454 ns, left out the released level and the margin and added the switch's lag as time.
 
 Three effects on RBL were found by this bench and are in these figures:
 
-* The release of the precharge lifts RBL. When RWL starts to rise, the floating bitline stands 15.6 to 37.6 mV above VDD over the five corners and the crossings (``lift_mv``, least at the ff_hot crossing and most at sf_cold). Most of it arrives with the rising edge of PCHB, so the gate overlap and channel charge of the precharge device are the likely path, which was not traced further. This raises the high level and lengthens the fall that a read of 0 needs.
-* A read that follows a write of 0 too closely takes the recovery of the write bitline. The driver brings a low WBL back to VDD through its 0.84 um p-channel device in about 2 ns, and the odd RBL, which runs beside WBL over the whole array, couples to it by 6.7 fF of its 103.5 fF. With the precharge released 0.1 ns after WE, ``signoff sim signoff/col16.toml access --corner fs_hot --at t_write_recovery=1e-10`` printed ``lift_mv`` = 54.80 against 16.75 mV with 2 ns, and the weak read failed at 8 ns with RBL 48.9 mV above the moved VREF at ``t_sae``. The write recovery ``t_write_recovery`` of 2 ns is therefore a design value of the column, and the access bench keeps it between every write and read.
-* SAE kicks the floating bitline up as it rises, through the input switch's gate and the 1.77 fF between SAE and the odd RBL. An earlier version of ``benches/access.py`` took the margins at SAE's 50% point and read -2.5 mV for the weak read at fs_hot, against 25.6 mV as SAE starts to rise, so the kick had added about 28 mV by the 50% point. The amplifier samples GP as the switch opens, so only the part of the kick that arrives before then reaches the decision. The swing and margins are therefore taken as SAE starts to rise, and the access times hold the whole effect.
+* The release of the precharge lifts RBL. When RWL starts to rise, the floating bitline stands 15.6 to 37.7 mV above VDD over the five corners and the crossings (``lift_mv``, least at the ff_hot crossing and most at sf_cold). Most of it arrives with the rising edge of PCHB, so the gate overlap and channel charge of the precharge device are the likely path, which was not traced further. This raises the high level and lengthens the fall that a read of 0 needs.
+* A read that follows a write of 0 too closely takes the recovery of the write bitline. The driver brings a low WBL back to VDD through its 0.84 um p-channel device in about 2 ns, and the odd RBL, which runs beside WBL over the whole array, couples to it by 6.7 fF of its 104.8 fF. With the precharge released 0.1 ns after WE, ``signoff sim signoff/col16.toml access --corner fs_hot --at t_write_recovery=1e-10`` printed ``lift_mv`` = 54.93 against 16.79 mV with 2 ns, and the weak read failed at 8 ns with RBL 41.1 mV above the moved VREF at ``t_sae``. The write recovery ``t_write_recovery`` of 2 ns is therefore a design value of the column, and the access bench keeps it between every write and read.
+* SAE kicks the floating bitline up as it rises, through the input switch's gate and the 1.74 fF between SAE and the odd RBL. In the weak read at fs_hot, RBL stands 27.6 mV higher at SAE's 50% point than as SAE starts to rise. The amplifier samples GP as the switch opens, so only the part of the kick that arrives before then reaches the decision. The swing and margins are therefore taken as SAE starts to rise, and the access times hold the whole effect.
 
-The high level is met with room. A read of 1 leaves RBL 36.3 to 45.2 mV above VREF moved up by 30 mV at the five corners (``margin1_mv``, least at ff_cold), against the V_od of 12 mV. The lift of the release, which the droop bench of the second review's case 1 did not have, holds it up.
+The high level is met with room. A read of 1 leaves RBL 66.4 to 75.8 mV above VREF moved up by 30 mV at the five corners (``margin1_mv``, least at ff_cold), and the lone 1s of the word 0x0842 at least 38.1 mV above it, against the V_od of 13 mV. The lift of the release, which the droop bench of the second review's case 1 did not have, holds it up.
 
 Read access at five corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The run ``signoff sim signoff/col16.toml access --corner tt,ss_hot,ff_cold,fs_hot,sf_cold``, on the design values above, printed:
+The run ``signoff run signoff/col16.toml -j 5``, on the design values above, printed:
 
 .. list-table::
    :header-rows: 1
@@ -611,111 +678,124 @@ The run ``signoff sim signoff/col16.toml access --corner tt,ss_hot,ff_cold,fs_ho
    * - corner
      - even 0 / 1 (ns)
      - odd 0 / 1 (ns)
+     - lone 1s of 0x0842 (ns)
      - weak even / odd (ns)
-     - margin at ``t_sae``, 0 / 1 / weak (mV)
+     - margin at ``t_sae``, 0 / 1 / lone 1s / weak (mV)
      - swing, odd 0 / weak (mV)
    * - tt
-     - 2.6917 / 2.4821
-     - 2.6178 / 2.4097
-     - 2.6286 / 2.5627
-     - 821.3 / 36.78 / 176.58
-     - 923.66 / 279.72
+     - 3.1291 / 2.6932
+     - 3.0568 / 2.6268
+     - 2.7748
+     - 3.0495 / 2.9895
+     - 979.64 / 66.90 / 41.17 / 231.59
+     - 1111.61 / 364.38
    * - ss_hot
-     - 3.1380 / 2.7193
-     - 3.0144 / 2.6363
-     - 3.0955 / 3.0757
-     - 438.44 / 38.12 / 56.47
-     - 543.84 / 162.78
+     - 3.5867 / 2.9274
+     - 3.4672 / 2.8503
+     - 2.9734
+     - 3.5182 / 3.4483
+     - 588.95 / 68.29 / 50.44 / 74.86
+     - 723.97 / 210.83
    * - ff_cold
-     - 2.3926 / 2.2739
-     - 2.3426 / 2.2060
-     - 2.3456 / 2.2971
-     - 1066.9 / 36.26 / 352.27
-     - 1167.8 / 453.93
+     - 2.8286 / 2.5073
+     - 2.7766 / 2.4438
+     - 2.6024
+     - 2.7748 / 2.7248
+     - 1072.11 / 66.40 / 38.13 / 470.15
+     - 1202.72 / 601.46
    * - fs_hot
-     - 2.9779 / 2.5193
-     - 2.8515 / 2.4545
-     - 2.9987 / 3.0144
-     - 385.43 / 37.17 / 25.55
-     - 483.59 / 124.20
+     - 3.4217 / 2.7795
+     - 3.2949 / 2.7197
+     - 2.8121
+     - 3.4042 / 3.3809
+     - 503.60 / 67.11 / 51.90 / 33.50
+     - 631.37 / 161.79
    * - sf_cold
-     - 2.8105 / 2.4771
-     - 2.7530 / 2.3796
-     - 2.7912 / 2.7405
-     - 1088.6 / 45.18 / 552.73
-     - 1203.4 / 669.16
+     - 3.3038 / 2.7465
+     - 3.2349 / 2.6330
+     - 2.8308
+     - 3.3164 / 3.2578
+     - 1073.58 / 75.83 / 53.20 / 710.23
+     - 1218.03 / 856.31
 
-``read_access`` is met at every corner, at most 3.138 ns at ss_hot, where the even column reads 0 slowest. The weak read, which the row holds at fs_hot only, takes 3.014 ns there, with 25.55 mV beyond the moved VREF at ``t_sae``. At the other corners the weak read keeps the fs_hot level of RWL, which stands for another current, and is printed as ``weak_access_ns`` but not judged. The margin of a read of 0 is the weak read's at fs_hot, 25.55 mV against the V_od of 12 mV.
+``read_access`` is met at every corner, at most 3.587 ns at ss_hot, where the even column reads 0 slowest. The weak read, which the row holds at fs_hot only, takes 3.404 ns there, with 33.50 mV beyond the moved VREF at ``t_sae``. At the other corners the weak read keeps the fs_hot level of RWL, which stands for another current, and is printed as ``weak_access_ns`` but not judged. Every bit of the word 0x0842 reads right at every corner, and its lone 1s stand at least 38.13 mV above the moved VREF (column 6 at ff_cold), against the V_od of 13 mV.
 
-This confirms the read budget of section Read budget (R18) by simulation. With ``t_sae`` at 1.26 ns, the line is 1.26 + 2.227 + 0.1 = 3.587 ns, 0.413 ns inside 4 ns (``READ_TIMING_MARGIN_S``), and every read of the table lies inside it. VREF, V_od and the window stand.
+This confirms the read budget of section Read budget (R18) by simulation. With ``t_sae`` at 1.64 ns, the line is 1.64 + 2.253 + 0.1 = 3.993 ns, 0.007 ns inside 4 ns (``READ_TIMING_MARGIN_S``), and every read of the table lies inside it, the slowest by 0.41 ns. VREF, V_od and the window stand.
 
-Two hand checks hold the bench's figures, in ``tests/test_read_timing.py``. The swing at SAE is the read current times the time over the load. At fs_hot the sample lies 1.2375 ns after RWL, so the nominal cell's 34.67 uA gives 414.5 mV against the bench's 483.59 mV, and the weak cell's 10.22 uA gives 122.2 mV against 124.20 mV. The nominal figure is 17% high because the amplifier's 43.5 fF lies behind the input switch and follows a fast fall late. The access time is ``t_sae`` plus the decision delay of the amplifier, which ``benches/decision.sp`` measures from SAE to Q through the comparator and the SR latch. ``signoff sim signoff/col16.toml decision --corner fs_hot --at delay_input=0.0256,0.386``, at the weak and the nominal read's margins, gave a falling delay of 1.756 and 1.458 ns, so 3.016 and 2.718 ns, against 3.014 and 2.852 ns from the access bench.
+Two hand checks hold the bench's figures, in ``tests/test_read_timing.py``. The swing at SAE is the read current times the time over the load. At fs_hot the sample lies 1.6175 ns after RWL, so the nominal cell's 34.67 uA gives 535.2 mV against the bench's 631.37 mV, and the weak cell's 10.22 uA gives 157.8 mV against 161.79 mV. The nominal figure is 18% high because the amplifier's 43.4 fF lies behind the input switch and follows a fast fall late. The access time is ``t_sae`` plus the decision delay of the amplifier, which ``benches/decision.sp`` measures from SAE to Q through the comparator and the SR latch. ``signoff sim signoff/col16.toml decision --corner fs_hot --at delay_input=0.0335,0.5036``, at the weak and the nominal read's margins, gave a falling delay of 1.760 and 1.502 ns, so 3.400 and 3.142 ns, against 3.381 and 3.295 ns from the access bench.
 
 The planted fault
 ~~~~~~~~~~~~~~~~~
 
-``tests/faults/narrow_read_pulldown.patch`` keeps one of the two 0.42 um fingers of RD in every cell. The drawing breaks the read row's diffusion between the VSS contact and the N1 contact beside the removed gate, which the 0.555 um between those contacts allows at the diffusion spacing of 0.27 um, and the netlist agrees, so LVS passes. With the patch applied, ``signoff sim signoff/col16.toml access --corner fs_hot`` in a patched copy printed 8 ns for the weak read of the odd column, with RBL 4.89 mV above the moved VREF at ``t_sae`` (``weak_margin_mv`` = -4.8925) after a swing of 93.82 mV, against 25.55 mV beyond it after 124.20 mV on the clean column. The narrowed port develops 76% of the clean column's swing. The weak read of the even column, with its lighter bitline, still passed in 3.418 ns, and the nominal reads in at most 3.015 ns. The weak cell reads below the current ``t_sae`` was set for, so RBL has not passed the moved VREF at ``t_sae``, the odd column's Q stays high, and the read prints 8 ns. The nominal reads pass, as R15 expected, so the fault is caught through the weak-cell read only, and ``signoff run signoff/col16.toml`` holds it as the ``[[fault]]`` entry ``narrow_read_pulldown``, which must fail ``spec:read_access``.
+``tests/faults/narrow_read_pulldown.patch`` keeps one of the two 0.42 um fingers of RD in every cell. The drawing breaks the read row's diffusion between the VSS contact and the N1 contact beside the removed gate, which the 0.555 um between those contacts allows at the diffusion spacing of 0.27 um, and the netlist agrees, so LVS passes. In the faults check of ``signoff run signoff/col16.toml -j 5``, the patched copy printed 8 ns at fs_hot for the weak read of the odd column, with RBL 5.47 mV above the moved VREF at ``t_sae`` (``weak_margin_mv`` = -5.4651) after a swing of 122.89 mV, against 33.50 mV beyond it after 161.79 mV on the clean column. The narrowed port develops 76% of the clean column's swing. The weak read of the even column, with its lighter bitline, still passed in 3.731 ns, and the nominal reads in at most 3.446 ns. The weak cell reads below the current ``t_sae`` was set for, so RBL has not passed the moved VREF at ``t_sae``, the odd column's Q stays high, and the read prints 8 ns. The nominal reads pass, as R15 expected, so the fault is caught through the weak-cell read only, and ``signoff run signoff/col16.toml`` holds it as the ``[[fault]]`` entry ``narrow_read_pulldown``, which must fail ``spec:read_access``.
 
 At the crossings
 ~~~~~~~~~~~~~~~~
 
 The access bench was run once at the crossings that the five corners miss, as ``signoff sim signoff/col16.toml access`` at ss_hot and fs_hot with ``--at temp=-40`` (ss_cold and fs_cold) and at sf_cold and ff_cold with ``--at temp=85`` (sf_hot and ff_hot). The corners' R and C settings reach only the kit's resistors and capacitors, none of which col16 holds, so ss_hot itself stands for the ss crossing with fast wires, and ff_cold at 85 C for the ff crossing with slow wires. 
 
-The nominal reads hold 4 ns at every crossing, and the weak read fails at both cold ones:
+The nominal reads hold 4 ns at every crossing but ss_cold, where the even column's read of 0 takes 4.003 ns, and the weak read fails at both cold ones:
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
      - worst nominal read (ns)
+     - lone 1s of 0x0842 (ns)
      - weak read (ns)
      - weak margin at ``t_sae`` (mV)
-     - high margin (mV)
+     - high margin, whole word / lone 1s (mV)
      - lift (mV)
    * - ss_cold, RWL at the fs_hot level
-     - 3.4876
+     - 4.0029, failed
+     - 3.1094
      - 8, failed
-     - -31.95
-     - 47.15
-     - 36.92
+     - -32.97
+     - 78.07 / 59.78
+     - 37.06
    * - ss_cold, RWL at 0.93226 V (8.61 uA)
-     - 3.4876
+     - 4.0029, failed
+     - 3.1094
      - 8, failed
-     - -20.11
-     - 47.15
-     - 36.92
+     - -17.69
+     - 78.07 / 59.65
+     - 37.06
    * - fs_cold, RWL at the fs_hot level
-     - 3.1044
+     - 3.5700
+     - 2.9035
      - 8, failed
-     - -44.47
-     - 37.37
-     - 20.01
+     - -55.63
+     - 67.48 / 51.59
+     - 20.06
    * - fs_cold, RWL at 0.89667 V (3.54 uA)
-     - 3.1044
+     - 3.5700
+     - 2.9035
      - 8, failed
-     - -64.01
-     - 37.37
-     - 20.01
+     - -80.76
+     - 67.48 / 51.55
+     - 20.06
    * - sf_hot
-     - 2.4837
-     - 2.4101
-     - 542.94
-     - 36.98
-     - 22.79
+     - 2.9132
+     - 2.7249
+     - 2.8294
+     - 717.20
+     - 67.14 / 38.81
+     - 22.86
    * - ff_hot
-     - 2.3429
-     - 2.2655
-     - 397.64
-     - 36.44
-     - 15.59
+     - 2.7664
+     - 2.5531
+     - 2.6789
+     - 519.44
+     - 66.40 / 39.09
+     - 15.62
 
-The rows with their own levels put each cold crossing's own six-sigma-low read current on RWL. That current, 8.61 uA at ss_cold and 3.54 uA at fs_cold (section Read budget), was set into ``signoff sim signoff/col16.toml weak_read --corner ss_hot,fs_hot --at temp=-40 --at weak_read_current=8.61e-6,3.54e-6``, which gave the two levels, and the access runs took them with ``--at weak_rwl=``. A six-sigma weak cell is therefore not read within ``t_sae`` at either cold crossing. The five corners are the specification's and ``read_access`` holds at all of them, so the case stays listed as ``vestile:crossings:read_path_cold`` with these figures. Mending it would need a later ``t_sae`` at the cold crossings, which one fixed ``t_sae`` cannot give within 4 ns, or a read port that keeps more of its current at -40 C.
+The rows with their own levels put each cold crossing's own six-sigma-low read current on RWL. That current, 8.61 uA at ss_cold and 3.54 uA at fs_cold (section Read budget), was set into ``signoff sim signoff/col16.toml weak_read --corner ss_hot,fs_hot --at temp=-40 --at weak_read_current=8.61e-6,3.54e-6``, which gave the two levels, and the access runs took them with ``--at weak_rwl=``. A six-sigma weak cell is therefore not read within ``t_sae`` at either cold crossing. Where the weak read fails, the Qs of the lone 1s start the word's read at 1 and only hold it, so the lone 1s' times at the cold crossings come from the same runs with ``--at weak_rwl=1.2``, in which the third read is a nominal read of 0 and every bit of the word toggles or holds as it should. The even column's nominal read of 0 at ss_cold is the decision's: the amplifier needs 25 mV of V_od there (section Read budget) and decides 3 ps too late for 4 ns after the 1.64 ns ``t_sae``. The five corners are the specification's and ``read_access`` holds at all of them, so both cases stay listed as ``vestile:crossings:read_path_cold`` with these figures. Mending the weak read would need a later ``t_sae`` at the cold crossings, which one fixed ``t_sae`` cannot give within 4 ns, or a read port that keeps more of its current at -40 C, and mending the nominal read a faster decision at ss_cold.
 
 
 Second draws of the sampled rows
 --------------------------------
 
-The user's ``vestile signoff col16 ... --seed 7`` will draw other mismatch samples than CI's fixed ones (R22). That draw was run once as ``signoff run signoff/col16.toml --only spec --seed 7 --out build/signoff/col16_seed7`` on the cell as drawn, beside the unseeded ``signoff run signoff/col16.toml`` of the same sources. Every sampled row is met in both.
+The user's ``vestile signoff col16 ... --seed 7`` will draw other mismatch samples than CI's fixed ones (R22). That draw was run once as ``signoff run signoff/col16.toml --only spec --seed 7 -j 5 --out build/signoff/col16_seed7`` on the cell as drawn, beside the unseeded ``signoff run signoff/col16.toml -j 5`` of the same sources. Every sampled row is met in both.
 
 .. list-table::
    :header-rows: 1
@@ -726,22 +806,22 @@ The user's ``vestile signoff col16 ... --seed 7`` will draw other mismatch sampl
      - seed 7
    * - ``sense_offset``, worst of five corners
      - 30 mV
-     - 14.23 mV at sf_cold (sigma 4.05 mV)
-     - 14.66 mV at sf_cold (sigma 3.89 mV)
+     - 14.08 mV at sf_cold (sigma 4.02 mV)
+     - 13.94 mV at sf_cold (sigma 3.70 mV)
    * - ``sense_offset`` at tt / ss_hot / ff_cold / fs_hot / sf_cold
      - 30 mV
-     - 14.14 / 14.04 / 13.88 / 13.67 / 14.23 mV
-     - 14.40 / 14.35 / 13.98 / 13.49 / 14.66 mV
+     - 13.90 / 13.89 / 13.63 / 13.37 / 14.08 mV
+     - 13.81 / 13.55 / 13.53 / 12.90 / 13.94 mV
    * - ``write_trip_mismatch`` at fs_hot
      - 0.95 V
-     - 0.9280 V
-     - 0.9211 V
+     - 0.9279 V
+     - 0.9214 V
    * - ``write_trip_mismatch_fs_cold``, section fs at -40 C
      - 0.95 V
-     - 0.9465 V
+     - 0.9463 V
      - 0.9394 V
 
-``write_trip_mismatch_fs_cold`` stands 3.5 mV inside its limit in the unseeded run and 10.6 mV in this draw. The second review put its movement from one draw to the next at about 6 mV, so another draw can still miss it; that margin is the bitcell's, and it stays named here as the row nearest its limit. The offset's second draw at sf_cold with seed 11 is in section Choice of the input pair.
+``write_trip_mismatch_fs_cold`` stands 3.7 mV inside its limit in the unseeded run and 10.6 mV in this draw. The second review put its movement from one draw to the next at about 6 mV, so another draw can still miss it; that margin is the bitcell's, and it stays named here as the row nearest its limit. The offset's second draw at sf_cold with seed 11 is in section Choice of the input pair.
 
 Write timing
 ------------
@@ -762,13 +842,13 @@ A write raises WE and sets D, then pulses WWL. D and WE stay until WWL has falle
    * - setup of D and WE before WWL rises
      - ``t_write_setup``
      - 1.5 ns
-     - the slowest fall of a write bitline, 961.98 ps at sf_cold
+     - the slowest fall of a write bitline, 962.00 ps at sf_cold
    * - hold of D and WE after WWL falls
      - ``t_write_hold``
      - 100 ps
      - twice the 50 ps edge of WWL
 
-``benches/write_pulse.sp`` (bench ``write_pulse``) writes row 15 of the extracted col16 through its write drivers. D alternates, so that the even columns are written to 1 and the odd columns to 0, and every cell first takes the inverse value in a long write. WE is then low for 1.4 ns before it rises again, and WWL15 comes from an ideal source with 50 ps edges. The first run of the deck uses the design setup, pulse and hold, with D and WE changing together and D inverted again at the end of the hold while WE is still high, and prints ``design_write_ok``. The deck then sets D 1.3 ns before WE and raises WWL 1 ns after WE, so that both bitlines have settled, and halves the pulse width within one ngspice process until the bracket is under 0.5 ps. Each run is judged by Q - QB of all sixteen cells of row 15 at its end. The deck prints the shortest pulse that writes (``shortest_pulse_ps``) and the time from WE at 50% to the slowest low write bitline at 10% of VDD, with D set ahead (``bitline_fall_ps``) and with D and WE changing together (``design_bitline_fall_ps``). The run ``signoff sim signoff/col16.toml write_pulse --corner tt,ss_hot,ff_cold,fs_hot,sf_cold -j 2 --out build/signoff/wp`` printed:
+``benches/write_pulse.sp`` (bench ``write_pulse``) writes row 15 of the extracted col16 through its write drivers. D alternates, so that the even columns are written to 1 and the odd columns to 0, and every cell first takes the inverse value in a long write. WE is then low for 1.4 ns before it rises again, and WWL15 comes from an ideal source with 50 ps edges. The first run of the deck uses the design setup, pulse and hold, with D and WE changing together and D inverted again at the end of the hold while WE is still high, and prints ``design_write_ok``. The deck then sets D 1.3 ns before WE and raises WWL 1 ns after WE, so that both bitlines have settled, and halves the pulse width within one ngspice process until the bracket is under 0.5 ps. Each run is judged by Q - QB of all sixteen cells of row 15 at its end. The deck prints the shortest pulse that writes (``shortest_pulse_ps``) and the time from WE at 50% to the slowest low write bitline at 10% of VDD, with D set ahead (``bitline_fall_ps``) and with D and WE changing together (``design_bitline_fall_ps``). The run ``signoff sim signoff/col16.toml write_pulse --corner tt,ss_hot,ff_cold,fs_hot,sf_cold -j 5 --out build/signoff/wp`` printed:
 
 .. list-table::
    :header-rows: 1
@@ -780,28 +860,28 @@ A write raises WE and sets D, then pulses WWL. D and WE stay until WWL has falle
      - design write
    * - tt
      - 89.06
-     - 142.60
-     - 512.28
+     - 142.66
+     - 512.29
      - 1
    * - ss_hot
      - 105.08
-     - 179.08
-     - 565.01
+     - 179.15
+     - 565.02
      - 1
    * - ff_cold
      - 74.22
-     - 92.71
-     - 474.37
+     - 92.75
+     - 474.39
      - 1
    * - fs_hot
      - 107.42
-     - 177.06
-     - 449.39
+     - 177.11
+     - 449.41
      - 1
    * - sf_cold
      - 79.30
-     - 115.10
-     - 961.98
+     - 115.23
+     - 962.00
      - 1
 
 fs_hot is the slowest corner for the pulse, as expected, with ss_hot only 2.3 ps behind it. The figures are 1.55 times those of ``review_write_pulse`` (second review, case 2) at fs_hot and up to 2.0 times at sf_cold, taken at 50% of VDD. That bench has 20 ps edges, counts only the flat top and drives the bitlines ideally. At fs_hot its 49 ps of flat top are 69 ps at 50%. Of the further 38 ps, the longer edges account for about 21 ps (see the edge term below), and the bitline and driver for the rest.
@@ -840,19 +920,18 @@ both supplies under ``joined``, so that LVS of the amplifier alone takes them as
 level above joins.
 
 A ``sense_latch`` is two columns wide, so the odd column's RBL must pass over the amplifier of the
-even column. It runs in metal 4 just inside the slot's left edge, over the amplifier's rings and
-supply lines, and not over line 0, where it would lie on SAE for 70 um and take a kick from every
-rising edge of SAE. The extracted wiring capacitance of an odd RBL was still 47.1 to 47.4 fF, against
-28.6 to 30.5 fF for an even one, in the run ``signoff run signoff/col16.toml --only drc,lvs,pex``
-with the user's input pair; the taller amplifier of the chosen pair makes it 47.85 to 48.32 fF
-(``signoff extract signoff/col16.toml col16``).
-Of the odd bitline's capacitance, 12.9 fF is to VSS and 9.6 fF to VDD, 1.65 fF to SAE (0.86 fF on an
-even bitline) and about 1 fF to the internal nodes X, OP and TAIL of the amplifier that it passes.
-The 21.3 fF of sixteen bitcells, which the decision bench then used, was therefore well under the
-real load, and the access bench must set ``t_sae`` for an odd column. The decision bench now takes
-the odd bitline's load (section Sense amplifier input and decision).
-Q of an even column runs over the odd column's amplifier in the same way. It couples 0.41, 0.34 and
-0.31 fF into that amplifier's X, OP and TAIL, and it toggles while the amplifier below may still be
+even column. It runs in metal 4 near the slot's left edge, over the amplifier's rings and supply
+lines, and not over line 0, where it would lie on SAE for 70 um and take a kick from every rising
+edge of SAE. Beside it, the VSS strap on line 3 of the left neighbour runs the height of the
+amplifier, so that the odd bitlines of neighbouring pairs do not couple to each other (section
+Coupling of the read bitlines). The extracted wiring capacitance of an inner odd RBL is 49.66 to
+49.68 fF, against 29.78 to 29.81 fF for an inner even one (``signoff extract signoff/col16.toml
+col16``). Of RBL3's capacitance, 15.2 fF is to VSS and 11.2 fF to VDD, 1.47 fF to SAE (0.91 fF on
+an even bitline) and 1.46 fF to the internal nodes X, OP and TAIL of the amplifier that it passes.
+The access bench therefore sets ``t_sae`` for an odd column, and the decision bench takes the odd
+bitline's load (section Sense amplifier input and decision).
+Q of an even column runs over the odd column's amplifier in the same way. It couples 0.65, 0.46 and
+0.36 fF into that amplifier's X, OP and TAIL, and it toggles while the amplifier below may still be
 deciding, so the access bench on the extracted column must read a slow decision beside a fast one.
 
 VREF reaches every amplifier from a bus in channels G1 and G2. With VREF's bus beside the SAE bus,
@@ -880,9 +959,10 @@ arrays are therefore extracted with capacitance only. The memory is in the devic
 saved vectors (16 are saved), and it is over the plan's 2.5 GB a run, so at most five of these runs
 fit the machine at once (``vestile:budgets:ngspice_memory``).
 
-The sum of the bitcells' 1.33 fF each gives 21.3 fF for sixteen rows. An even bitline adds the
+The sum of the bitcells' 1.31 fF each gives 20.9 fF for sixteen rows. An even bitline adds the
 precharge drain's wiring, its jog in channel G1 and the amplifier's INP line, a few fF more, so the
-extracted 28.6 to 30.5 fF is of the expected size. The odd bitline's extra 17 fF over about 115 um of
-metal 4 is 0.15 fF/um. An isolated line of 0.3 um over the substrate takes 0.076 fF/um by the kit's
-Magic coefficients (8.42 aF/um2 of area and 36.68 aF/um of each edge), so the line has about twice
-that, which fits a line that runs over the rings and supply lines of the amplifier.
+extracted 28.0 to 29.8 fF is of the expected size. The odd bitline's extra 20 fF over about 115 um of
+metal 4 is 0.17 fF/um. An isolated line of 0.3 um over the substrate takes 0.076 fF/um by the kit's
+Magic coefficients (8.42 aF/um2 of area and 36.68 aF/um of each edge), so the line has a little more
+than twice that, which fits a line that runs over the rings and supply lines of the amplifier beside
+a supply strap.

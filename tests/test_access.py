@@ -39,6 +39,16 @@ def ramp(time, at, before, after, edge=50e-12):
     return before + (after - before) * (time - at) / edge
 
 
+def controls(when, starts, levels):
+    """RWL and SAE at one instant: each read raises RWL to its level at its start and SAE SENSE later."""
+    rwl = sae = 0.0
+    for start, level in zip(starts, levels):
+        if start <= when < start + WINDOW + 0.1e-9:
+            rwl = ramp(when, start, 0, level)
+            sae = ramp(when, start + SENSE, 0, SUPPLY)
+    return rwl, sae
+
+
 def waves(access=None, stuck=None, lost=None, glitch=None):
     """Waveforms of three reads: Q toggles `access[read, column]` seconds after RWL at 50%.
 
@@ -52,11 +62,7 @@ def waves(access=None, stuck=None, lost=None, glitch=None):
     time = [index * STEP for index in range(count)]
     columns = {name: [] for name in WAVES}
     for when in time:
-        rwl = sae = 0.0
-        for start, level in zip(STARTS, levels):
-            if start <= when < start + WINDOW + 0.1e-9:
-                rwl = ramp(when, start, 0, level)
-                sae = ramp(when, start + SENSE, 0, SUPPLY)
+        rwl, sae = controls(when, STARTS, levels)
         columns["v(rwl15)"].append(rwl)
         columns["v(sae)"].append(sae)
         for index, column in enumerate(("even", "odd")):
@@ -286,3 +292,188 @@ def test_post_script_needs_no_gdstk(tmp_path):
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     assert len(re.findall(r"^access_ns = ", result.stdout, re.M)) == 3
+
+
+# Reads of a word whose bits differ
+WORD = 0x0842
+WORD_START = 40e-9
+WORD_RBLS = (0, 1, 6, 11)
+WORD_NAMES = ["time", *WAVES, *(f"v(q{column})" for column in range(2, 16)),
+              *(f"v(xcol.rbl{column})" for column in WORD_RBLS[2:])]
+
+
+def word_schedule_text(word="0x0842", value=1, kind="nominal"):
+    vref = VREF + LIMIT if value else VREF - LIMIT
+    level = SUPPLY if kind == "nominal" else 0.6
+    return schedule_text() + f"read {WORD_START} {value} {vref} {level} {kind} {word}\n"
+
+
+def word_waves(access=None, lost=None, glitch=None):
+    """Waveforms of the three reads of waves() and a fourth of WORD, for all sixteen Qs.
+
+    `access[column]` is the toggle time of a column in the word's read, `lost`
+    a (read, column) whose Q stays put, and `glitch` a column of the word's
+    read whose Q goes to the other value and comes back.
+    """
+    access = access or {}
+    starts = (*STARTS, WORD_START)
+    levels = (SUPPLY, SUPPLY, 0.6, SUPPLY)
+    count = int(52e-9 / STEP)
+    time = [index * STEP for index in range(count)]
+    columns = {name: [] for name in WORD_NAMES[1:]}
+    for when in time:
+        rwl, sae = controls(when, starts, levels)
+        columns["v(rwl15)"].append(rwl)
+        columns["v(sae)"].append(sae)
+        for column in range(16):
+            values = (0, 1, 0, WORD >> column & 1)
+            q = SUPPLY
+            rbl = SUPPLY
+            for read, (start, value) in enumerate(zip(starts, values)):
+                if when < start:
+                    break
+                middle = start + 25e-12
+                delay = access.get(column, 2.5e-9) if read == 3 else 2.5e-9
+                target = q if lost == (read, column) else SUPPLY * value
+                # go to the other value and come back 1 ns later
+                if read == 3 and glitch == column:
+                    over = ramp(when, middle + delay - 25e-12, q, SUPPLY * (1 - value))
+                    q = ramp(when, middle + delay + 1e-9 - 25e-12, over, target)
+                else:
+                    q = ramp(when, middle + delay - 25e-12, q, target)
+                rbl = SUPPLY - (0.4 if value == 0 else 0.01) * min(max(when - start, 0), 1e-9) / 1e-9
+            columns[f"v(q{column})"].append(q)
+            if column in WORD_RBLS:
+                columns[f"v(xcol.rbl{column})"].append(rbl)
+    return {"time": time, **columns}
+
+
+def write_word_waves(path, data, names=WORD_NAMES):
+    rows = [" ".join(names)]
+    for index in range(len(data["time"])):
+        rows.append(" ".join(f"{data[name][index]:.10e}" for name in names))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def word_result(tmp_path, data, text=None):
+    return figures(access_figures(data, schedule(tmp_path, text or word_schedule_text()), weak_judged=False))
+
+
+def test_word_read_times_the_slowest_lone_one(tmp_path):
+    print("lone 1s of 0x0842 toggle at 2.5, 2.8 and 3.3 ns")
+    result = word_result(tmp_path, word_waves({1: 2.8e-9, 11: 3.3e-9}))
+    assert result["word0842_q1_ns"] == pytest.approx([2.8], abs=1e-3)
+    assert result["word0842_q6_ns"] == pytest.approx([2.5], abs=1e-3)
+    assert result["word0842_q11_ns"] == pytest.approx([3.3], abs=1e-3)
+    assert result["word0842_wrong_bits"] == [0]
+    assert result["access_ns"] == pytest.approx([2.5, 2.5, 3.3], abs=1e-3)
+    assert not [name for name in result if name.endswith("_failed")]
+
+
+def test_word_read_prints_the_margin_of_each_lone_one(tmp_path):
+    result = word_result(tmp_path, word_waves())
+    margins = sorted(name for name in result if name.startswith("word0842_margin"))
+    assert margins == ["word0842_margin_q11_mv", "word0842_margin_q1_mv", "word0842_margin_q6_mv"]
+    # RBL of a 1 falls 10 mV in 1 ns and then stays
+    for name in margins:
+        assert result[name] == pytest.approx([(SUPPLY - 0.01 - VREF - LIMIT) * 1e3], abs=1e-3)
+
+
+def test_word_lone_one_that_does_not_toggle_prints_the_window(tmp_path):
+    print("Q of column 6 keeps the 0 of the weak read")
+    result = word_result(tmp_path, word_waves(lost=(3, 6)))
+    assert result["word0842_q6_ns"] == [8]
+    assert result["word0842_q6_failed"] == [1]
+    assert result["word0842_wrong_bits"] == [1]
+    assert result["access_ns"][-1] == 8
+
+
+def test_word_zero_that_glitches_up_and_back_is_wrong(tmp_path):
+    data = word_waves(glitch=3)
+    assert data["v(q3)"][-1] == 0
+    assert max(data["v(q3)"]) == SUPPLY
+    result = word_result(tmp_path, data)
+    assert result["word0842_q3_failed"] == [1]
+    assert "word0842_q3_ns" not in result
+    assert result["word0842_wrong_bits"] == [1]
+    assert result["access_ns"][-1] == 8
+
+
+def test_word_column_that_starts_at_the_other_value_must_toggle(tmp_path):
+    print("Q of column 7 misses the weak read, so it still holds 1 when the word's read starts")
+    data = word_waves(lost=(2, 7))
+    assert data["v(q7)"][int(WORD_START / STEP)] == SUPPLY and data["v(q7)"][-1] == 0
+    result = word_result(tmp_path, data)
+    assert result["word0842_wrong_bits"] == [0]
+
+    print("and keeps it through the word's read too")
+    data = word_waves(lost=(2, 7))
+    data["v(q7)"] = [SUPPLY if when >= WORD_START else q for when, q in zip(data["time"], data["v(q7)"])]
+    result = word_result(tmp_path, data)
+    assert result["word0842_q7_failed"] == [1]
+    assert result["word0842_wrong_bits"] == [1]
+
+
+def test_word_lone_one_already_high_is_printed_as_held(tmp_path):
+    print("Q of column 11 misses the weak read and holds 1 into the word's read")
+    result = word_result(tmp_path, word_waves(lost=(2, 11)))
+    assert result["word0842_q11_held"] == [1]
+    assert "word0842_q11_ns" not in result
+    assert result["word0842_wrong_bits"] == [0]
+
+
+@pytest.mark.parametrize("first, second", [(3.1e-9, 2.2e-9), (2.2e-9, 3.1e-9)])
+def test_word_takes_the_slower_lone_one_in_either_order(tmp_path, first, second):
+    result = word_result(tmp_path, word_waves({1: first, 6: second, 11: 2e-9}))
+    assert result["access_ns"][-1] == pytest.approx(3.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("delay, printed", [(3.99e-9, "3.99"), (4.01e-9, "4.01")])
+def test_word_toggle_near_the_limit_is_printed_exactly(tmp_path, delay, printed):
+    lines = access_figures(word_waves({11: delay}), schedule(tmp_path, word_schedule_text()), weak_judged=False)
+    assert ("word0842_q11_ns", printed) in lines
+    assert [text for name, text in lines if name == "access_ns"][-1] == printed
+
+
+@pytest.mark.parametrize("word, value, reason", [
+    ("0x84", 1, "four hex digits"),
+    ("842", 1, "four hex digits"),
+    ("0xZZZZ", 1, "four hex digits"),
+    ("0x0000", 1, "no bit of the value 1"),
+    ("0xFFFF", 0, "no bit of the value 0"),
+])
+def test_garbled_word_fails(tmp_path, word, value, reason):
+    with pytest.raises(MeasureError, match=reason):
+        schedule(tmp_path, word_schedule_text(word, value))
+
+
+def test_weak_word_read_fails(tmp_path):
+    reads = schedule(tmp_path, word_schedule_text(value=0, kind="weak"))
+    with pytest.raises(MeasureError, match="only nominal reads take a word"):
+        access_figures(word_waves(), reads, weak_judged=False)
+
+
+def test_word_waves_round_trip(tmp_path):
+    data = word_waves()
+    write_word_waves(tmp_path / "access_wave.txt", data)
+    read = read_waves(tmp_path / "access_wave.txt")
+    assert sorted(read) == sorted(WORD_NAMES)
+    assert read["v(q11)"][-1] == pytest.approx(SUPPLY)
+
+
+def test_word_read_without_a_q_fails(tmp_path):
+    path = tmp_path / "access_wave.txt"
+    write_word_waves(path, word_waves(), [name for name in WORD_NAMES if name != "v(q7)"])
+    data = read_waves(path)
+    with pytest.raises(MeasureError, match=r"needs v\(q7\)"):
+        access_figures(data, schedule(tmp_path, word_schedule_text()), weak_judged=False)
+
+
+@pytest.mark.parametrize("extra", ["v(q16)", "v(xcol.rbl3x)", "v(q2)", "v(q0)"])
+def test_unknown_or_repeated_extra_vector_fails(tmp_path, extra):
+    path = tmp_path / "access_wave.txt"
+    data = word_waves()
+    data[extra] = data["v(q2)"]
+    write_word_waves(path, data, [*WORD_NAMES, extra])
+    with pytest.raises(MeasureError, match=rf"unexpected vector v\({re.escape(extra[2:-1])}\)"):
+        read_waves(path)

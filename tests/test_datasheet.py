@@ -497,11 +497,15 @@ def test_column_timing_holds_every_corner_of_the_run(tmp_path):
         even = max(log["nominal0_even_ns"], log["nominal1_even_ns"])
         odd = max(log["nominal0_odd_ns"], log["nominal1_odd_ns"])
         weak = f"{max(log['weak0_even_ns'], log['weak0_odd_ns']):.3f}" if corner == judged else "not judged"
-        assert table_row(text, "Read access", corner) == [corner, f"{even:.3f}", f"{odd:.3f}", weak, "at most 4"]
+        lone = f"{max(log[f'word0842_q{col}_ns'] for col in (1, 6, 11)):.3f}"
+        assert table_row(text, "Read access", corner) == [corner, f"{even:.3f}", f"{odd:.3f}", lone, weak,
+                                                          "at most 4"]
         weak = f"{log['weak_margin_mv']:.1f}" if corner == judged else "not judged"
+        lone = f"{min(log[f'word0842_margin_q{col}_mv'] for col in (1, 6, 11)):.1f}"
         assert table_row(text, "Margins at t_sae", corner) == [
-            corner, f"{log['margin0_mv']:.1f}", f"{log['margin1_mv']:.1f}", weak, f"{log['swing_mv']:.1f}",
+            corner, f"{log['margin0_mv']:.1f}", f"{log['margin1_mv']:.1f}", lone, weak, f"{log['swing_mv']:.1f}",
             f"more than {column.DECISION_OVERDRIVE_V * 1000:g}"]
+    assert "ideal voltage source" in text and f"{column.RBL_COUPLING_V * 1000:.1f} mV" in text
 
     # design values come from the column module, and each table names the run
     assert f"{column.T_SAE_S * 1e9:.4g} ns" in text and f"set at {judged}" in text
@@ -530,7 +534,27 @@ def test_weak_cell_is_the_worse_of_its_two_columns(tmp_path, weak_even, weak_odd
                                                                    "weak0_odd_ns": weak_odd}))
     row = table_row(text, "Read access", column.T_SAE_CORNER)
     print(row)
-    assert row[3] == "3.300"
+    assert row[4] == "3.300"
+
+
+@pytest.mark.parametrize("slow", [1, 6, 11])
+def test_lone_ones_are_given_as_the_slowest(tmp_path, slow):
+    times = {f"word0842_q{col}_ns": 3.6 if col == slow else 2.5 for col in (1, 6, 11)}
+    margins = {f"word0842_margin_q{col}_mv": 20 if col == slow else 40 for col in (1, 6, 11)}
+    text = timing_text(tmp_path, "ff_cold", set_figures({**times, **margins}))
+    print(table_row(text, "Read access", "ff_cold"), table_row(text, "Margins at t_sae", "ff_cold"))
+    assert table_row(text, "Read access", "ff_cold")[3] == "3.600"
+    assert table_row(text, "Margins at t_sae", "ff_cold")[3] == "20.0"
+
+
+def test_wrong_bit_of_the_word_is_given_with_a_note(tmp_path):
+    text = timing_text(tmp_path, "sf_cold", set_figures({"word0842_q11_ns": 8, "word0842_q11_failed": 1,
+                                                         "word0842_q3_failed": 1, "word0842_wrong_bits": 2}))
+    row = table_row(text, "Read access", "sf_cold")
+    print(row)
+    assert row[3] == "8.000 (read of 0x0842 failed)"
+    assert "failed" not in row[1] + row[2]
+    assert table_row(text, "Margins at t_sae", "sf_cold")[3].endswith("(read of 0x0842 failed)")
 
 
 def test_failed_read_is_given_with_a_note(tmp_path):
@@ -542,7 +566,7 @@ def test_failed_read_is_given_with_a_note(tmp_path):
     row = table_row(text, "Margins at t_sae", "tt")
     print(row)
     assert row[2] == f"{access_log('tt')['margin1_mv']:.1f} (read of 1 failed)"
-    assert "failed" not in row[1] + row[4]
+    assert "failed" not in row[1] + row[3] + row[5]
 
 
 def test_missing_corner_fails(tmp_path):
@@ -551,7 +575,8 @@ def test_missing_corner_fails(tmp_path):
     print(error.value)
 
 
-@pytest.mark.parametrize("figure", ["margin1_mv", "nominal0_even_ns", "weak0_odd_ns"])
+@pytest.mark.parametrize("figure", ["margin1_mv", "nominal0_even_ns", "weak0_odd_ns", "word0842_q6_ns",
+                                    "word0842_margin_q11_mv"])
 def test_missing_figure_fails(tmp_path, figure):
     def change(path):
         path.write_text("".join(line + "\n" for line in path.read_text().splitlines()

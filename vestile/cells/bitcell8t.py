@@ -287,15 +287,20 @@ def draw(sizes: Sizes = Sizes(), open_loop: bool = False) -> tuple[Canvas, float
         mcon(x, r_mid, "N1")
     n1_top = r_mid + half + m1_side
     c.add("met1", a1 - half - m1_end, r_mid - half - m1_side, a3 + half + m1_end, n1_top, "N1")
-    for x in (a0, a4):
-        mcon(x, r_mid, "RBL")
+    mcon(a0, r_mid, "RBL")
     via1(c, a0, r_mid, "RBL")
     via_half = rule("via.1a") / 2 + rule("via.4a")
     rbl_y0 = n1_top + rule("met1.2")
     rbl_y1 = rbl_y0 + rule("met1.1")
-    for x in (a0, a4):
-        c.add("met1", x - via_half, r_mid - half - m1_end, x + via_half, rbl_y1, "RBL")
+    c.add("met1", a0 - via_half, r_mid - half - m1_end, a0 + via_half, rbl_y1, "RBL")
     c.add("met1", a0 - via_half, rbl_y0, a4 + via_half, rbl_y1, "RBL")
+    # The right-hand contact rises in li to the strap, so that no metal 1 of
+    # RBL hangs down at the cell's edge beside the next column's RBL
+    strap_mid = (rbl_y0 + rbl_y1) / 2
+    c.add("li", a4 - half, r_mid - li_long, a4 + half, strap_mid + half, "RBL")
+    mcon(a4, strap_mid, "RBL")
+    c.add("met1", a4 - half - m1_end, strap_mid - half - m1_side, a4 + half + m1_end, strap_mid + half + m1_side,
+          "RBL")
 
     # write bitlines, jogged to their own tracks
     bitlines = {}

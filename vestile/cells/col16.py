@@ -21,6 +21,11 @@ BUS = 0.5
 SPINE = 1.0
 SIGNAL_SPINE = 0.5
 SPINE_GAP = 0.5
+# How far the line over the amplifiers, which carries the odd RBL over row A,
+# sits right of the nearest place that the left neighbour's line 3 strap
+# allows, in um. Over row A that strap is a shield the full height of the
+# amplifier, and the gap lowers the odd RBL's capacitance to it.
+THROUGH_OFFSET = 0.3
 
 
 @dataclass(frozen=True)
@@ -170,8 +175,9 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
         return snap(sum(spines[net]) / 2)
 
     # Lines of the slot: the pass-through line sits just inside each slot's
-    # left edge, 0.3 um clear of the neighbour's VDD strap landing on line 3.
-    through = snap(geometry.x(3) + half4 + space4 + rule("met4.1") / 2 - geometry.width)
+    # left edge, THROUGH_OFFSET further right than the 0.3 um that keeps it
+    # clear of the neighbour's VDD strap landing on line 3.
+    through = snap(geometry.x(3) + half4 + space4 + rule("met4.1") / 2 - geometry.width + THROUGH_OFFSET)
     bus_pitch = snap(BUS + space4)
 
     # Stack the rows from the bottom: channel G3, sense amplifiers B (odd
@@ -263,13 +269,16 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
     sae_top = sae_spans[-1][1]
     upper_vss = max(high for low, high in vss_spans if high < vdd_spans[1][0])
 
-    def amplifier_top(x, y, bus):
+    def amplifier_top(x, y, bus, shield=False):
         """Lines up from an amplifier's top edge to the buses above it.
 
         The inputs' VDD piece rises on line 3, and the VSS of the input pair,
         tail and comparator latch leaves its piece on line 3 by a metal 4
         strap, because inside the amplifier it reaches the output latch's
-        VSS only through the substrate.
+        VSS only through the substrate. With `shield` the strap runs on down
+        to the VDD strap below, so that the odd RBL, which runs over the
+        next amplifier of the row in metal 4 beside it, couples to VSS and not
+        to the odd RBL over this one.
         """
         route.vertical("met3", x + geometry.x(3), y + geometry.height, bus["VDD"] + past, line3, "VDD")
         via3(canvas, x + geometry.x(3), bus["VDD"], "VDD")
@@ -280,6 +289,9 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
         via = snap(y + upper_vss - past)
         via3(canvas, x + geometry.x(3), via, "VSS")
         route.vertical("met4", x + geometry.x(3), via, bus["VSS"], strap, "VSS")
+        if shield:
+            low = snap(y + vdd_spans[0][0] + past + half4 + space4)
+            route.vertical("met4", x + geometry.x(3), low, via, strap, "VSS")
 
     def amplifier_bottom(x, y, bus):
         """Lines down from an amplifier's bottom edge: the output latch's VSS, and a strap to the comparator's VDD."""
@@ -304,7 +316,7 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
         route.vertical("met3", x + geometry.x(-2), a1, g1_via2, line3, f"RBL{even}")
         canvas.pin("met2", f"RBL{even}", route.vertical("met2", rbl_even, p0, g1_via2, pre.pins["RBL"].width,
                                                         f"RBL{even}"))
-        amplifier_top(x, a0, g1)
+        amplifier_top(x, a0, g1, shield=True)
         amplifier_bottom(x, a0, g2)
 
         if pair_has_b:

@@ -3,9 +3,9 @@
 # High level H of RBL at ss_hot: the precharged level less the larger of the
 # two droops, with the read cell's N1 discharged. Both from
 #   signoff sim signoff/col16.toml review_rbl_droop --corner ss_hot
-# which printed before = 1.2 and droop_2ns_mv = 11.317 (droop_1ns_mv = 9.846).
+# which printed before = 1.2 and droop_2ns_mv = 11.946 (droop_1ns_mv = 10.449).
 PRECHARGE_V = 1.2
-RBL_DROOP_V = 11.317e-3
+RBL_DROOP_V = 11.946e-3
 RBL_HIGH_V = PRECHARGE_V - RBL_DROOP_V
 
 # Limit of the sense_offset row in signoff/col16.limits.toml
@@ -25,21 +25,19 @@ OFFSET_LIMIT_V = 30e-3
 DECISION_WINDOW_S = 2.5e-9
 
 # Decision overdrive, the larger of the rising and falling figures at the
-# worst of the five corners: 11.5 mV in the runs above, rounded up to 12 mV,
-# and 11.5 mV again with VREF and RBL_CAP_F at this file's values (the run
-# under DECISION_TIME_S)
-DECISION_OVERDRIVE_V = 12e-3
-
-VREF_V = RBL_HIGH_V - OFFSET_LIMIT_V - DECISION_OVERDRIVE_V
+# worst of the five corners: 11.5 mV in the runs above, and 13 mV at ss_hot
+# with VREF and RBL_CAP_F at this file's values (the run under
+# DECISION_TIME_S)
+DECISION_OVERDRIVE_V = 13e-3
 
 # Capacitance of RBL in one extracted bitcell8t, the sum of every capacitor
 # with one terminal on RBL or RBL__* and the other elsewhere, from
 #   signoff extract signoff/col16.toml bitcell8t
 #   awk '$1 ~ /^C/ && (($2 ~ /^RBL(__|$)/) != ($3 ~ /^RBL(__|$)/)) {s += $4} END {print s}' \
 #       build/extracted/bitcell8t.spice
-# which printed 1.33197e-15 over 26 capacitors. The drain junction of RA is
+# which printed 1.3064e-15 over 26 capacitors. The drain junction of RA is
 # in the device model and not in this sum.
-RBL_CELL_CAP_F = 1.33197e-15
+RBL_CELL_CAP_F = 1.3064e-15
 ROWS = 16
 
 # Load of the odd read bitline of col16, which runs over the even column's
@@ -48,16 +46,16 @@ ROWS = 16
 # kind over the odd RBLs of the extracted col16, from
 #   signoff extract signoff/col16.toml col16
 #   awk -v n=rbl1 '$1 ~ /^C/ && (($2 == n) != ($3 == n)) {s += $4} END {print s}' build/extracted/col16.spice
-# which gave 47.85 to 48.32 fF on the odd and 28.62 to 30.47 fF on the even
-# bitlines, with the amplifier as drawn. The devices add the junction and
-# overlap capacitance of sixteen cells and one precharge, each the capacitance
-# that
+# which gave 46.49 to 49.68 fF on the odd and 28.05 to 29.81 fF on the even
+# bitlines (benches/rbl_coupling.py prints the same sums for every column).
+# The devices add the junction and overlap capacitance of sixteen cells and
+# one precharge, each the capacitance that
 #   signoff sim signoff/col16.toml rbl_load --corner tt,ss_hot,ff_cold,fs_hot,sf_cold
-# printed less its wiring (1.332 fF in the cell, 0.621 fF in the precharge,
-# summed as above). The largest was at fs_hot, 1.992 fF for a cell holding 0
+# printed less its wiring (1.306 fF in the cell, 0.621 fF in the precharge,
+# summed as above). The largest was at fs_hot, 1.966 fF for a cell holding 0
 # and 1.756 fF for the precharge, so the devices add 16 * 0.660 + 1.135 fF.
-RBL_WIRING_F = 48.32e-15
-RBL_CELL_DEVICE_F = 1.992e-15 - RBL_CELL_CAP_F
+RBL_WIRING_F = 49.675e-15
+RBL_CELL_DEVICE_F = 1.9664e-15 - RBL_CELL_CAP_F
 RBL_PRECHARGE_DEVICE_F = 1.756e-15 - 0.621e-15
 RBL_CAP_F = RBL_WIRING_F + ROWS * RBL_CELL_DEVICE_F + RBL_PRECHARGE_DEVICE_F
 
@@ -75,18 +73,33 @@ WEAK_READ_CURRENT_A = 10.22e-6
 # and never again on the cells under test, so that a fault that weakens every
 # cell reads below the current t_sae was set for. From
 #   signoff sim signoff/col16.toml weak_read --corner fs_hot --out build/signoff/weak
-# which printed weak_rwl_v = 0.922375, weak_read_ua = 10.2183 and
-# full_read_ua = 34.6715.
+# which printed weak_rwl_v = 0.922375, weak_read_ua = 10.218 and
+# full_read_ua = 34.6704.
 WEAK_RWL_V = 0.922375
 
 # The amplifier's load on RBL while SAE is low, and the time constant with
 # which its input device's gate GP follows INP through the input switch, at
 # fs_hot, from
 #   signoff sim signoff/col16.toml input_load_ac --corner fs_hot
-# which printed load_ff = 43.487 and tau_ps = 155.6 with VREF at this file's
-# value.
-INPUT_LOAD_F = 43.487e-15
-INPUT_SWITCH_TAU_S = 155.6e-12
+# which printed load_ff = 43.411 and tau_ps = 162.47 with VREF at 1.11702 V.
+INPUT_LOAD_F = 43.411e-15
+INPUT_SWITCH_TAU_S = 162.47e-12
+
+# Fall of a read bitline that must stay high when the read nodes of the
+# other columns fall to 0 V before SAE, through the capacitance between them:
+# mostly the read ports of the neighbouring cells in the array, which face
+# each other across the cell edge, and the routing of the pair to its
+# amplifiers. It is the largest over the sixteen columns of the coupling
+# over the column's whole load (wiring, devices and INPUT_LOAD_F) times
+# PRECHARGE_V, from
+#   signoff extract signoff/col16.toml col16
+#   .venv/bin/python benches/rbl_coupling.py build/extracted/col16.spice
+# which printed for the worst column, an even one, coupling_ff = 1.9828,
+# wiring_ff = 29.7792 and droop_mv = 28.0307. The even bitlines carry less
+# wiring than the odd, so the same coupling moves them further.
+RBL_COUPLING_V = 28.0307e-3
+
+VREF_V = RBL_HIGH_V - RBL_COUPLING_V - OFFSET_LIMIT_V - DECISION_OVERDRIVE_V
 
 # The swing that a read of 0 must develop from the precharged level: to VREF
 # less the offset limit and V_od, with VREF moved 30 mV against it.
@@ -99,11 +112,11 @@ T_SAE_ESTIMATE_S = (RBL_CAP_F + INPUT_LOAD_F) * READ_SWING_V / WEAK_READ_CURRENT
 # Decision time from SAE at half VDD to Q at half VDD for an input of V_od,
 # the slower direction at the slowest corner, from
 #   signoff sim signoff/col16.toml decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold
-#       --at delay_input=0.012
-# which printed delay_ps = 1851.3, 2226.5, 1578.3, 1938 and 2007.4 (the same
-# run printed vod_mv of at most 11.5 mV with VREF and RBL_CAP_F at this file's
-# values).
-DECISION_TIME_S = 2.2265e-9
+#       --at delay_input=0.013
+# which printed delay_ps = 1865.8, 2253.1, 1593.2, 1977.3 and 2005.1, and
+# vod_mv = 7, 13, 6.5, 4.5 and 11.5, with VREF at 1.11702 V and RBL_CAP_F at
+# this file's value.
+DECISION_TIME_S = 2.2531e-9
 
 # RWL from half VDD to the cell's full current, and SAE's own edge
 EDGES_S = 100e-12
@@ -114,19 +127,19 @@ READ_BUDGET_MARGIN_S = READ_ACCESS_LIMIT_S - (T_SAE_ESTIMATE_S + DECISION_TIME_S
 # fs_hot, where the six-sigma weak cell reads least. It is the time at which
 # the weak cell (RWL at WEAK_RWL_V) has taken the odd RBL of the extracted
 # col16 past VREF less the offset limit and V_od, and further by a margin of
-# SAE_SWING_MARGIN of READ_SWING_V (19.1 mV). The margin covers the lag of
+# SAE_SWING_MARGIN of READ_SWING_V (25.2 mV). The margin covers the lag of
 # GP behind RBL through the input switch, INPUT_SWITCH_TAU_S at the weak
 # cell's slope of about 100 mV/ns, or 16 mV. The run
 #   signoff sim signoff/col16.toml access --corner fs_hot --at t_sae=3e-9
 # which fires SAE late so that RBL falls on the amplifier's input load alone,
-# printed weak_cross_ns = 1.0709 and weak_margin_cross_ns = 1.2588, from a
-# released level 16.753 mV above VDD (lift_mv), and t_sae is the second
+# printed weak_cross_ns = 1.3797 and weak_margin_cross_ns = 1.6303, from a
+# released level 16.795 mV above VDD (lift_mv), and t_sae is the second
 # rounded up to 10 ps.
 T_SAE_CORNER = "fs_hot"
 SAE_SWING_MARGIN = 0.2
 SAE_SWING_MARGIN_V = SAE_SWING_MARGIN * READ_SWING_V
-WEAK_MARGIN_CROSS_S = 1.2588e-9
-T_SAE_S = 1.26e-9
+WEAK_MARGIN_CROSS_S = 1.6303e-9
+T_SAE_S = 1.64e-9
 
 # The read budget of R18 with t_sae from that run in place of the estimate
 READ_TIMING_MARGIN_S = READ_ACCESS_LIMIT_S - (T_SAE_S + DECISION_TIME_S + EDGES_S)
@@ -164,13 +177,13 @@ WRITE_PULSE_MARGIN = 3
 WRITE_PULSE_S = 330e-12
 
 # Slowest fall of a low write bitline to 10% of VDD, from WE at 50%: with D
-# set 1.3 ns ahead (bitline_fall_ps, largest 179.081 at ss_hot), and with D
-# and WE changing together (design_bitline_fall_ps, largest 961.98 at
+# set 1.3 ns ahead (bitline_fall_ps, largest 179.146 at ss_hot), and with D
+# and WE changing together (design_bitline_fall_ps, largest 961.997 at
 # sf_cold). The second is slower because a write of 0 waits for the
 # driver's inverter to raise DB, and its 0.84 um pull-up is slowest at
 # sf_cold.
-WE_BITLINE_FALL_S = 179.081e-12
-BITLINE_FALL_S = 961.98e-12
+WE_BITLINE_FALL_S = 179.146e-12
+BITLINE_FALL_S = 961.997e-12
 
 # D and WE before WWL rises, 1.5 times the slower fall
 WRITE_SETUP_MARGIN = 1.5

@@ -1,13 +1,19 @@
 """Read access of a sixteen-row array"""
 
 import math
+import re
 from dataclasses import dataclass
 
 from vestile.measure import MeasureError
 
-# Vectors that benches/access.sp writes, in this order after the time
+# Vectors that benches/access.sp writes first after the time, and the columns
+# whose reads of a whole word of 0 or 1 are judged
 WAVES = ("v(rwl15)", "v(sae)", "v(q0)", "v(q1)", "v(xcol.rbl0)", "v(xcol.rbl1)")
 COLUMNS = (("even", "v(q0)", "v(xcol.rbl0)"), ("odd", "v(q1)", "v(xcol.rbl1)"))
+# Further vectors that the deck may write after WAVES, for a read of a word
+# whose bits differ: the Q of every column and the RBL of some
+EXTRA_WAVE = re.compile(r"^v\((q|xcol\.rbl)(\d|1[0-5])\)$")
+BITS = 16
 
 # Lines of the schedule file before its reads, in the order of Schedule
 HEADER_KEYS = ("supply", "window", "sense", "overdrive", "swing_margin")
@@ -18,11 +24,16 @@ SENSE_FRACTION = 0.05
 
 @dataclass(frozen=True)
 class Read:
+    """One read: VREF is moved against `value`, and column c reads bit c of `word`.
+
+    A read of a whole word of 0 or 1 has no word of its own (None).
+    """
     start: float
     value: int
     vref: float
     level: float
     kind: str
+    word: int | None = None
 
 
 @dataclass(frozen=True)
@@ -60,6 +71,18 @@ def _number(text, path, number):
     return value
 
 
+def _word(text, value, path, number):
+    """A word of BITS bits in hex, holding at least one bit of `value`, the value VREF is moved against."""
+    if not re.fullmatch(r"0x[0-9a-fA-F]{4}", text):
+        raise MeasureError(f"{path}:{number}: a word is 0x and four hex digits, not '{text}'")
+    word = int(text, 16)
+    has_value = word != 0 if value else word != (1 << BITS) - 1
+    if not has_value:
+        raise MeasureError(f"{path}:{number}: the word {text} holds no bit of the value {value} that VREF "
+                           "is moved against")
+    return word
+
+
 def read_schedule(path) -> Schedule:
     """The reads that the deck made, from the file it wrote before its waveforms."""
     try:
@@ -78,13 +101,14 @@ def read_schedule(path) -> Schedule:
             if key in values:
                 raise MeasureError(f"{path}:{number}: {key} given twice")
             values[key] = _number(fields[1], path, number)
-        elif key == "read" and len(fields) == 6:
+        elif key == "read" and len(fields) in (6, 7):
             start, value, vref, level = (_number(field, path, number) for field in fields[1:5])
             if value not in (0, 1):
                 raise MeasureError(f"{path}:{number}: a read expects 0 or 1, not {fields[2]}")
             if fields[5] not in ("nominal", "weak"):
                 raise MeasureError(f"{path}:{number}: a read is nominal or weak, not '{fields[5]}'")
-            reads.append(Read(start, int(value), vref, level, fields[5]))
+            word = _word(fields[6], int(value), path, number) if len(fields) == 7 else None
+            reads.append(Read(start, int(value), vref, level, fields[5], word))
         else:
             raise MeasureError(f"{path}:{number}: cannot read '{line.strip()}'")
     missing = [key for key in HEADER_KEYS if key not in values]
@@ -110,8 +134,12 @@ def read_waves(path) -> dict:
     if not lines:
         raise MeasureError(f"{path}: empty")
     names = lines[0].split()
-    if names != ["time", *WAVES]:
-        raise MeasureError(f"{path}: vectors {' '.join(names[1:])}, expected {' '.join(WAVES)}")
+    extra = names[1 + len(WAVES):]
+    if names[:1 + len(WAVES)] != ["time", *WAVES]:
+        raise MeasureError(f"{path}: vectors {' '.join(names[1:])}, expected {' '.join(WAVES)} first")
+    for name in extra:
+        if not EXTRA_WAVE.match(name) or name in WAVES or extra.count(name) > 1:
+            raise MeasureError(f"{path}: unexpected vector {name}")
     columns = [[] for _ in names]
     for number, line in enumerate(lines[1:], 2):
         fields = line.split()
@@ -124,9 +152,7 @@ def read_waves(path) -> dict:
         raise MeasureError(f"{path}: fewer than two time points")
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: time does not increase")
-    waves = {"time": time}
-    waves.update(zip(WAVES, columns[1:]))
-    return waves
+    return dict(zip(names, columns))
 
 
 def value_at(time, values, when):
@@ -162,18 +188,55 @@ def crossing(time, values, level, rising, start, stop):
     return None
 
 
-def read_result(waves, schedule: Schedule, read: Read, column: str) -> Result:
-    """Access, swing and margin of one read on one column."""
-    names = dict((name, (q, rbl)) for name, q, rbl in COLUMNS)
-    q_name, rbl_name = names[column]
-    time, q, rbl = waves["time"], waves[q_name], waves[rbl_name]
-    supply, window = schedule.supply, schedule.window
-
-    # RWL at half of its own level starts the window
-    rwl = crossing(time, waves["v(rwl15)"], read.level / 2, True, read.start, read.start + window)
+def _read_start(waves, schedule: Schedule, read: Read):
+    """RWL at half of its own level, which starts the window, and the window's end."""
+    time = waves["time"]
+    rwl = crossing(time, waves["v(rwl15)"], read.level / 2, True, read.start, read.start + schedule.window)
     if rwl is None:
         raise MeasureError(f"RWL does not rise to half of {read.level:.4g} V after {read.start:.4g} s")
-    end = min(rwl + window, time[-1])
+    return rwl, min(rwl + schedule.window, time[-1])
+
+
+def _q_outcome(time, q, supply, value, rwl, end, must_toggle):
+    """The time from RWL to Q at half the supply towards `value`, or None, and why the read failed, or ''.
+
+    Q that must toggle starts at the other value, crosses half the supply and
+    is still there at the end of the window. Q that already holds `value`
+    must stay on its side of half the supply through the whole window.
+    """
+    half = supply / 2
+    start_level = value_at(time, q, rwl)
+    end_level = value_at(time, q, end)
+    if not must_toggle:
+        if (start_level > half) != bool(value):
+            return None, f"Q not at {value} when RWL rose"
+        if crossing(time, q, half, not value, rwl, end) is not None or (end_level > half) != bool(value):
+            return None, f"Q left {value} within the window"
+        return None, ""
+    if (start_level > half) == bool(value):
+        return None, f"Q already at {value} when RWL rose"
+    if (end_level > half) != bool(value):
+        return None, f"Q not at {value} at the end of the window"
+    toggled = crossing(time, q, half, bool(value), rwl, end)
+    if toggled is None:
+        return None, f"Q does not cross half the supply towards {value}"
+    return toggled - rwl, ""
+
+
+def read_result(waves, schedule: Schedule, read: Read, column: str, q_name: str | None = None,
+                rbl_name: str | None = None, value: int | None = None) -> Result:
+    """Access, swing and margin of one read on one column.
+
+    `column` is even or odd for a read of a whole word, whose vectors COLUMNS
+    names, or a label of the caller's with its own vectors and value.
+    """
+    if q_name is None:
+        names = dict((name, (q, rbl)) for name, q, rbl in COLUMNS)
+        q_name, rbl_name = names[column]
+    value = read.value if value is None else value
+    time, q, rbl = waves["time"], waves[q_name], waves[rbl_name]
+    supply, window = schedule.supply, schedule.window
+    rwl, end = _read_start(waves, schedule, read)
     # RBL as SAE starts to rise, before the input switches kick it
     sense = crossing(time, waves["v(sae)"], SENSE_FRACTION * supply, True, rwl, end)
     if sense is None:
@@ -181,29 +244,57 @@ def read_result(waves, schedule: Schedule, read: Read, column: str) -> Result:
     before = value_at(time, rbl, read.start)
     at_sense = value_at(time, rbl, sense)
     swing = before - at_sense
-    margin = read.vref - at_sense if read.value == 0 else at_sense - read.vref
+    margin = read.vref - at_sense if value == 0 else at_sense - read.vref
     # RWL to RBL past VREF less V_od, and further by the swing margin, while
     # SAE is still low; None where RBL gets there only later or never
     crosses = []
     for target in (read.vref - schedule.overdrive, read.vref - schedule.overdrive - schedule.swing_margin):
-        passed = crossing(time, rbl, target, False, rwl, sense) if read.value == 0 else None
+        passed = crossing(time, rbl, target, False, rwl, sense) if value == 0 else None
         crosses.append(None if passed is None else passed - rwl)
+    toggled, failed = _q_outcome(time, q, supply, value, rwl, end, True)
+    access = window if failed else toggled
+    return Result(column, read.kind, value, access, failed, swing, margin, *crosses, before - supply)
 
-    # Q must start at the other value, cross half the supply towards this one
-    # and still be there at the end of the window
-    half = supply / 2
-    start_level = value_at(time, q, rwl)
-    end_level = value_at(time, q, end)
-    failed = ""
-    if (start_level > half) == bool(read.value):
-        failed = f"Q already at {read.value} when RWL rose"
-    elif (end_level > half) != bool(read.value):
-        failed = f"Q not at {read.value} at the end of the window"
-    toggled = None if failed else crossing(time, q, half, bool(read.value), rwl, end)
-    if not failed and toggled is None:
-        failed = f"Q does not cross half the supply towards {read.value}"
-    access = window if failed else toggled - rwl
-    return Result(column, read.kind, read.value, access, failed, swing, margin, *crosses, before - supply)
+
+def word_figures(waves, schedule: Schedule, read: Read, name: str):
+    """Figures of a read of a word whose bits differ, and the read's access, the window if any bit is wrong.
+
+    Column c reads bit c of the word. A column whose Q stands at the other
+    value when RWL rises must toggle; one whose Q already holds its bit must
+    keep it through the window, and is printed as held. Taking the start
+    from Q itself keeps a failed earlier read, such as a weak read at a
+    corner that does not judge it, from failing this one. The read's access
+    is the slowest toggle. For every column whose RBL the deck wrote, the
+    margin at SAE is printed as well.
+    """
+    time, supply = waves["time"], schedule.supply
+    rwl, end = _read_start(waves, schedule, read)
+    lines, toggles, wrong = [], [], []
+    for column in range(BITS):
+        q_name = f"v(q{column})"
+        if q_name not in waves:
+            raise MeasureError(f"the read of {read.word:#06x} needs {q_name}, which the deck did not write")
+        value = read.word >> column & 1
+        must_toggle = (value_at(time, waves[q_name], rwl) > supply / 2) != bool(value)
+        toggled, failed = _q_outcome(time, waves[q_name], supply, value, rwl, end, must_toggle)
+        if failed:
+            wrong.append(column)
+            lines.append((f"{name}_q{column}_failed", "1"))
+        elif toggled is not None:
+            toggles.append(toggled)
+        if value == read.value:
+            if must_toggle:
+                lines.append((f"{name}_q{column}_ns", f"{(schedule.window if failed else toggled) * 1e9:.6g}"))
+            else:
+                lines.append((f"{name}_q{column}_held", "1"))
+        rbl_name = f"v(xcol.rbl{column})"
+        if rbl_name in waves and value == read.value:
+            result = read_result(waves, schedule, read, f"q{column}", q_name, rbl_name, value)
+            lines.append((f"{name}_margin_q{column}_mv", f"{result.margin * 1e3:.4f}"))
+    lines.append((f"{name}_wrong_bits", str(len(wrong))))
+    if not toggles and not wrong:
+        raise MeasureError(f"no column toggles in the read of {read.word:#06x}")
+    return lines, schedule.window if wrong else max(toggles)
 
 
 def worst(values):
@@ -215,9 +306,9 @@ def worst(values):
 
 
 def access_figures(waves, schedule: Schedule, weak_judged: bool):
-    """Figures of one run: access_ns for each column, and for the weak reads where weak_judged."""
-    results = [read_result(waves, schedule, read, column)
-               for read in schedule.reads for column, _, _ in COLUMNS]
+    """Figures of one run: access_ns for each column, each read of a word, and the weak reads where weak_judged."""
+    whole = [read for read in schedule.reads if read.word is None]
+    results = [read_result(waves, schedule, read, column) for read in whole for column, _, _ in COLUMNS]
     nominal = [result for result in results if result.kind == "nominal"]
     weak = [result for result in results if result.kind == "weak"]
     for column, _, _ in COLUMNS:
@@ -240,6 +331,14 @@ def access_figures(waves, schedule: Schedule, weak_judged: bool):
     if weak_judged:
         lines.append(("access_ns", f"{weak_worst * 1e9:.6g}"))
 
+    # reads of words whose bits differ
+    for read in schedule.reads:
+        if read.word is not None:
+            if read.kind != "nominal":
+                raise MeasureError(f"the read of {read.word:#06x} is {read.kind}; only nominal reads take a word")
+            word_lines, access = word_figures(waves, schedule, read, f"word{read.word:04x}")
+            lines += word_lines
+            lines.append(("access_ns", f"{access * 1e9:.6g}"))
     # swing and margin at SAE of the odd column, the heavier bitline
     odd = {(result.kind, result.value): result for result in results if result.column == "odd"}
     even = {(result.kind, result.value): result for result in results if result.column == "even"}

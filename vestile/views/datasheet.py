@@ -382,7 +382,8 @@ def decision_section(folder: Path, name: str) -> list[str]:
              "``build/spice/column.spice`` for the benches.", ""]
     lines += list_table(["value", "design value", "source"], [
         ["VREF, on INN", f"{column.VREF_V:.4f} V",
-         "``VREF_V`` in ``vestile/cells/column.py``, the RBL high level at ss_hot less the offset limit and V_od"],
+         "``VREF_V`` in ``vestile/cells/column.py``, the RBL high level at ss_hot less the coupling from the "
+         "neighbouring bitlines, the offset limit and V_od"],
         ["decision window", f"{column.DECISION_WINDOW_S * 1e9:g} ns", "``DECISION_WINDOW_S`` in ``vestile/cells/column.py``"],
         ["V_od", f"{column.DECISION_OVERDRIVE_V * 1000:g} mV", "``DECISION_OVERDRIVE_V`` in ``vestile/cells/column.py``"],
     ])
@@ -432,7 +433,15 @@ def sense_section(folder: Path, characterised: Path, name: str, run: str) -> lis
 # Reads of the access bench in the order of the tables, and how a note names each
 READ_TEXT = {"nominal0_even": "read of 0", "nominal1_even": "read of 1", "nominal0_odd": "read of 0",
              "nominal1_odd": "read of 1", "weak0_even": "weak-cell read", "weak0_odd": "weak-cell read"}
-ACCESS_FIGURES = [f"{read}_ns" for read in READ_TEXT] + ["swing_mv", "margin0_mv", "margin1_mv", "weak_margin_mv"]
+# The word whose lone 1s the access bench reads among falling neighbours, and their columns
+WORD = "0842"
+LONE_COLUMNS = (1, 6, 11)
+LONE_READS = [f"word{WORD}_q{col}" for col in LONE_COLUMNS]
+WORD_TEXT = f"read of 0x{WORD}"
+ACCESS_FIGURES = ([f"{read}_ns" for read in [*READ_TEXT, *LONE_READS]]
+                  + ["swing_mv", "margin0_mv", "margin1_mv", "weak_margin_mv", f"word{WORD}_wrong_bits"]
+                  + [f"word{WORD}_margin_q{col}_mv" for col in LONE_COLUMNS])
+WORD_FAILURE = re.compile(rf"^word{WORD}_q\d+$")
 POST_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -482,14 +491,16 @@ def access_corner(folder: Path, corner: str):
         if not name.endswith("_failed") or not any(values):
             continue
         read = name.removesuffix("_failed")
-        if read not in READ_TEXT:
+        if WORD_FAILURE.match(read):
+            read = "word"
+        elif read not in READ_TEXT:
             raise DatasheetError(f"{path}: {name} names no read of the access bench")
         failed.add(read)
     return figures, failed
 
 
 def with_failures(text: str, reads, failed) -> str:
-    notes = list(dict.fromkeys(READ_TEXT[read] for read in reads if read in failed))
+    notes = list(dict.fromkeys(WORD_TEXT if read == "word" else READ_TEXT[read] for read in reads if read in failed))
     if not notes:
         return text
     return f"{text} ({' and '.join(notes)} failed)"
@@ -525,6 +536,8 @@ def column_timing_section(folder: Path, run: str) -> list[str]:
              "``build/spice/column.spice`` for the benches. Each is defined in ``vestile/cells/column.py``.", ""]
     lines += list_table(["value", "design value", "name in column.py"], [
         ["VREF, on INN", f"{column.VREF_V:.4f} V", "``VREF_V``"],
+        ["fall of a high RBL whose neighbouring bitlines all fall, in the VREF budget",
+         f"{column.RBL_COUPLING_V * 1000:.1f} mV", "``RBL_COUPLING_V``"],
         ["V_od, decision overdrive", f"{vod:g} mV", "``DECISION_OVERDRIVE_V``"],
         ["decision window", f"{column.DECISION_WINDOW_S * 1e9:g} ns", "``DECISION_WINDOW_S``"],
         [f"t_sae, RWL at half its level to SAE at half VDD, set at {judged}", f"{column.T_SAE_S * 1e9:.4g} ns",
@@ -546,11 +559,13 @@ def column_timing_section(folder: Path, run: str) -> list[str]:
               "Read access", "~~~~~~~~~~~", "",
               "The access time runs from RWL at half its level to Q at half VDD. The access bench writes row 15,",
               "the farthest from the amplifiers, through the write drivers with the timing above, and then reads",
-              "it three times: a 0, a 1, and a 0 of a weak cell. VREF is moved",
-              f"{offset:g} mV against every read, so the figures hold for any amplifier that meets the offset",
-              "limit. Columns 0 and 1 are measured, one on",
-              "an even and one on the heavier, odd read bitline, and each is given as the worse of reading 0 and",
-              "reading 1. The weak cell is the cell of row 15 read with RWL at only",
+              "it four times: a 0, a 1, a 0 of a weak cell, and the word 0x0842. VREF comes from an",
+              f"ideal voltage source and is moved {offset:g} mV against every read, so the figures hold for any",
+              "amplifier that meets the offset limit. In the first three reads every column holds the same bit,",
+              "and columns 0 and 1 are measured, one on an even and one on the heavier, odd read bitline, each",
+              "given as the worse of reading 0 and reading 1. The word holds 1 in columns 1, 6 and 11 only, so each of these",
+              "bitlines must stay high while its neighbours fall, and the table gives the slowest of the three.",
+              "Every other Q must stay at 0. The weak cell is the cell of row 15 read with RWL at only",
               f"{column.WEAK_RWL_V:.4f} V. It stands for a cell six sigma weak at {judged} alone, so its read is",
               "given and held to the limit at that corner only. The row ``read_access`` holds every figure in",
               "the table to the limit.",
@@ -561,17 +576,20 @@ def column_timing_section(folder: Path, run: str) -> list[str]:
         figures, failed = found[corner]
         weak = (worse_read(figures, failed, ["weak0_even", "weak0_odd"]) if corner == judged
                 else "not judged")
+        lone = with_failures(f"{max(figures[f'{read}_ns'] for read in LONE_READS):.3f}", ["word"], failed)
         rows.append([corner, worse_read(figures, failed, ["nominal0_even", "nominal1_even"]),
-                     worse_read(figures, failed, ["nominal0_odd", "nominal1_odd"]), weak, f"at most {limit:g}"])
-    lines += list_table(["corner", "even column (ns)", "odd column (ns)", f"weak cell at {judged} (ns)",
-                         "limit (ns)"], rows)
+                     worse_read(figures, failed, ["nominal0_odd", "nominal1_odd"]), lone, weak,
+                     f"at most {limit:g}"])
+    lines += list_table(["corner", "even column (ns)", "odd column (ns)", f"lone 1s of 0x{WORD} (ns)",
+                         f"weak cell at {judged} (ns)", "limit (ns)"], rows)
 
     lines += ["", "Margins at t_sae", "~~~~~~~~~~~~~~~~", "",
               f"The margin of a read is the distance of RBL beyond VREF, moved {offset:g} mV against the read, at the",
               f"instant SAE starts to rise ({SENSE_FRACTION * 100:g} % of VDD). It must exceed V_od ({vod:g} mV),",
               "so that an amplifier at the offset limit still resolves within its decision window. Each margin is the",
-              "lesser of the even and odd column, and the swing is the fall of the odd RBL from its precharged",
-              f"level at the same instant in the read of 0. The figures come from the same run {run}.", ""]
+              "lesser of the even and odd column, that of the lone 1s the least of columns 1, 6 and 11, and the",
+              "swing is the fall of the odd RBL from its precharged level at the same instant in the read of 0.",
+              f"The figures come from the same run {run}.", ""]
     rows = []
     for corner in CORNERS:
         figures, failed = found[corner]
@@ -580,10 +598,12 @@ def column_timing_section(folder: Path, run: str) -> list[str]:
         rows.append([corner,
                      with_failures(f"{figures['margin0_mv']:.1f}", ["nominal0_even", "nominal0_odd"], failed),
                      with_failures(f"{figures['margin1_mv']:.1f}", ["nominal1_even", "nominal1_odd"], failed),
+                     with_failures(f"{min(figures[f'word{WORD}_margin_q{col}_mv'] for col in LONE_COLUMNS):.1f}",
+                                   ["word"], failed),
                      weak, with_failures(f"{figures['swing_mv']:.1f}", ["nominal0_odd"], failed),
                      f"more than {vod:g}"])
-    lines += list_table(["corner", "read of 0 (mV)", "read of 1 (mV)", f"weak cell at {judged} (mV)",
-                         "swing, odd read of 0 (mV)", "margin limit (mV)"], rows)
+    lines += list_table(["corner", "read of 0 (mV)", "read of 1 (mV)", f"lone 1s of 0x{WORD} (mV)",
+                         f"weak cell at {judged} (mV)", "swing, odd read of 0 (mV)", "margin limit (mV)"], rows)
 
     lines += ["", f"The read diagram shows the odd column at {judged} in the same run, the read of 0 of a nominal",
               "cell over the read of 0 of the weak cell, with time taken from RWL at half its level in each",
