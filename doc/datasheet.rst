@@ -6,7 +6,7 @@ bitcell8t datasheet
 ``bitcell8t`` is an 8T cell: a 6T storage latch with a two-transistor read port (RA on RWL in series
 with RD on QB), drawn under the kit's logic rules. Reading never disturbs the storage nodes. Every
 figure below comes from the extracted cell (Magic, R and C) simulated by the project's benches in
-the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 16:23 UTC, commit 939bfb0 with uncommitted changes, sources 5c51cd70863f).
+the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 16:23 UTC, commit fa8ad15, sources 5c51cd70863f).
 
 Size
 ----
@@ -418,7 +418,7 @@ The offset is the input, INP less INN with INN at VREF, above which Q resolves h
 ``offset`` finds it by bisection, once with Q held low and once with Q held high before SAE
 rises, and gives the mean of the two thresholds. A positive offset means that INP must exceed
 INN by that much. The figures come from 40 mismatch samples at each corner of the run
-``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 16:23 UTC, commit 939bfb0 with uncommitted changes, sources 5c51cd70863f).
+``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 16:23 UTC, commit fa8ad15, sources 5c51cd70863f).
 The sigma is the sample standard deviation (n - 1), and the worst sample is the one of
 greatest absolute value, with its sign. The row ``sense_offset`` holds abs(mean) + 3 sigma to
 at most 30 mV at every corner.
@@ -650,7 +650,7 @@ Every other Q must stay at 0. The weak cell is the cell of row 15 read with RWL 
 given and held to the limit at that corner only. The row ``read_access`` holds every figure in
 the table to the limit.
 A read that failed is given as the bench's whole window, with a note. The figures come
-from the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 16:23 UTC, commit 939bfb0 with uncommitted changes, sources 5c51cd70863f).
+from the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 16:23 UTC, commit fa8ad15, sources 5c51cd70863f).
 
 .. list-table::
    :header-rows: 1
@@ -700,7 +700,7 @@ instant SAE starts to rise (5 % of VDD). It must exceed V_od (13 mV),
 so that an amplifier at the offset limit still resolves within its decision window. Each margin is the
 lesser of the even and odd column, that of the lone 1s the least of columns 1, 6 and 11, and the
 swing is the fall of the odd RBL from its precharged level at the same instant in the read of 0.
-The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 16:23 UTC, commit 939bfb0 with uncommitted changes, sources 5c51cd70863f).
+The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 16:23 UTC, commit fa8ad15, sources 5c51cd70863f).
 
 .. list-table::
    :header-rows: 1
