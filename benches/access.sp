@@ -7,9 +7,11 @@
 * are read while every neighbouring read bitline discharges, with VREF moved
 * 30 mV up against them. Q starts high, so every read but the last toggles
 * every Q, and a lost write or a wrong read leaves Q where it was; in the
-* last the lone 1s toggle and the other Qs must stay at 0. The unselected
-* rows hold the opposite of row 15: 0 under a read of 1, which leaks RBL
-* down, and 1 under a read of 0.
+* last the lone 1s toggle and the other Qs must stay at 0. A fill pulse
+* writes the unselected rows all at once, meant to leave the opposite of
+* row 15 in them: 0 under a read of 1, which leaks RBL down, and 1 under a
+* read of 0. At fs_hot the fills of 1 in the third and fourth phases leave
+* those rows at 0 (vestile:misses:access_fill in signoff/pending).
 * Only the instance line names col16. The sources and the measurement use
 * row 15, every Q and the top-cell labels RBL0, RBL1, RBL6 and RBL11, so
 * another array of sixteen rows and columns takes this deck with its own
@@ -30,7 +32,10 @@
 .param row_on={swap_at + t_write_setup}
 .param row_off={row_on + t_wp}
 .param write_end={row_off + t_write_hold}
-.param rwl_on={write_end + t_write_recovery + edge + settle}
+* PCHB rises t_write_recovery after WE falls, and no sooner than
+* t_read_precharge after SAE fell at the end of the phase before
+.param release={max(write_end + t_write_recovery, t_read_precharge - edge)}
+.param rwl_on={release + edge + settle}
 .param phase={rwl_on + window + edge}
 
 .param phase1=0
@@ -89,15 +94,15 @@ Vwwl wwl15 0 pwl(0 0
 + {phase3 + row_on} 0 {phase3 + row_on + edge} {vdd} {phase3 + row_off} {vdd} {phase3 + row_off + edge} 0
 + {phase4 + row_on} 0 {phase4 + row_on + edge} {vdd} {phase4 + row_off} {vdd} {phase4 + row_off + edge} 0)
 
-* precharge released t_write_recovery after WE falls, and low again after the window
+* precharge released at `release`, and low again after the window
 Vpchb pchb 0 pwl(0 0
-+ {phase1 + write_end + t_write_recovery} 0 {phase1 + write_end + t_write_recovery + edge} {vdd}
++ {phase1 + release} 0 {phase1 + release + edge} {vdd}
 + {phase2 - edge} {vdd} {phase2} 0
-+ {phase2 + write_end + t_write_recovery} 0 {phase2 + write_end + t_write_recovery + edge} {vdd}
++ {phase2 + release} 0 {phase2 + release + edge} {vdd}
 + {phase3 - edge} {vdd} {phase3} 0
-+ {phase3 + write_end + t_write_recovery} 0 {phase3 + write_end + t_write_recovery + edge} {vdd}
++ {phase3 + release} 0 {phase3 + release + edge} {vdd}
 + {phase4 - edge} {vdd} {phase4} 0
-+ {phase4 + write_end + t_write_recovery} 0 {phase4 + write_end + t_write_recovery + edge} {vdd})
++ {phase4 + release} 0 {phase4 + release + edge} {vdd})
 
 * read word line of row 15, weak_rwl for the third read and full for the others
 Vrwl rwl15 0 pwl(0 0

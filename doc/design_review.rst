@@ -162,6 +162,10 @@ Review of the read path and the sense amplifier's repair
      - a lone 1 among falling neighbours reads as 0
      - the access bench's read of 0x0842 at every corner
      - shown at every corner, with 28.0 mV of coupling in VREF (section Coupling of the read bitlines)
+   * - R24
+     - a read of 1 right after a read of 0 reads as 0
+     - the row ``read_after_read`` at every corner
+     - shown with the precharge time of 5 ns; at sf_cold every bit reads right from 4.5 ns
 
 Bitcell write margin
 --------------------

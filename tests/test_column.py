@@ -116,7 +116,7 @@ def test_spice_holds_every_value_once():
     print(text)
     assert text.splitlines()[0] == column.HEADER
     assert "vestile build" in column.HEADER and "vestile/cells/column.py" in column.HEADER
-    assert len(re.findall(r"^\.param ", text, re.M)) == 15
+    assert len(re.findall(r"^\.param ", text, re.M)) == 16
     assert parameters(text) == pytest.approx({
         "vref": column.VREF_V, "vod": column.DECISION_OVERDRIVE_V, "sense_offset_limit": column.OFFSET_LIMIT_V,
         "decision_window": column.DECISION_WINDOW_S, "rbl_cap": column.RBL_CAP_F,
@@ -124,7 +124,7 @@ def test_spice_holds_every_value_once():
         "weak_read_current": column.WEAK_READ_CURRENT_A, "weak_rwl": column.WEAK_RWL_V,
         "t_sae": column.T_SAE_S, "sae_swing_margin": column.SAE_SWING_MARGIN_V,
         "t_wp": column.WRITE_PULSE_S, "t_write_setup": column.WRITE_SETUP_S, "t_write_hold": column.WRITE_HOLD_S,
-        "t_write_recovery": column.WRITE_RECOVERY_S}, rel=1e-9)
+        "t_write_recovery": column.WRITE_RECOVERY_S, "t_read_precharge": column.READ_PRECHARGE_S}, rel=1e-9)
 
 
 def test_built_column_file_carries_the_write_timing():

@@ -24,6 +24,7 @@ def run_folder(tmp_path, values, report=None):
     lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},mV,layout" for row, where, value in values]
     (tmp_path / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     shutil.copytree(ACCESS_RUN / "spec" / "access", tmp_path / "spec" / "access")
+    shutil.copytree(ACCESS_RUN / "spec" / "read_after_read", tmp_path / "spec" / "read_after_read")
     return tmp_path
 
 
@@ -467,12 +468,18 @@ def access_log(corner):
     return dict((name, float(value)) for name, value in (line.split(" = ") for line in lines))
 
 
-def timing_text(tmp_path, corner=None, change=None):
-    """The column timing section, after change(post.log path) at one corner of the run."""
+def rar_log(corner):
+    """Figures of the read-after-read fixture at one corner."""
+    lines = (ACCESS_RUN / "spec" / "read_after_read" / corner / "post.log").read_text().splitlines()
+    return dict((name, float(value)) for name, value in (line.split(" = ") for line in lines))
+
+
+def timing_text(tmp_path, corner=None, change=None, bench="access"):
+    """The column timing section, after change(post.log path) of one bench at one corner of the run."""
     (tmp_path / "run").mkdir()
     folder = run_folder(tmp_path / "run", [("bitcell_area", "the bounding box of bitcell8t", 8.9)])
     if change:
-        change(folder / "spec" / "access" / corner / "post.log")
+        change(folder / "spec" / bench / corner / "post.log")
     text = render(ROOT, folder, characterised(tmp_path / "characterise"))
     return text.split("Column timing\n-------------")[1]
 
@@ -510,9 +517,14 @@ def test_column_timing_holds_every_corner_of_the_run(tmp_path):
     # design values come from the column module, and each table names the run
     assert f"{column.T_SAE_S * 1e9:.4g} ns" in text and f"set at {judged}" in text
     assert f"{column.WEAK_RWL_V:.4f} V" in text and f"{column.WEAK_READ_CURRENT_A * 1e6:.2f} uA" in text
-    for value in (column.WRITE_PULSE_S, column.WRITE_SETUP_S, column.WRITE_HOLD_S, column.WRITE_RECOVERY_S):
+    for value in (column.WRITE_PULSE_S, column.WRITE_SETUP_S, column.WRITE_HOLD_S, column.WRITE_RECOVERY_S,
+                  column.READ_PRECHARGE_S):
         assert f"     - {value * 1e9:.4g} ns" in text
-    assert text.count("``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN") == 2
+    assert text.count("``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN") == 3
+    for corner in CORNERS:
+        log = rar_log(corner)
+        assert table_row(text, "Read after read", corner) == [
+            corner, f"{log['access_ns']:.3f}", f"{log['margin_mv']:.1f}", f"{log['shortfall_mv']:.1f}", "at most 4"]
     assert ".. image:: col16/read_timing.png" in text and ".. image:: col16/write_timing.png" in text
     assert "failed" not in text.split("Read access")[1].replace("A read that failed", "")
 
@@ -616,3 +628,35 @@ def test_unreadable_post_log_fails(tmp_path, damage):
     with pytest.raises(DatasheetError, match=message) as error:
         timing_text(tmp_path, "tt", change)
     print(error.value)
+
+
+def test_wrong_bits_after_a_read_of_zero_are_noted(tmp_path):
+    text = timing_text(tmp_path, "sf_cold", set_figures({"access_ns": 4.14, "read1_wrong_bits": 7,
+                                                         "read1_q15_failed": 1}), "read_after_read")
+    row = table_row(text, "Read after read", "sf_cold")
+    print(row)
+    assert row[1] == "4.140 (7 wrong bits)" and row[2].endswith("(7 wrong bits)")
+    assert "wrong" not in "".join(table_row(text, "Read after read", "tt"))
+
+
+@pytest.mark.parametrize("figure", ["access_ns", "margin_mv", "shortfall_mv", "read0_wrong_bits"])
+def test_missing_read_after_read_figure_fails(tmp_path, figure):
+    def change(path):
+        path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                                if not line.startswith(f"{figure} ")))
+
+    with pytest.raises(DatasheetError, match=f"0 values of {figure}, not one"):
+        timing_text(tmp_path, "ss_hot", change, "read_after_read")
+
+
+def test_missing_read_after_read_corner_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no read-after-read figures at fs_hot"):
+        timing_text(tmp_path, "fs_hot", lambda path: shutil.rmtree(path.parent), "read_after_read")
+
+
+def test_garbled_read_after_read_figure_fails(tmp_path):
+    def change(path):
+        path.write_text(path.read_text() + "margin_mv = 12.3q\n")
+
+    with pytest.raises(DatasheetError, match="margin_mv is not a number"):
+        timing_text(tmp_path, "tt", change, "read_after_read")

@@ -151,6 +151,25 @@ READ_TIMING_MARGIN_S = READ_ACCESS_LIMIT_S - (T_SAE_S + DECISION_TIME_S + EDGES_
 # 0.15 ns after WE, RBL rose 87 mV over VDD during the weak read at fs_hot.
 WRITE_RECOVERY_S = 2e-9
 
+# Precharge between reads, from SAE at half VDD falling to PCHB at half VDD
+# rising, with PCHB falling with SAE. A read of 0 leaves the amplifier's
+# held input node low, and when SAE falls the node rejoins RBL; the
+# precharge then lifts both, through the input switch for the node. The
+# read-after-read bench
+#   signoff sim signoff/col16.toml read_after_read --corner tt,ss_hot,ff_cold,fs_hot
+#       --at t_read_precharge=4.5e-9
+#   signoff sim signoff/col16.toml read_after_read --corner sf_cold
+#       --at t_read_precharge=4e-9,4.3e-9,4.4e-9,4.5e-9,4.6e-9,4.8e-9,5e-9
+# read every bit right at all five corners from 4.5 ns, where sf_cold, the
+# slowest, printed margin_mv = 13.734 (V_od is 13 mV); at 4.4 ns seven odd
+# columns read 0 there. The design value adds 0.5 ns, at which sf_cold
+# printed margin_mv = 30.813. The access bench keeps it between its reads.
+# Run once at the crossings, --at temp=-40 on ss_hot and fs_hot and
+# --at temp=85 on sf_cold and ff_cold, the bench read every bit right at
+# 5 ns, with margin_mv = 51.718 (ss_cold), 67.626, 64.864 and 66.284.
+LEAST_READ_PRECHARGE_S = 4.5e-9
+READ_PRECHARGE_S = 5e-9
+
 # Write timing. All times are at 50% of VDD, from the runs
 #   signoff sim signoff/col16.toml write_pulse --corner tt,ss_hot,ff_cold,fs_hot,sf_cold
 #       -j 2 --out build/signoff/wp
@@ -216,6 +235,7 @@ def spice() -> str:
         "t_write_setup": WRITE_SETUP_S,
         "t_write_hold": WRITE_HOLD_S,
         "t_write_recovery": WRITE_RECOVERY_S,
+        "t_read_precharge": READ_PRECHARGE_S,
     }
     lines = [HEADER] + [f".param {name}={value:.10g}" for name, value in values.items()]
     return "\n".join(lines) + "\n"

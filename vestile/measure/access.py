@@ -61,13 +61,14 @@ class Result:
     lift: float
 
 
-def _number(text, path, number):
+def parse_number(text, path, line):
+    """One finite number from a file, or an error that names the file and line."""
     try:
         value = float(text)
     except ValueError:
-        raise MeasureError(f"{path}:{number}: not a number: '{text}'") from None
+        raise MeasureError(f"{path}:{line}: not a number: '{text}'") from None
     if not math.isfinite(value):
-        raise MeasureError(f"{path}:{number}: not a finite number: '{text}'")
+        raise MeasureError(f"{path}:{line}: not a finite number: '{text}'")
     return value
 
 
@@ -100,9 +101,9 @@ def read_schedule(path) -> Schedule:
         if key in HEADER_KEYS and len(fields) == 2:
             if key in values:
                 raise MeasureError(f"{path}:{number}: {key} given twice")
-            values[key] = _number(fields[1], path, number)
+            values[key] = parse_number(fields[1], path, number)
         elif key == "read" and len(fields) in (6, 7):
-            start, value, vref, level = (_number(field, path, number) for field in fields[1:5])
+            start, value, vref, level = (parse_number(field, path, number) for field in fields[1:5])
             if value not in (0, 1):
                 raise MeasureError(f"{path}:{number}: a read expects 0 or 1, not {fields[2]}")
             if fields[5] not in ("nominal", "weak"):
@@ -124,8 +125,8 @@ def read_schedule(path) -> Schedule:
     return Schedule(*(values[key] for key in HEADER_KEYS), tuple(reads))
 
 
-def read_waves(path) -> dict:
-    """Time and the vectors of WAVES from an ngspice wrdata file with vector names."""
+def read_waves(path, first=WAVES) -> dict:
+    """Time, the vectors `first` and any Q and RBL vectors after them, from an ngspice wrdata file with vector names."""
     try:
         with open(path) as handle:
             lines = [line for line in handle.read().splitlines() if line.strip()]
@@ -134,11 +135,11 @@ def read_waves(path) -> dict:
     if not lines:
         raise MeasureError(f"{path}: empty")
     names = lines[0].split()
-    extra = names[1 + len(WAVES):]
-    if names[:1 + len(WAVES)] != ["time", *WAVES]:
-        raise MeasureError(f"{path}: vectors {' '.join(names[1:])}, expected {' '.join(WAVES)} first")
+    extra = names[1 + len(first):]
+    if names[:1 + len(first)] != ["time", *first]:
+        raise MeasureError(f"{path}: vectors {' '.join(names[1:])}, expected {' '.join(first)} first")
     for name in extra:
-        if not EXTRA_WAVE.match(name) or name in WAVES or extra.count(name) > 1:
+        if not EXTRA_WAVE.match(name) or name in first or extra.count(name) > 1:
             raise MeasureError(f"{path}: unexpected vector {name}")
     columns = [[] for _ in names]
     for number, line in enumerate(lines[1:], 2):
@@ -146,7 +147,7 @@ def read_waves(path) -> dict:
         if len(fields) != len(names):
             raise MeasureError(f"{path}:{number}: expected {len(names)} numbers, found {len(fields)}")
         for column, field in zip(columns, fields):
-            column.append(_number(field, path, number))
+            column.append(parse_number(field, path, number))
     time = columns[0]
     if len(time) < 2:
         raise MeasureError(f"{path}: fewer than two time points")
@@ -197,7 +198,7 @@ def _read_start(waves, schedule: Schedule, read: Read):
     return rwl, min(rwl + schedule.window, time[-1])
 
 
-def _q_outcome(time, q, supply, value, rwl, end, must_toggle):
+def q_outcome(time, q, supply, value, rwl, end, must_toggle):
     """The time from RWL to Q at half the supply towards `value`, or None, and why the read failed, or ''.
 
     Q that must toggle starts at the other value, crosses half the supply and
@@ -251,7 +252,7 @@ def read_result(waves, schedule: Schedule, read: Read, column: str, q_name: str 
     for target in (read.vref - schedule.overdrive, read.vref - schedule.overdrive - schedule.swing_margin):
         passed = crossing(time, rbl, target, False, rwl, sense) if value == 0 else None
         crosses.append(None if passed is None else passed - rwl)
-    toggled, failed = _q_outcome(time, q, supply, value, rwl, end, True)
+    toggled, failed = q_outcome(time, q, supply, value, rwl, end, True)
     access = window if failed else toggled
     return Result(column, read.kind, value, access, failed, swing, margin, *crosses, before - supply)
 
@@ -276,7 +277,7 @@ def word_figures(waves, schedule: Schedule, read: Read, name: str):
             raise MeasureError(f"the read of {read.word:#06x} needs {q_name}, which the deck did not write")
         value = read.word >> column & 1
         must_toggle = (value_at(time, waves[q_name], rwl) > supply / 2) != bool(value)
-        toggled, failed = _q_outcome(time, waves[q_name], supply, value, rwl, end, must_toggle)
+        toggled, failed = q_outcome(time, waves[q_name], supply, value, rwl, end, must_toggle)
         if failed:
             wrong.append(column)
             lines.append((f"{name}_q{column}_failed", "1"))

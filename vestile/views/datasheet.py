@@ -471,6 +471,17 @@ def post_figures(path: Path) -> dict:
     return found
 
 
+def single_figures(path: Path, found: dict, names) -> dict:
+    """The one value of each of `names` among the figures found in a post.log."""
+    figures = {}
+    for name in names:
+        values = found.get(name, [])
+        if len(values) != 1:
+            raise DatasheetError(f"{path} has {len(values)} values of {name}, not one")
+        figures[name] = values[0]
+    return figures
+
+
 def access_corner(folder: Path, corner: str):
     """Figures of the access bench at one corner of a run, and the reads that failed there."""
     corner_folder = folder / "spec" / "access" / corner
@@ -478,12 +489,7 @@ def access_corner(folder: Path, corner: str):
         raise DatasheetError(f"{corner_folder} does not exist, so the run has no access figures at {corner}")
     path = corner_folder / "post.log"
     found = post_figures(path)
-    figures = {}
-    for name in ACCESS_FIGURES:
-        values = found.get(name, [])
-        if len(values) != 1:
-            raise DatasheetError(f"{path} has {len(values)} values of {name}, not one")
-        figures[name] = values[0]
+    figures = single_figures(path, found, ACCESS_FIGURES)
 
     # a failed read prints the window as its time and a line of its own
     failed = set()
@@ -497,6 +503,29 @@ def access_corner(folder: Path, corner: str):
             raise DatasheetError(f"{path}: {name} names no read of the access bench")
         failed.add(read)
     return figures, failed
+
+
+# Figures of the read-after-read bench that the datasheet gives
+RAR_FIGURES = ("access_ns", "margin_mv", "shortfall_mv", "read0_wrong_bits", "read1_wrong_bits")
+
+
+def read_after_read_corner(folder: Path, corner: str) -> dict:
+    """Figures of the read-after-read bench at one corner of a run."""
+    path = folder / "spec" / "read_after_read" / corner / "post.log"
+    if not path.parent.is_dir():
+        raise DatasheetError(f"{path.parent} does not exist, so the run has no read-after-read figures at {corner}")
+    return single_figures(path, post_figures(path), RAR_FIGURES)
+
+
+def read_after_read_rows(folder: Path, limit: float) -> list[list[str]]:
+    rows = []
+    for corner in CORNERS:
+        figures = read_after_read_corner(folder, corner)
+        wrong = int(figures["read0_wrong_bits"] + figures["read1_wrong_bits"])
+        note = f" ({wrong} wrong bits)" if wrong else ""
+        rows.append([corner, f"{figures['access_ns']:.3f}{note}", f"{figures['margin_mv']:.1f}{note}",
+                     f"{figures['shortfall_mv']:.1f}", f"at most {limit:g}"])
+    return rows
 
 
 def with_failures(text: str, reads, failed) -> str:
@@ -527,7 +556,10 @@ def column_timing_section(folder: Path, run: str) -> list[str]:
              "VDD. PCHB rises to release the bitlines, and then RWL of the row rises. A cell that holds 0",
              "discharges its RBL, and a cell that holds 1 leaves it high. SAE rises ``t_sae`` after RWL",
              "reaches half its level, each sense amplifier compares its RBL with VREF, and Q goes high when",
-             "RBL is above VREF, so a stored 1 reads as 1. Q is held until SAE rises again.", "",
+             "RBL is above VREF, so a stored 1 reads as 1. Q is held until SAE rises again. SAE, RWL and PCHB",
+             "fall together at the end of the decision window, and PCHB may rise for the next read only the",
+             "precharge time after SAE falls. A read of 0 leaves each amplifier's held input node low, and when",
+             "SAE falls the node rejoins RBL and pulls it down.", "",
              "A write drives the whole row. You raise WE and set D at least the setup time before WWL of the",
              "row rises, hold WWL high for ``t_wp``, and keep D and WE for the hold time after WWL falls. PCHB",
              "must not rise until the write recovery time after WE falls, because a read bitline released while",
@@ -548,6 +580,9 @@ def column_timing_section(folder: Path, run: str) -> list[str]:
         ["RWL level of the weak cell", f"{column.WEAK_RWL_V:.4f} V", "``WEAK_RWL_V``"],
         [f"read current that the weak cell stands for, mean - 6 sigma at {judged}",
          f"{column.WEAK_READ_CURRENT_A * 1e6:.2f} uA", "``WEAK_READ_CURRENT_A``"],
+        ["precharge time, SAE at half VDD falling to PCHB at half VDD rising, PCHB falling with SAE",
+         f"{column.READ_PRECHARGE_S * 1e9:.4g} ns, every bit read right from "
+         f"{column.LEAST_READ_PRECHARGE_S * 1e9:.4g} ns", "``READ_PRECHARGE_S``"],
         ["t_wp, WWL pulse width", f"{column.WRITE_PULSE_S * 1e9:.4g} ns", "``WRITE_PULSE_S``"],
         ["setup of D and WE before WWL rises", f"{column.WRITE_SETUP_S * 1e9:.4g} ns", "``WRITE_SETUP_S``"],
         ["hold of D and WE after WWL falls", f"{column.WRITE_HOLD_S * 1e9:.4g} ns", "``WRITE_HOLD_S``"],
@@ -609,6 +644,19 @@ def column_timing_section(folder: Path, run: str) -> list[str]:
               "cell over the read of 0 of the weak cell, with time taken from RWL at half its level in each",
               "read. It is drawn by ``doc/timing.py`` from the waveforms that the access bench saves.", "",
               ".. image:: col16/read_timing.png", "   :width: 560"]
+
+    lines += ["", "Read after read", "~~~~~~~~~~~~~~~", "",
+              "The read-after-read bench writes 0 into rows 0 to 14 and 1 into row 15, one row at a time, and",
+              "reads row 0. SAE, RWL and PCHB fall together at the end of the decision window, and PCHB rises",
+              f"the precharge time ({column.READ_PRECHARGE_S * 1e9:.4g} ns) later to read row 15 while rows 0 to 14",
+              f"leak its RBL down. VREF stands {offset:g} mV above its design value",
+              "in both reads, against the read of 1. The table gives the read of 1 in all sixteen columns: the",
+              "slowest access, the least margin at the instant SAE starts to rise, and the largest fall of an RBL",
+              "below VDD as PCHB rises, negative where every RBL stands above VDD. The row ``read_after_read``",
+              "holds the access to the limit. A wrong bit in either read is noted, and the access is then given as",
+              f"the window. The figures come from the same run {run}.", ""]
+    lines += list_table(["corner", "access of the 1 (ns)", "margin of the 1 (mV)", "RBL below VDD at PCHB rising (mV)",
+                         "limit (ns)"], read_after_read_rows(folder, limit))
     return lines
 
 
