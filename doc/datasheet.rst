@@ -6,7 +6,7 @@ bitcell8t datasheet
 ``bitcell8t`` is an 8T cell: a 6T storage latch with a two-transistor read port (RA on RWL in series
 with RD on QB), drawn under the kit's logic rules. Reading never disturbs the storage nodes. Every
 figure below comes from the extracted cell (Magic, R and C) simulated by the project's benches in
-the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 16:23 UTC, commit fa8ad15, sources 5c51cd70863f).
+the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 20:51 UTC, commit 659f9fd, sources d4bffa39a306).
 
 Size
 ----
@@ -418,7 +418,7 @@ The offset is the input, INP less INN with INN at VREF, above which Q resolves h
 ``offset`` finds it by bisection, once with Q held low and once with Q held high before SAE
 rises, and gives the mean of the two thresholds. A positive offset means that INP must exceed
 INN by that much. The figures come from 40 mismatch samples at each corner of the run
-``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 16:23 UTC, commit fa8ad15, sources 5c51cd70863f).
+``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 20:51 UTC, commit 659f9fd, sources d4bffa39a306).
 The sigma is the sample standard deviation (n - 1), and the worst sample is the one of
 greatest absolute value, with its sign. The row ``sense_offset`` holds abs(mean) + 3 sigma to
 at most 30 mV at every corner.
@@ -576,7 +576,10 @@ You read a row in three steps. PCHB is low between accesses and holds every read
 VDD. PCHB rises to release the bitlines, and then RWL of the row rises. A cell that holds 0
 discharges its RBL, and a cell that holds 1 leaves it high. SAE rises ``t_sae`` after RWL
 reaches half its level, each sense amplifier compares its RBL with VREF, and Q goes high when
-RBL is above VREF, so a stored 1 reads as 1. Q is held until SAE rises again.
+RBL is above VREF, so a stored 1 reads as 1. Q is held until SAE rises again. SAE, RWL and PCHB
+fall together at the end of the decision window, and PCHB may rise for the next read only the
+precharge time after SAE falls. A read of 0 leaves each amplifier's held input node low, and when
+SAE falls the node rejoins RBL and pulls it down.
 
 A write drives the whole row. You raise WE and set D at least the setup time before WWL of the
 row rises, hold WWL high for ``t_wp``, and keep D and WE for the hold time after WWL falls. PCHB
@@ -616,6 +619,9 @@ The timing is set by the design values below, which ``vestile build`` writes to
    * - read current that the weak cell stands for, mean - 6 sigma at fs_hot
      - 10.22 uA
      - ``WEAK_READ_CURRENT_A``
+   * - precharge time, SAE at half VDD falling to PCHB at half VDD rising, PCHB falling with SAE
+     - 5 ns, every bit read right from 4.5 ns
+     - ``READ_PRECHARGE_S``
    * - t_wp, WWL pulse width
      - 0.33 ns
      - ``WRITE_PULSE_S``
@@ -650,7 +656,7 @@ Every other Q must stay at 0. The weak cell is the cell of row 15 read with RWL 
 given and held to the limit at that corner only. The row ``read_access`` holds every figure in
 the table to the limit.
 A read that failed is given as the bench's whole window, with a note. The figures come
-from the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 16:23 UTC, commit fa8ad15, sources 5c51cd70863f).
+from the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 20:51 UTC, commit 659f9fd, sources d4bffa39a306).
 
 .. list-table::
    :header-rows: 1
@@ -700,7 +706,7 @@ instant SAE starts to rise (5 % of VDD). It must exceed V_od (13 mV),
 so that an amplifier at the offset limit still resolves within its decision window. Each margin is the
 lesser of the even and odd column, that of the lone 1s the least of columns 1, 6 and 11, and the
 swing is the fall of the odd RBL from its precharged level at the same instant in the read of 0.
-The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 16:23 UTC, commit fa8ad15, sources 5c51cd70863f).
+The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 20:51 UTC, commit 659f9fd, sources d4bffa39a306).
 
 .. list-table::
    :header-rows: 1
@@ -754,3 +760,50 @@ read. It is drawn by ``doc/timing.py`` from the waveforms that the access bench 
 
 .. image:: col16/read_timing.png
    :width: 560
+
+Read after read
+~~~~~~~~~~~~~~~
+
+The read-after-read bench writes 0 into rows 0 to 14 and 1 into row 15, one row at a time, and
+reads row 0. SAE, RWL and PCHB fall together at the end of the decision window, and PCHB rises
+the precharge time (5 ns) later to read row 15 while rows 0 to 14
+leak its RBL down. VREF stands 30 mV above its design value
+in both reads, against the read of 1. The table gives the read of 1 in all sixteen columns: the
+slowest access, the least margin at the instant SAE starts to rise, and the largest fall of an RBL
+below VDD as PCHB rises, negative where every RBL stands above VDD. The row ``read_after_read``
+holds the access to the limit. A wrong bit in either read is noted, and the access is then given as
+the window. The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 20:51 UTC, commit 659f9fd, sources d4bffa39a306).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - access of the 1 (ns)
+     - margin of the 1 (mV)
+     - RBL below VDD at PCHB rising (mV)
+     - limit (ns)
+   * - tt
+     - 2.692
+     - 64.3
+     - -9.5
+     - at most 4
+   * - ss_hot
+     - 2.918
+     - 67.0
+     - -9.7
+     - at most 4
+   * - ff_cold
+     - 2.499
+     - 66.3
+     - -8.9
+     - at most 4
+   * - fs_hot
+     - 2.764
+     - 69.0
+     - -10.6
+     - at most 4
+   * - sf_cold
+     - 2.879
+     - 30.8
+     - 17.9
+     - at most 4
