@@ -17,7 +17,7 @@ First review
    * - R1
      - CI over 60 minutes on two cores
      - ``.ci/run`` prints each stage's time; one run of it pinned to two cores (``taskset -c 0,1``) is recorded in the closing note of each issue that adds to CI, the bitcell's and the sense amplifier's
-     - shown for the cells built so far, and open on eight cores, ``vestile:budgets:ci_8_cores``: with the access bench's read of 0x0842, ``.ci/run`` took 74.3 minutes on eight cores at commit 933dcc6 (R21); with the access bench and ``narrow_read_pulldown``, ``.ci/run`` took 39.0 minutes on eight cores at commit f2f580c (tests 585 s, ``signoff run signoff/col16.toml -j 5`` 1727 s, of which the spec 443 s and the faults 1283 s) and 50.2 minutes pinned to two cores at commit 7f072df (R21); with the chosen input pair it took 33.9 minutes on eight cores at commit 0ee8eb7 (tests 514 s, ``signoff run signoff/col16.toml`` 1489 s, of which the spec 222 s and the faults 1267 s) and 43.4 minutes pinned to two cores at commit 8165ae2 (tests 530 s, ``signoff run signoff/col16.toml`` 2032 s, of which the spec 838 s and the faults 1193 s), most of it in the 400 offset runs of the offset row and its fault; signoff ran each of the five faults with ``-j 1``, so ``half_width_pair`` alone took as long as the faults stage; CI runs ``col16.toml`` and ``primitives.toml``, and ``sense.toml`` is left to the sizing smoke run, so the bound is measured again as cells are added
+     - shown for the cells built so far, and open on eight cores, ``vestile:budgets:ci_8_cores``: with the read-after-read bench, ``.ci/run`` took 51.1 minutes on eight cores at commit 1f5c630, and with the access bench's read of 0x0842 74.3 minutes at commit 933dcc6 (R21); with the access bench and ``narrow_read_pulldown``, ``.ci/run`` took 39.0 minutes on eight cores at commit f2f580c (tests 585 s, ``signoff run signoff/col16.toml -j 5`` 1727 s, of which the spec 443 s and the faults 1283 s) and 50.2 minutes pinned to two cores at commit 7f072df (R21); with the chosen input pair it took 33.9 minutes on eight cores at commit 0ee8eb7 (tests 514 s, ``signoff run signoff/col16.toml`` 1489 s, of which the spec 222 s and the faults 1267 s) and 43.4 minutes pinned to two cores at commit 8165ae2 (tests 530 s, ``signoff run signoff/col16.toml`` 2032 s, of which the spec 838 s and the faults 1193 s), most of it in the 400 offset runs of the offset row and its fault; signoff ran each of the five faults with ``-j 1``, so ``half_width_pair`` alone took as long as the faults stage; CI runs ``col16.toml`` and ``primitives.toml``, and ``sense.toml`` is left to the sizing smoke run, so the bound is measured again as cells are added
    * - R2
      - sizing run over its budget
      - the sizing issue's timed run of ``vestile size sense --pop 8 --gen 3``
@@ -153,7 +153,7 @@ Review of the read path and the sense amplifier's repair
    * - R21
      - CI does not close on two cores with the column's benches
      - the stage times of ``.ci/run`` on eight cores and pinned to two, in each issue's closing note
-     - open, ``vestile:budgets:ci_8_cores``: with the access bench's read of 0x0842, ``.ci/run`` took 74.3 minutes on eight cores at commit 933dcc6 (tests 1189 s, ``signoff run signoff/col16.toml -j 5`` 3227 s, of which the spec 1018 s and the faults 2208 s), while the machine ran the same offset deck up to twice as slowly as two hours earlier; before that read, 39.0 minutes on eight cores at commit f2f580c and 50.2 minutes pinned to two cores at commit 7f072df (tests 658 s, ``signoff run signoff/col16.toml -j 2`` 2307 s, of which the spec 1132 s and the faults 1175 s); measured again as the pattern bench, col16x2 and the sizing smoke run are added; ``signoff run signoff/col16.toml`` itself stays over its own 10 minutes, ``vestile:budgets:col16_signoff``
+     - open, ``vestile:budgets:ci_8_cores``: with the read-after-read bench, ``.ci/run`` took 51.1 minutes on eight cores at commit 1f5c630 (tests 805 s, ``signoff run signoff/col16.toml -j 5`` 2228 s, of which the spec 653 s and the faults 1575 s); with the access bench's read of 0x0842, ``.ci/run`` took 74.3 minutes on eight cores at commit 933dcc6 (tests 1189 s, ``signoff run signoff/col16.toml -j 5`` 3227 s, of which the spec 1018 s and the faults 2208 s), while the machine ran the same offset deck up to twice as slowly as two hours earlier; before that read, 39.0 minutes on eight cores at commit f2f580c and 50.2 minutes pinned to two cores at commit 7f072df (tests 658 s, ``signoff run signoff/col16.toml -j 2`` 2307 s, of which the spec 1132 s and the faults 1175 s); measured again as the pattern bench, col16x2 and the sizing smoke run are added; ``signoff run signoff/col16.toml`` itself stays over its own 10 minutes, ``vestile:budgets:col16_signoff``
    * - R22
      - the user's seeded sign-off can fail a row that CI passes
      - the seed-7 figures of every sampled row, section Second draws

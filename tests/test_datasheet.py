@@ -468,7 +468,7 @@ def access_log(corner):
     return dict((name, float(value)) for name, value in (line.split(" = ") for line in lines))
 
 
-def rar_log(corner):
+def read_after_read_log(corner):
     """Figures of the read-after-read fixture at one corner."""
     lines = (ACCESS_RUN / "spec" / "read_after_read" / corner / "post.log").read_text().splitlines()
     return dict((name, float(value)) for name, value in (line.split(" = ") for line in lines))
@@ -522,7 +522,7 @@ def test_column_timing_holds_every_corner_of_the_run(tmp_path):
         assert f"     - {value * 1e9:.4g} ns" in text
     assert text.count("``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN") == 3
     for corner in CORNERS:
-        log = rar_log(corner)
+        log = read_after_read_log(corner)
         assert table_row(text, "Read after read", corner) == [
             corner, f"{log['access_ns']:.3f}", f"{log['margin_mv']:.1f}", f"{log['shortfall_mv']:.1f}", "at most 4"]
     assert ".. image:: col16/read_timing.png" in text and ".. image:: col16/write_timing.png" in text

@@ -506,7 +506,7 @@ def access_corner(folder: Path, corner: str):
 
 
 # Figures of the read-after-read bench that the datasheet gives
-RAR_FIGURES = ("access_ns", "margin_mv", "shortfall_mv", "read0_wrong_bits", "read1_wrong_bits")
+READ_AFTER_READ_FIGURES = ("access_ns", "margin_mv", "shortfall_mv", "read0_wrong_bits", "read1_wrong_bits")
 
 
 def read_after_read_corner(folder: Path, corner: str) -> dict:
@@ -514,10 +514,11 @@ def read_after_read_corner(folder: Path, corner: str) -> dict:
     path = folder / "spec" / "read_after_read" / corner / "post.log"
     if not path.parent.is_dir():
         raise DatasheetError(f"{path.parent} does not exist, so the run has no read-after-read figures at {corner}")
-    return single_figures(path, post_figures(path), RAR_FIGURES)
+    return single_figures(path, post_figures(path), READ_AFTER_READ_FIGURES)
 
 
 def read_after_read_rows(folder: Path, limit: float) -> list[list[str]]:
+    """One table row for each corner, with a note of the wrong bits of either read."""
     rows = []
     for corner in CORNERS:
         figures = read_after_read_corner(folder, corner)
