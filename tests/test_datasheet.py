@@ -639,7 +639,7 @@ def test_wrong_bits_after_a_read_of_zero_are_noted(tmp_path):
     assert "wrong" not in "".join(table_row(text, "Read after read", "tt"))
 
 
-@pytest.mark.parametrize("figure", ["access_ns", "margin_mv", "shortfall_mv", "read0_wrong_bits"])
+@pytest.mark.parametrize("figure", ["access_ns", "margin_mv", "shortfall_mv", "read0_wrong_bits", "precharge_ns"])
 def test_missing_read_after_read_figure_fails(tmp_path, figure):
     def change(path):
         path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
@@ -660,3 +660,20 @@ def test_garbled_read_after_read_figure_fails(tmp_path):
 
     with pytest.raises(DatasheetError, match="margin_mv is not a number"):
         timing_text(tmp_path, "tt", change, "read_after_read")
+
+
+@pytest.mark.parametrize("step", [-0.02, 0.02])
+def test_run_with_another_precharge_time_fails(tmp_path, step):
+    from vestile.cells import column
+
+    design = column.READ_PRECHARGE_S * 1e9
+    with pytest.raises(DatasheetError, match=f"not the design value of {design:g} ns"):
+        timing_text(tmp_path, "ff_cold", set_figures({"precharge_ns": design + step}), "read_after_read")
+
+
+def test_precharge_time_just_inside_the_tolerance_is_taken(tmp_path):
+    from vestile.cells import column
+
+    text = timing_text(tmp_path, "ff_cold", set_figures({"precharge_ns": column.READ_PRECHARGE_S * 1e9 + 0.009}),
+                       "read_after_read")
+    assert table_row(text, "Read after read", "ff_cold")[1] == f"{read_after_read_log('ff_cold')['access_ns']:.3f}"

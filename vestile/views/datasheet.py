@@ -506,15 +506,25 @@ def access_corner(folder: Path, corner: str):
 
 
 # Figures of the read-after-read bench that the datasheet gives
-READ_AFTER_READ_FIGURES = ("access_ns", "margin_mv", "shortfall_mv", "read0_wrong_bits", "read1_wrong_bits")
+READ_AFTER_READ_FIGURES = ("precharge_ns", "access_ns", "margin_mv", "shortfall_mv", "read0_wrong_bits",
+                           "read1_wrong_bits")
 
 
 def read_after_read_corner(folder: Path, corner: str) -> dict:
-    """Figures of the read-after-read bench at one corner of a run."""
+    """Figures of the read-after-read bench at one corner of a run, made with the column's precharge time."""
+    from vestile.cells import column
+
     path = folder / "spec" / "read_after_read" / corner / "post.log"
     if not path.parent.is_dir():
         raise DatasheetError(f"{path.parent} does not exist, so the run has no read-after-read figures at {corner}")
-    return single_figures(path, post_figures(path), READ_AFTER_READ_FIGURES)
+    figures = single_figures(path, post_figures(path), READ_AFTER_READ_FIGURES)
+
+    # refuse a run made with another precharge time than the one the datasheet gives
+    design = column.READ_PRECHARGE_S * 1e9
+    if abs(figures["precharge_ns"] - design) > 0.01:
+        raise DatasheetError(f"{path}: the run's precharge time is {figures['precharge_ns']:g} ns, "
+                             f"not the design value of {design:g} ns")
+    return figures
 
 
 def read_after_read_rows(folder: Path, limit: float) -> list[list[str]]:
