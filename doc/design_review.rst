@@ -166,6 +166,10 @@ Review of the read path and the sense amplifier's repair
      - a read of 1 right after a read of 0 reads as 0
      - the row ``read_after_read`` at every corner
      - shown with the precharge time of 5 ns; at sf_cold every bit reads right from 4.5 ns
+   * - R25
+     - the decision and access figures omit the load and edges they hold under
+     - sections Decision, Read access and Margins at t_sae
+     - shown: each states unloaded Q, its SAE edge (20 or 50 ps) and, for access, an ideal VREF
 
 Bitcell write margin
 --------------------

@@ -677,3 +677,26 @@ def test_precharge_time_just_inside_the_tolerance_is_taken(tmp_path):
     text = timing_text(tmp_path, "ff_cold", set_figures({"precharge_ns": column.READ_PRECHARGE_S * 1e9 + 0.009}),
                        "read_after_read")
     assert table_row(text, "Read after read", "ff_cold")[1] == f"{read_after_read_log('ff_cold')['access_ns']:.3f}"
+
+
+@pytest.mark.parametrize("bench, name", [("decision", "DECISION_EDGE_PS"), ("access", "ACCESS_EDGE_PS")])
+def test_stated_edge_is_the_bench_edge(bench, name):
+    from vestile.views import datasheet
+
+    lines = [line for line in (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+             if line.startswith(".param edge=")]
+    assert lines == [f".param edge={getattr(datasheet, name)}p"]
+
+
+def test_conditions_of_the_decision_and_access_figures_are_given(tmp_path):
+    from vestile.views.datasheet import decision_section
+
+    text = timing_text(tmp_path)
+    access, margins = text.split("Read access\n~~~~~~~~~~~")[1].split("Margins at t_sae\n~~~~~~~~~~~~~~~~")
+    assert "Q carries no load" in " ".join(access.split())
+    assert "rises and falls in 50 ps" in " ".join(access.split())
+    assert "ideal voltage source" in " ".join(access.split())
+    assert "with Q unloaded, 50 ps edges and VREF from an ideal source" in " ".join(margins.split("Read after read")[0].split())
+
+    decision = " ".join(" ".join(decision_section(decision_run(tmp_path / "decision"), "col16")).split())
+    assert "Q and QB carry no load, SAE rises from 0 to VDD in 20 ps" in decision

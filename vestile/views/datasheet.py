@@ -272,6 +272,9 @@ def low_supply_section(crossings: Path) -> list[str]:
 
 
 DECISION_FIGURES = ["delay_rise_ps", "delay_fall_ps", "vod_rise_mv", "vod_fall_mv", "inp_cap_ff", "inp_cap_reset_ff"]
+# the edge of SAE in benches/decision.sp, and of every input in benches/access.sp
+DECISION_EDGE_PS = 20
+ACCESS_EDGE_PS = 50
 BRACKET_LINE = re.compile(r"^\.param vod_bracket=(\S+?)(m?)\s*$", re.M)
 
 # vod_mv of a direction that missed the bracket
@@ -400,8 +403,9 @@ def decision_section(folder: Path, name: str) -> list[str]:
     delay_input = (column.OFFSET_LIMIT_V + column.DECISION_OVERDRIVE_V) * 1000
     window = column.DECISION_WINDOW_S
     lines += ["", f"The figures below come from the run {command}, made by ``make characterise``, without mismatch.",
-              "INP floats on the load of col16's heavier, odd read bitline without its amplifier, and Q starts",
-              "at the opposite of the value that it must reach. The delay runs from SAE at half VDD to Q at half VDD for an input of",
+              "INP floats on the load of col16's heavier, odd read bitline without its amplifier. Q and QB carry",
+              f"no load, SAE rises from 0 to VDD in {DECISION_EDGE_PS:g} ps, and Q starts at the opposite of the value",
+              "that it must reach. The delay runs from SAE at half VDD to Q at half VDD for an input of",
               f"{column.OFFSET_LIMIT_V * 1000:g} mV + V_od ({delay_input:g} mV). V_od is the least input that "
               "brings Q to its full level",
               "(0.9 or 0.1 VDD) within the decision window.", ""]
@@ -605,7 +609,8 @@ def column_timing_section(folder: Path, run: str) -> list[str]:
               "Read access", "~~~~~~~~~~~", "",
               "The access time runs from RWL at half its level to Q at half VDD. The access bench writes row 15,",
               "the farthest from the amplifiers, through the write drivers with the timing above, and then reads",
-              "it four times: a 0, a 1, a 0 of a weak cell, and the word 0x0842. VREF comes from an",
+              "it four times: a 0, a 1, a 0 of a weak cell, and the word 0x0842. Q carries no load, and every",
+              f"input, SAE among them, rises and falls in {ACCESS_EDGE_PS:g} ps. VREF comes from an",
               f"ideal voltage source and is moved {offset:g} mV against every read, so the figures hold for any",
               "amplifier that meets the offset limit. In the first three reads every column holds the same bit,",
               "and columns 0 and 1 are measured, one on an even and one on the heavier, odd read bitline, each",
@@ -635,7 +640,8 @@ def column_timing_section(folder: Path, run: str) -> list[str]:
               "so that an amplifier at the offset limit still resolves within its decision window. Each margin is the",
               "lesser of the even and odd column, that of the lone 1s the least of columns 1, 6 and 11, and the",
               "swing is the fall of the odd RBL from its precharged level at the same instant in the read of 0.",
-              f"The figures come from the same run {run}.", ""]
+              f"The figures come from the same run {run}, with Q unloaded, {ACCESS_EDGE_PS:g} ps edges and",
+              "VREF from an ideal source.", ""]
     rows = []
     for corner in CORNERS:
         figures, failed = found[corner]
