@@ -6,7 +6,7 @@ bitcell8t datasheet
 ``bitcell8t`` is an 8T cell: a 6T storage latch with a two-transistor read port (RA on RWL in series
 with RD on QB), drawn under the kit's logic rules. Reading never disturbs the storage nodes. Every
 figure below comes from the extracted cell (Magic, R and C) simulated by the project's benches in
-the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 20:51 UTC, commit 659f9fd, sources d4bffa39a306).
+the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 01:50 UTC, commit 03a8370, sources 48c08e0492c9).
 
 Size
 ----
@@ -418,7 +418,7 @@ The offset is the input, INP less INN with INN at VREF, above which Q resolves h
 ``offset`` finds it by bisection, once with Q held low and once with Q held high before SAE
 rises, and gives the mean of the two thresholds. A positive offset means that INP must exceed
 INN by that much. The figures come from 40 mismatch samples at each corner of the run
-``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 20:51 UTC, commit 659f9fd, sources d4bffa39a306).
+``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 01:50 UTC, commit 03a8370, sources 48c08e0492c9).
 The sigma is the sample standard deviation (n - 1), and the worst sample is the one of
 greatest absolute value, with its sign. The row ``sense_offset`` holds abs(mean) + 3 sigma to
 at most 30 mV at every corner.
@@ -499,8 +499,9 @@ VREF, the decision window and V_od are design values, which ``vestile build`` wr
      - ``DECISION_OVERDRIVE_V`` in ``vestile/cells/column.py``
 
 The figures below come from the run ``signoff sim signoff/col16.toml decision --corner tt,ss_hot,ff_cold,fs_hot,sf_cold --out build/characterise/decision/nominal -j 2``, made by ``make characterise``, without mismatch.
-INP floats on the load of col16's heavier, odd read bitline without its amplifier, and Q starts
-at the opposite of the value that it must reach. The delay runs from SAE at half VDD to Q at half VDD for an input of
+INP floats on the load of col16's heavier, odd read bitline without its amplifier. Q and QB carry
+no load, SAE rises from 0 to VDD in 20 ps, and Q starts at the opposite of the value
+that it must reach. The delay runs from SAE at half VDD to Q at half VDD for an input of
 30 mV + V_od (43 mV). V_od is the least input that brings Q to its full level
 (0.9 or 0.1 VDD) within the decision window.
 
@@ -645,7 +646,8 @@ Read access
 
 The access time runs from RWL at half its level to Q at half VDD. The access bench writes row 15,
 the farthest from the amplifiers, through the write drivers with the timing above, and then reads
-it four times: a 0, a 1, a 0 of a weak cell, and the word 0x0842. VREF comes from an
+it four times: a 0, a 1, a 0 of a weak cell, and the word 0x0842. Q carries no load, and every
+input, SAE among them, rises and falls in 50 ps. VREF comes from an
 ideal voltage source and is moved 30 mV against every read, so the figures hold for any
 amplifier that meets the offset limit. In the first three reads every column holds the same bit,
 and columns 0 and 1 are measured, one on an even and one on the heavier, odd read bitline, each
@@ -656,7 +658,7 @@ Every other Q must stay at 0. The weak cell is the cell of row 15 read with RWL 
 given and held to the limit at that corner only. The row ``read_access`` holds every figure in
 the table to the limit.
 A read that failed is given as the bench's whole window, with a note. The figures come
-from the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 20:51 UTC, commit 659f9fd, sources d4bffa39a306).
+from the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 01:50 UTC, commit 03a8370, sources 48c08e0492c9).
 
 .. list-table::
    :header-rows: 1
@@ -706,7 +708,8 @@ instant SAE starts to rise (5 % of VDD). It must exceed V_od (13 mV),
 so that an amplifier at the offset limit still resolves within its decision window. Each margin is the
 lesser of the even and odd column, that of the lone 1s the least of columns 1, 6 and 11, and the
 swing is the fall of the odd RBL from its precharged level at the same instant in the read of 0.
-The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 20:51 UTC, commit 659f9fd, sources d4bffa39a306).
+The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 01:50 UTC, commit 03a8370, sources 48c08e0492c9), with Q unloaded, 50 ps edges and
+VREF from an ideal source.
 
 .. list-table::
    :header-rows: 1
@@ -772,7 +775,7 @@ in both reads, against the read of 1. The table gives the read of 1 in all sixte
 slowest access, the least margin at the instant SAE starts to rise, and the largest fall of an RBL
 below VDD as PCHB rises, negative where every RBL stands above VDD. The row ``read_after_read``
 holds the access to the limit. A wrong bit in either read is noted, and the access is then given as
-the window. The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-26 20:51 UTC, commit 659f9fd, sources d4bffa39a306).
+the window. The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 01:50 UTC, commit 03a8370, sources 48c08e0492c9).
 
 .. list-table::
    :header-rows: 1
