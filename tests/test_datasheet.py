@@ -691,12 +691,11 @@ def test_stated_edge_is_the_bench_edge(bench, name):
 def test_conditions_of_the_decision_and_access_figures_are_given(tmp_path):
     from vestile.views.datasheet import decision_section
 
-    text = timing_text(tmp_path)
-    access, margins = text.split("Read access\n~~~~~~~~~~~")[1].split("Margins at t_sae\n~~~~~~~~~~~~~~~~")
-    assert "Q carries no load" in " ".join(access.split())
-    assert "rises and falls in 50 ps" in " ".join(access.split())
-    assert "ideal voltage source" in " ".join(access.split())
-    assert "with Q unloaded, 50 ps edges and VREF from an ideal source" in " ".join(margins.split("Read after read")[0].split())
+    text = " ".join(timing_text(tmp_path).split())
+    access, margins = text.split("Read access ~~~~~~~~~~~")[1].split("Margins at t_sae ~~~~~~~~~~~~~~~~")
+    assert "Q carries no load, and every input, SAE among them, rises and falls in 50 ps" in access
+    assert "ideal voltage source" in access
+    assert "with Q unloaded, 50 ps edges and VREF from an ideal source" in margins.split("Read after read")[0]
 
     decision = " ".join(" ".join(decision_section(decision_run(tmp_path / "decision"), "col16")).split())
     assert "Q and QB carry no load, SAE rises from 0 to VDD in 20 ps" in decision
