@@ -1,4 +1,4 @@
-"""A read of 1 right after a read of 0, from a read_after_read run"""
+"""A read of a word right after a read of 0, from a read_after_read run"""
 
 import os
 import sys

@@ -1,4 +1,4 @@
-"""Measurement of a read of 1 right after a read of 0"""
+"""Measurement of a read of a word right after a read of 0"""
 
 import os
 import subprocess
@@ -22,6 +22,8 @@ PRECHARGE = 3e-9
 READ1 = SAE_FALL + PRECHARGE + 0.25e-9
 STEP = 10e-12
 EDGE = 50e-12
+FULL = 0xFFFF
+LONE = 0x0842
 NAMES = ["time", *WAVES, *(f"v(q{c})" for c in range(16)), *(f"v(xcol.rbl{c})" for c in range(16))]
 
 
@@ -36,7 +38,7 @@ def ramp(time, at, before, after):
 
 def settings_text(**changes):
     values = {"supply": SUPPLY, "vref": VREF, "window": WINDOW, "read0_at": READ0, "read1_at": READ1,
-              "precharge": PRECHARGE, **changes}
+              "precharge": PRECHARGE, "word1": FULL, **changes}
     return "".join(f"{key} {value}\n" for key, value in values.items() if value is not None)
 
 
@@ -46,12 +48,15 @@ def settings(tmp_path, text=None):
     return read_settings(path)
 
 
-def waves(delays=None, margins=None, shortfalls=None, stuck=None, lost=None, release=PRECHARGE):
-    """Two reads: Q of column c falls `delays[0, c]` after RWL0 at 50% and rises `delays[1, c]` after RWL15.
+def waves(delays=None, margins=None, shortfalls=None, stuck=None, lost=None, release=PRECHARGE, word=FULL,
+          risen=None):
+    """Two reads: Q of column c falls `delays[0, c]` after RWL0 at 50% and, for a 1 of `word`, rises `delays[1, c]` after RWL15.
 
     RBL of column c stands `shortfalls[c]` below the supply from PCHB's rise
-    and `margins[c]` above VREF from RWL15's. `stuck` names a column whose Q
-    never moves, and `lost` one whose Q falls but never rises again.
+    and, from RWL15's, `margins[c]` above VREF for a 1 of `word` and 0.1 V
+    below it for a 0. `stuck` names a column whose Q never moves, `lost` one
+    whose Q falls but never rises again, and `risen` a 0 of `word` whose Q
+    rises as a 1 would.
     """
     delays, margins, shortfalls = delays or {}, margins or {}, shortfalls or {}
     stop = READ1 + WINDOW + 0.3e-9
@@ -71,13 +76,14 @@ def waves(delays=None, margins=None, shortfalls=None, stuck=None, lost=None, rel
             down = READ0 + delays.get((0, column), 2.5e-9)
             up = READ1 + delays.get((1, column), 2.5e-9)
             q = ramp(when, down, SUPPLY, 0) if column != stuck else SUPPLY
-            if column not in (stuck, lost) and when > up:
+            rises = word >> column & 1 or column == risen
+            if rises and column not in (stuck, lost) and when > up:
                 q = ramp(when, up, 0, SUPPLY)
             data[f"v(q{column})"].append(q)
             short = shortfalls.get(column, 0.005)
             rbl = SUPPLY if when < READ0 else 0.0 if when < SAE_FALL else SUPPLY - short
             if when >= READ1:
-                rbl = VREF + margins.get(column, 0.04)
+                rbl = VREF + margins.get(column, 0.04) if word >> column & 1 else VREF - 0.1
             data[f"v(xcol.rbl{column})"].append(rbl)
     return data
 
@@ -154,7 +160,52 @@ def test_read_of_one_that_fails_prints_the_window(tmp_path):
     assert found["access_ns"] == pytest.approx(WINDOW * 1e9) and found["access_ns"] > 4
 
 
+def test_lone_ones_are_timed_and_their_margin_given(tmp_path):
+    # a slow 0 and a low RBL of a 0 are not the read of a 1
+    data = waves({(1, 6): 3.2e-9, (1, 7): 3.9e-9}, margins={11: 0.015, 0: -0.05}, word=LONE)
+    found = result(tmp_path, data, settings_text(word1=LONE))
+    print(found)
+    assert found["read1_word"] == LONE and found["read1_wrong_bits"] == 0
+    assert found["access_ns"] == pytest.approx(3.2, abs=2e-3)
+    assert found["margin_mv"] == pytest.approx(15, abs=0.01) and found["margin_column"] == 11
+
+
+@pytest.mark.parametrize("first, second", [(0.014, 0.027), (0.027, 0.014)])
+def test_least_margin_of_the_lone_ones_in_either_order(tmp_path, first, second):
+    found = result(tmp_path, waves(margins={1: first, 6: second}, word=LONE), settings_text(word1=LONE))
+    assert found["margin_mv"] == pytest.approx(14, abs=0.01)
+    assert found["margin_column"] == (1 if first < second else 6)
+
+
+@pytest.mark.parametrize("first, second", [(3.4e-9, 2.6e-9), (2.6e-9, 3.4e-9)])
+def test_slowest_lone_one_in_either_order(tmp_path, first, second):
+    found = result(tmp_path, waves({(1, 1): first, (1, 11): second}, word=LONE), settings_text(word1=LONE))
+    assert found["access_ns"] == pytest.approx(3.4, abs=2e-3)
+
+
+def test_lone_one_read_as_zero_prints_the_window(tmp_path):
+    found = result(tmp_path, waves(lost=1, word=LONE), settings_text(word1=LONE))
+    assert found["read1_q1_failed"] == 1 and found["read1_wrong_bits"] == 1
+    assert found["access_ns"] == pytest.approx(WINDOW * 1e9)
+
+
+def test_zero_read_as_one_prints_the_window(tmp_path):
+    found = result(tmp_path, waves(risen=2, word=LONE), settings_text(word1=LONE))
+    assert found["read1_q2_failed"] == 1 and found["read1_wrong_bits"] == 1
+    assert found["access_ns"] == pytest.approx(WINDOW * 1e9)
+
+
+def test_word_of_the_settings_decides_which_columns_read_one(tmp_path):
+    # a full word's waves judged as the lone word: thirteen Qs rise that must stay at 0
+    found = result(tmp_path, waves(), settings_text(word1=LONE))
+    assert found["read1_wrong_bits"] == 13
+
+
 @pytest.mark.parametrize("text, reason", [
+    (settings_text(word1=None), "no word1"),
+    (settings_text(word1=0), "not a whole number"),
+    (settings_text(word1=65536), "not a whole number"),
+    (settings_text(word1=2114.5), "not a whole number"),
     ("", "no supply"),
     (settings_text(window=None), "no window"),
     (settings_text().replace("vref 1.147", "vref 1.147V"), "not a number"),

@@ -1,4 +1,4 @@
-"""A read of 1 right after a read of 0 on a sixteen-column array"""
+"""A read of a word right after a read of 0 on a sixteen-column array"""
 
 from vestile.measure import MeasureError
 from vestile.measure.access import BITS, SENSE_FRACTION, crossing, parse_number, q_outcome, value_at
@@ -7,10 +7,13 @@ from vestile.measure.access import BITS, SENSE_FRACTION, crossing, parse_number,
 # and RBL of every column follow
 WAVES = ("v(rwl0)", "v(rwl15)", "v(sae)", "v(pchb)")
 # Lines of the settings file: VREF as the deck moved it, the window from RWL
-# at half its level in which Q must toggle, and when each read's RWL starts
-SETTINGS = ("supply", "vref", "window", "read0_at", "read1_at", "precharge")
-# The read of 0 raises RWL0 and the read of 1 RWL15
-READS = ((0, "v(rwl0)", "read0_at"), (1, "v(rwl15)", "read1_at"))
+# at half its level in which Q must toggle, when each read's RWL starts, and
+# the word that row 15 holds, bit c for column c
+SETTINGS = ("supply", "vref", "window", "read0_at", "read1_at", "precharge", "word1")
+# The first read raises RWL0 and reads 0, the second RWL15 and reads word1
+READS = (("v(rwl0)", "read0_at"), ("v(rwl15)", "read1_at"))
+# Words that a column of sixteen bits can hold and that have a 1 to time
+WORD_RANGE = (1, (1 << BITS) - 1)
 # The precharge time measured from the waves must be the deck's within this
 PRECHARGE_TOLERANCE_S = 10e-12
 
@@ -39,6 +42,10 @@ def read_settings(path) -> dict:
         raise MeasureError(f"{path}: supply, window and precharge must be positive")
     if settings["read0_at"] >= settings["read1_at"]:
         raise MeasureError(f"{path}: the read of 0 does not come before the read of 1")
+    word = settings["word1"]
+    if word != int(word) or not WORD_RANGE[0] <= word <= WORD_RANGE[1]:
+        raise MeasureError(f"{path}: word1 {word:g} is not a whole number from {WORD_RANGE[0]} to {WORD_RANGE[1]}")
+    settings["word1"] = int(word)
     return settings
 
 
@@ -50,15 +57,17 @@ def _edge(time, values, level, rising, start, stop, what):
 
 
 def figures(waves, settings):
-    """Figures of one run: both reads must toggle every Q, and the read of 1 is timed and its margin given.
+    """Figures of one run: both reads must be right, and each 1 of the second is timed and its margin given.
 
-    access_ns is the slowest Q of the read of 1, from RWL15 at half its level
-    to Q at half the supply, or the window if any bit of either read is
-    wrong. The margin is RBL less VREF as SAE starts to rise in the read of
-    1, the least of the sixteen columns, and the shortfall is VDD less RBL
-    as PCHB at half VDD releases the bitlines for it, the greatest.
+    access_ns is the slowest Q of a 1 in the read of row 15, from RWL15 at
+    half its level to Q at half the supply, or the window if any bit of
+    either read is wrong. The margin is RBL less VREF as SAE starts to rise
+    in that read, the least of the columns that read 1, and the shortfall is
+    VDD less RBL as PCHB at half VDD releases the bitlines for it, the
+    greatest of all sixteen.
     """
-    time, supply, window = waves["time"], settings["supply"], settings["window"]
+    time, supply, window, word = waves["time"], settings["supply"], settings["window"], settings["word1"]
+    ones = [column for column in range(BITS) if word >> column & 1]
 
     # check every column's Q and RBL
     for column in range(BITS):
@@ -66,26 +75,29 @@ def figures(waves, settings):
             if name not in waves:
                 raise MeasureError(f"the run has no {name}")
 
-    # judge both reads, each Q toggling within its window
-    lines, starts, toggles = [], [], []
+    # judge both reads: Q starts high, so the read of 0 toggles every Q and
+    # the read of the word each Q of a 1, while each Q of a 0 stays at 0
+    lines, starts, toggles = [("read1_word", str(word))], [], []
     wrong = 0
-    for value, rwl_name, key in READS:
+    for index, (rwl_name, key) in enumerate(READS):
         start = settings[key]
         rwl = _edge(time, waves[rwl_name], supply / 2, True, start, start + window,
                     f"{rwl_name} does not rise to half the supply")
         end = rwl + window
         if end > time[-1]:
-            raise MeasureError(f"the run stops at {time[-1]:.4g} s, before the window of the read of {value} ends")
+            raise MeasureError(f"the run stops at {time[-1]:.4g} s, before the window of read {index} ends")
         starts.append(rwl)
         count = 0
         for column in range(BITS):
-            toggled, failed = q_outcome(time, waves[f"v(q{column})"], supply, value, rwl, end, True)
+            value = 1 if index and column in ones else 0
+            toggled, failed = q_outcome(time, waves[f"v(q{column})"], supply, value, rwl, end,
+                                        index == 0 or value == 1)
             if failed:
                 count += 1
-                lines.append((f"read{value}_q{column}_failed", "1"))
-            elif value == 1:
+                lines.append((f"read{index}_q{column}_failed", "1"))
+            elif index and value:
                 toggles.append(toggled)
-        lines.append((f"read{value}_wrong_bits", str(count)))
+        lines.append((f"read{index}_wrong_bits", str(count)))
         wrong += count
     read0, read1 = starts
 
@@ -97,12 +109,12 @@ def figures(waves, settings):
         raise MeasureError(f"PCHB rises {(release - sae_fall) * 1e9:.4g} ns after SAE falls, not the deck's "
                            f"{settings['precharge'] * 1e9:.4g} ns")
 
-    # take RBL as SAE starts to rise in the read of 1, and as PCHB releases it
+    # take RBL as SAE starts to rise in the read of the word, and as PCHB releases it
     sense = _edge(time, waves["v(sae)"], SENSE_FRACTION * supply, True, read1, read1 + window,
-                  "SAE does not rise in the read of 1")
-    margins = [value_at(time, waves[f"v(xcol.rbl{column})"], sense) - settings["vref"] for column in range(BITS)]
+                  "SAE does not rise in the read of row 15")
+    margins = {column: value_at(time, waves[f"v(xcol.rbl{column})"], sense) - settings["vref"] for column in ones}
     shortfalls = [supply - value_at(time, waves[f"v(xcol.rbl{column})"], release) for column in range(BITS)]
-    least = min(range(BITS), key=lambda column: margins[column])
+    least = min(ones, key=lambda column: margins[column])
     most = max(range(BITS), key=lambda column: shortfalls[column])
     lines += [
         ("precharge_ns", f"{(release - sae_fall) * 1e9:.6g}"),
