@@ -154,21 +154,26 @@ WRITE_RECOVERY_S = 2e-9
 # Precharge between reads, from SAE at half VDD falling to PCHB at half VDD
 # rising, with PCHB falling with SAE. A read of 0 leaves the amplifier's
 # held input node low, and when SAE falls the node rejoins RBL; the
-# precharge then lifts both, through the input switch for the node. The
-# read-after-read bench
-#   signoff sim signoff/col16.toml read_after_read --corner tt,ss_hot,ff_cold,fs_hot
-#       --at t_read_precharge=4.5e-9
+# precharge then lifts both, through the input switch for the node. A lone 1
+# read next must also hold its bitline up while every other bitline falls,
+# so the read-after-read bench reads row 15 right after a read of 0 as
+# 0xFFFF (row read_after_read) and as 0x0842 (row read_after_read_lone). The
+# runs
 #   signoff sim signoff/col16.toml read_after_read --corner sf_cold
-#       --at t_read_precharge=4e-9,4.3e-9,4.4e-9,4.5e-9,4.6e-9,4.8e-9,5e-9
-# read every bit right at all five corners from 4.5 ns, where sf_cold, the
-# slowest, printed margin_mv = 13.734 (V_od is 13 mV); at 4.4 ns seven odd
-# columns read 0 there. The design value adds 0.5 ns, at which sf_cold
-# printed margin_mv = 30.813. The access bench keeps it between its reads.
-# Run once at the crossings, --at temp=-40 on ss_hot and fs_hot and
-# --at temp=85 on sf_cold and ff_cold, the bench read every bit right at
-# 5 ns, with margin_mv = 51.718 (ss_cold), 67.626, 64.864 and 66.284.
-LEAST_READ_PRECHARGE_S = 4.5e-9
-READ_PRECHARGE_S = 5e-9
+#       --at t_read_precharge=5e-9,5.1e-9,5.2e-9,5.3e-9,5.4e-9,5.5e-9 --at read1_word=2114
+#   signoff sim signoff/col16.toml read_after_read --corner tt,ss_hot,ff_cold,fs_hot,sf_cold
+#       --at t_read_precharge=5.1e-9
+# read every bit of both words right at all five corners from 5.1 ns, where
+# sf_cold, the slowest, printed margin_mv = 12.655 and access_ns = 3.8455
+# for 0x0842 and margin_mv = 33.575 for 0xFFFF; at 5 ns column 1 of 0x0842
+# read 0 there. The design value adds 0.5 ns. The access bench keeps at
+# least this time between its reads. Run once at the crossings with the
+# design value, --at temp=-40 on ss_hot and fs_hot and --at temp=85 on
+# sf_cold and ff_cold, the bench read every bit of both words right, with
+# margin_mv = 39.398 (ss_cold), 52.526, 38.82 and 40.288 for 0x0842 and
+# 58.654, 67.439, 64.925 and 65.992 for 0xFFFF.
+LEAST_READ_PRECHARGE_S = 5.1e-9
+READ_PRECHARGE_S = 5.6e-9
 
 # Write timing. All times are at 50% of VDD, from the runs
 #   signoff sim signoff/col16.toml write_pulse --corner tt,ss_hot,ff_cold,fs_hot,sf_cold

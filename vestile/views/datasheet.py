@@ -510,20 +510,36 @@ def access_corner(folder: Path, corner: str):
 
 
 # Figures of the read-after-read bench that the datasheet gives
-READ_AFTER_READ_FIGURES = ("precharge_ns", "access_ns", "margin_mv", "shortfall_mv", "read0_wrong_bits",
-                           "read1_wrong_bits")
+READ_AFTER_READ_FIGURES = ("read1_word", "precharge_ns", "access_ns", "margin_mv", "shortfall_mv",
+                           "read0_wrong_bits", "read1_wrong_bits")
+# Words that the bench reads from row 15 after the read of 0: the deck's own
+# 0xFFFF, in the folder of the corner, and the lone 1s of the row
+# read_after_read_lone, in the one folder of the corner that its `at` names
+FULL_WORD = 0xFFFF
+LONE_WORD = int(WORD, 16)
+READ_AFTER_READ_WORDS = (FULL_WORD, LONE_WORD)
 
 
-def read_after_read_corner(folder: Path, corner: str) -> dict:
-    """Figures of the read-after-read bench at one corner of a run, made with the column's precharge time."""
+def read_after_read_corner(folder: Path, corner: str, word: int = FULL_WORD) -> dict:
+    """Figures of the read-after-read bench for one word at one corner of a run, made with the column's precharge time."""
     from vestile.cells import column
 
-    path = folder / "spec" / "read_after_read" / corner / "post.log"
+    bench = folder / "spec" / "read_after_read"
+    if word == FULL_WORD:
+        path = bench / corner / "post.log"
+    else:
+        found = sorted(bench.glob(f"{corner}_read1_word_*"))
+        if len(found) != 1:
+            raise DatasheetError(f"{bench} holds {len(found)} folders of {corner} with read1_word, not one, "
+                                 f"so the run has no one read of 0x{word:04X} at {corner}")
+        path = found[0] / "post.log"
     if not path.parent.is_dir():
         raise DatasheetError(f"{path.parent} does not exist, so the run has no read-after-read figures at {corner}")
     figures = single_figures(path, post_figures(path), READ_AFTER_READ_FIGURES)
 
-    # refuse a run made with another precharge time than the one the datasheet gives
+    # refuse a run of another word, or with another precharge time than the one the datasheet gives
+    if figures["read1_word"] != word:
+        raise DatasheetError(f"{path}: the run read 0x{int(figures['read1_word']):04X}, not 0x{word:04X}")
     design = column.READ_PRECHARGE_S * 1e9
     if abs(figures["precharge_ns"] - design) > 0.01:
         raise DatasheetError(f"{path}: the run's precharge time is {figures['precharge_ns']:g} ns, "
@@ -532,14 +548,17 @@ def read_after_read_corner(folder: Path, corner: str) -> dict:
 
 
 def read_after_read_rows(folder: Path, limit: float) -> list[list[str]]:
-    """One table row for each corner, with a note of the wrong bits of either read."""
+    """One table row for each corner, both words side by side, with a note of the wrong bits of either read."""
     rows = []
     for corner in CORNERS:
-        figures = read_after_read_corner(folder, corner)
-        wrong = int(figures["read0_wrong_bits"] + figures["read1_wrong_bits"])
-        note = f" ({wrong} wrong bits)" if wrong else ""
-        rows.append([corner, f"{figures['access_ns']:.3f}{note}", f"{figures['margin_mv']:.1f}{note}",
-                     f"{figures['shortfall_mv']:.1f}", f"at most {limit:g}"])
+        row = [corner]
+        for word in READ_AFTER_READ_WORDS:
+            figures = read_after_read_corner(folder, corner, word)
+            wrong = int(figures["read0_wrong_bits"] + figures["read1_wrong_bits"])
+            note = f" ({wrong} wrong bits)" if wrong else ""
+            row += [f"{figures['access_ns']:.3f}{note}", f"{figures['margin_mv']:.1f}{note}",
+                    f"{figures['shortfall_mv']:.1f}"]
+        rows.append(row + [f"at most {limit:g}"])
     return rows
 
 
@@ -596,8 +615,8 @@ def column_timing_section(folder: Path, run: str) -> list[str]:
         [f"read current that the weak cell stands for, mean - 6 sigma at {judged}",
          f"{column.WEAK_READ_CURRENT_A * 1e6:.2f} uA", "``WEAK_READ_CURRENT_A``"],
         ["precharge time, SAE at half VDD falling to PCHB at half VDD rising, PCHB falling with SAE",
-         f"{column.READ_PRECHARGE_S * 1e9:.4g} ns, every bit read right from "
-         f"{column.LEAST_READ_PRECHARGE_S * 1e9:.4g} ns", "``READ_PRECHARGE_S``"],
+         f"{column.READ_PRECHARGE_S * 1e9:.4g} ns, every bit of 0xFFFF and of 0x{WORD} read right after 0x0000 "
+         f"from {column.LEAST_READ_PRECHARGE_S * 1e9:.4g} ns", "``READ_PRECHARGE_S``, ``LEAST_READ_PRECHARGE_S``"],
         ["t_wp, WWL pulse width", f"{column.WRITE_PULSE_S * 1e9:.4g} ns", "``WRITE_PULSE_S``"],
         ["setup of D and WE before WWL rises", f"{column.WRITE_SETUP_S * 1e9:.4g} ns", "``WRITE_SETUP_S``"],
         ["hold of D and WE after WWL falls", f"{column.WRITE_HOLD_S * 1e9:.4g} ns", "``WRITE_HOLD_S``"],
@@ -663,17 +682,24 @@ def column_timing_section(folder: Path, run: str) -> list[str]:
               ".. image:: col16/read_timing.png", "   :width: 560"]
 
     lines += ["", "Read after read", "~~~~~~~~~~~~~~~", "",
-              "The read-after-read bench writes 0 into rows 0 to 14 and 1 into row 15, one row at a time, and",
-              "reads row 0. SAE, RWL and PCHB fall together at the end of the decision window, and PCHB rises",
+              "The read-after-read bench writes 0 into rows 0 to 14 and a word into row 15, one row at a time,",
+              "and reads row 0. SAE, RWL and PCHB fall together at the end of the decision window, and PCHB rises",
               f"the precharge time ({column.READ_PRECHARGE_S * 1e9:.4g} ns) later to read row 15 while rows 0 to 14",
               f"leak its RBL down. VREF stands {offset:g} mV above its design value",
-              "in both reads, against the read of 1. The table gives the read of 1 in all sixteen columns: the",
-              "slowest access, the least margin at the instant SAE starts to rise, and the largest fall of an RBL",
-              "below VDD as PCHB rises, negative where every RBL stands above VDD. The row ``read_after_read``",
-              "holds the access to the limit. A wrong bit in either read is noted, and the access is then given as",
-              f"the window. The figures come from the same run {run}.", ""]
-    lines += list_table(["corner", "access of the 1 (ns)", "margin of the 1 (mV)", "RBL below VDD at PCHB rising (mV)",
+              "in both reads, against each read of 1. Row 15 holds 0xFFFF, so that every bitline stays high",
+              f"together (row ``read_after_read``), or 0x{WORD}, whose lone 1s in columns 1, 6 and 11 must hold",
+              "their bitlines up while every other bitline falls (row ``read_after_read_lone``). For each word",
+              "the table gives the slowest access of a 1, the least margin of a 1 at the instant SAE starts to",
+              "rise, and the largest fall of an RBL below VDD as PCHB rises, negative where every RBL stands above",
+              "VDD. Both rows hold the access to the limit. A wrong bit in either read is noted, and the access is",
+              f"then given as the window. The figures come from the same run {run}.", ""]
+    lines += list_table(["corner", "access of 0xFFFF (ns)", "margin of 0xFFFF (mV)", "RBL below VDD, 0xFFFF (mV)",
+                         f"access of 0x{WORD} (ns)", f"margin of 0x{WORD} (mV)", f"RBL below VDD, 0x{WORD} (mV)",
                          "limit (ns)"], read_after_read_rows(folder, limit))
+    lines += ["", f"The least precharge time, {column.LEAST_READ_PRECHARGE_S * 1e9:.4g} ns, is the least at which every bit",
+              f"of both words, each read right after 0x0000, was right at all five corners in runs of this bench",
+              "(``vestile/cells/column.py`` names them); the design value adds "
+              f"{(column.READ_PRECHARGE_S - column.LEAST_READ_PRECHARGE_S) * 1e9:.4g} ns to it."]
     return lines
 
 
