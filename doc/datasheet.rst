@@ -6,7 +6,7 @@ bitcell8t datasheet
 ``bitcell8t`` is an 8T cell: a 6T storage latch with a two-transistor read port (RA on RWL in series
 with RD on QB), drawn under the kit's logic rules. Reading never disturbs the storage nodes. Every
 figure below comes from the extracted cell (Magic, R and C) simulated by the project's benches in
-the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 01:50 UTC, commit 03a8370, sources 48c08e0492c9).
+the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 07:48 UTC, commit 9ac76ef, sources 043ef0ac1e28).
 
 Size
 ----
@@ -376,7 +376,7 @@ Low supply
 ----------
 
 The specification fixes the supply at 1.2 V, so the figures at 1.08 V bind nothing. They come from
-the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict PASS, 2026-12-26 16:03 UTC), made by ``make crossings``, on the extracted cell with
+the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict PASS, 2026-12-27 07:36 UTC), made by ``make crossings``, on the extracted cell with
 nominal wires at 85 C.
 
 .. list-table::
@@ -418,7 +418,7 @@ The offset is the input, INP less INN with INN at VREF, above which Q resolves h
 ``offset`` finds it by bisection, once with Q held low and once with Q held high before SAE
 rises, and gives the mean of the two thresholds. A positive offset means that INP must exceed
 INN by that much. The figures come from 40 mismatch samples at each corner of the run
-``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 01:50 UTC, commit 03a8370, sources 48c08e0492c9).
+``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 07:48 UTC, commit 9ac76ef, sources 043ef0ac1e28).
 The sigma is the sample standard deviation (n - 1), and the worst sample is the one of
 greatest absolute value, with its sign. The row ``sense_offset`` holds abs(mean) + 3 sigma to
 at most 30 mV at every corner.
@@ -515,27 +515,27 @@ that it must reach. The delay runs from SAE at half VDD to Q at half VDD for an 
      - V_od, Q falling (mV)
    * - tt
      - 1200
-     - 1518
+     - 1520
      - 7.0
      - 4.5
    * - ss_hot
-     - 1462
-     - 1886
+     - 1463
+     - 1887
      - 8.5
      - 13.0
    * - ff_cold
-     - 989
-     - 1254
+     - 990
+     - 1255
      - 6.5
      - 3.0
    * - fs_hot
-     - 1283
-     - 1714
+     - 1284
+     - 1716
      - 3.5
      - 4.5
    * - sf_cold
-     - 1247
-     - 1570
+     - 1248
+     - 1571
      - 11.5
      - 7.5
 
@@ -562,12 +562,12 @@ a read bitline carries while it falls.
      - 43.59
    * - ff_cold
      - 5.22
-     - 43.82
+     - 43.80
    * - fs_hot
-     - 6.90
+     - 6.88
      - 43.61
    * - sf_cold
-     - 5.46
+     - 5.45
      - 43.71
 
 Column timing
@@ -621,8 +621,8 @@ The timing is set by the design values below, which ``vestile build`` writes to
      - 10.22 uA
      - ``WEAK_READ_CURRENT_A``
    * - precharge time, SAE at half VDD falling to PCHB at half VDD rising, PCHB falling with SAE
-     - 5 ns, every bit read right from 4.5 ns
-     - ``READ_PRECHARGE_S``
+     - 5.6 ns, every bit of 0xFFFF and of 0x0842 read right after 0x0000 from 5.1 ns
+     - ``READ_PRECHARGE_S``, ``LEAST_READ_PRECHARGE_S``
    * - t_wp, WWL pulse width
      - 0.33 ns
      - ``WRITE_PULSE_S``
@@ -658,7 +658,7 @@ Every other Q must stay at 0. The weak cell is the cell of row 15 read with RWL 
 given and held to the limit at that corner only. The row ``read_access`` holds every figure in
 the table to the limit.
 A read that failed is given as the bench's whole window, with a note. The figures come
-from the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 01:50 UTC, commit 03a8370, sources 48c08e0492c9).
+from the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 07:48 UTC, commit 9ac76ef, sources 043ef0ac1e28).
 
 .. list-table::
    :header-rows: 1
@@ -708,7 +708,7 @@ instant SAE starts to rise (5 % of VDD). It must exceed V_od (13 mV),
 so that an amplifier at the offset limit still resolves within its decision window. Each margin is the
 lesser of the even and odd column, that of the lone 1s the least of columns 1, 6 and 11, and the
 swing is the fall of the odd RBL from its precharged level at the same instant in the read of 0.
-The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 01:50 UTC, commit 03a8370, sources 48c08e0492c9), with Q unloaded, 50 ps edges and
+The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 07:48 UTC, commit 9ac76ef, sources 043ef0ac1e28), with Q unloaded, 50 ps edges and
 VREF from an ideal source.
 
 .. list-table::
@@ -767,46 +767,70 @@ read. It is drawn by ``doc/timing.py`` from the waveforms that the access bench 
 Read after read
 ~~~~~~~~~~~~~~~
 
-The read-after-read bench writes 0 into rows 0 to 14 and 1 into row 15, one row at a time, and
-reads row 0. SAE, RWL and PCHB fall together at the end of the decision window, and PCHB rises
-the precharge time (5 ns) later to read row 15 while rows 0 to 14
+The read-after-read bench writes 0 into rows 0 to 14 and a word into row 15, one row at a time,
+and reads row 0. SAE, RWL and PCHB fall together at the end of the decision window, and PCHB rises
+the precharge time (5.6 ns) later to read row 15 while rows 0 to 14
 leak its RBL down. VREF stands 30 mV above its design value
-in both reads, against the read of 1. The table gives the read of 1 in all sixteen columns: the
-slowest access, the least margin at the instant SAE starts to rise, and the largest fall of an RBL
-below VDD as PCHB rises, negative where every RBL stands above VDD. The row ``read_after_read``
-holds the access to the limit. A wrong bit in either read is noted, and the access is then given as
-the window. The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 01:50 UTC, commit 03a8370, sources 48c08e0492c9).
+in both reads, against each read of 1. Row 15 holds 0xFFFF, so that every bitline stays high
+together (row ``read_after_read``), or 0x0842, whose lone 1s in columns 1, 6 and 11 must hold
+their bitlines up while every other bitline falls (row ``read_after_read_lone``). For each word
+the table gives the slowest access of a 1, the least margin of a 1 at the instant SAE starts to
+rise, and the largest fall of an RBL below VDD as PCHB rises, negative where every RBL stands above
+VDD. Both rows hold the access to the limit. A wrong bit in either read is noted, and the access is
+then given as the window. The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 07:48 UTC, commit 9ac76ef, sources 043ef0ac1e28).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - access of the 1 (ns)
-     - margin of the 1 (mV)
-     - RBL below VDD at PCHB rising (mV)
+     - access of 0xFFFF (ns)
+     - margin of 0xFFFF (mV)
+     - RBL below VDD, 0xFFFF (mV)
+     - access of 0x0842 (ns)
+     - margin of 0x0842 (mV)
+     - RBL below VDD, 0x0842 (mV)
      - limit (ns)
    * - tt
-     - 2.692
-     - 64.3
-     - -9.5
-     - at most 4
-   * - ss_hot
-     - 2.918
-     - 67.0
+     - 2.695
+     - 64.2
+     - -9.6
+     - 2.778
+     - 40.1
      - -9.7
      - at most 4
+   * - ss_hot
+     - 2.921
+     - 67.0
+     - -9.9
+     - 2.967
+     - 50.0
+     - -9.9
+     - at most 4
    * - ff_cold
-     - 2.499
+     - 2.501
      - 66.3
-     - -8.9
+     - -9.0
+     - 2.589
+     - 40.1
+     - -9.0
      - at most 4
    * - fs_hot
-     - 2.764
-     - 69.0
+     - 2.767
+     - 68.7
+     - -10.6
+     - 2.799
+     - 54.2
      - -10.6
      - at most 4
    * - sf_cold
-     - 2.879
-     - 30.8
-     - 17.9
+     - 2.804
+     - 44.6
+     - 8.0
+     - 3.060
+     - 23.5
+     - 8.0
      - at most 4
+
+The least precharge time, 5.1 ns, is the least at which every bit
+of both words, each read right after 0x0000, was right at all five corners in runs of this bench
+(``vestile/cells/column.py`` names them); the design value adds 0.5 ns to it.

@@ -468,9 +468,14 @@ def access_log(corner):
     return dict((name, float(value)) for name, value in (line.split(" = ") for line in lines))
 
 
-def read_after_read_log(corner):
-    """Figures of the read-after-read fixture at one corner."""
-    lines = (ACCESS_RUN / "spec" / "read_after_read" / corner / "post.log").read_text().splitlines()
+# The fixture's folder of the read of 0x0842 at a corner, as the row read_after_read_lone names it
+LONE = "{}_read1_word_2114"
+
+
+def read_after_read_log(corner, word="0xFFFF"):
+    """Figures of the read-after-read fixture at one corner, for the word 0xFFFF or 0x0842."""
+    folder = corner if word == "0xFFFF" else LONE.format(corner)
+    lines = (ACCESS_RUN / "spec" / "read_after_read" / folder / "post.log").read_text().splitlines()
     return dict((name, float(value)) for name, value in (line.split(" = ") for line in lines))
 
 
@@ -522,9 +527,14 @@ def test_column_timing_holds_every_corner_of_the_run(tmp_path):
         assert f"     - {value * 1e9:.4g} ns" in text
     assert text.count("``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN") == 3
     for corner in CORNERS:
-        log = read_after_read_log(corner)
-        assert table_row(text, "Read after read", corner) == [
-            corner, f"{log['access_ns']:.3f}", f"{log['margin_mv']:.1f}", f"{log['shortfall_mv']:.1f}", "at most 4"]
+        row = [corner]
+        for word in ("0xFFFF", "0x0842"):
+            log = read_after_read_log(corner, word)
+            row += [f"{log['access_ns']:.3f}", f"{log['margin_mv']:.1f}", f"{log['shortfall_mv']:.1f}"]
+        assert table_row(text, "Read after read", corner) == row + ["at most 4"]
+    assert (f"{column.READ_PRECHARGE_S * 1e9:.4g} ns, every bit of 0xFFFF and of 0x0842 read right after 0x0000 "
+            f"from {column.LEAST_READ_PRECHARGE_S * 1e9:.4g} ns") in text
+    assert f"The least precharge time, {column.LEAST_READ_PRECHARGE_S * 1e9:.4g} ns, is the least" in text
     assert ".. image:: col16/read_timing.png" in text and ".. image:: col16/write_timing.png" in text
     assert "failed" not in text.split("Read access")[1].replace("A read that failed", "")
 
@@ -636,22 +646,56 @@ def test_wrong_bits_after_a_read_of_zero_are_noted(tmp_path):
     row = table_row(text, "Read after read", "sf_cold")
     print(row)
     assert row[1] == "4.140 (7 wrong bits)" and row[2].endswith("(7 wrong bits)")
+    assert "wrong" not in "".join(row[4:])
     assert "wrong" not in "".join(table_row(text, "Read after read", "tt"))
 
 
-@pytest.mark.parametrize("figure", ["access_ns", "margin_mv", "shortfall_mv", "read0_wrong_bits", "precharge_ns"])
-def test_missing_read_after_read_figure_fails(tmp_path, figure):
+def test_wrong_lone_one_after_a_read_of_zero_is_noted(tmp_path):
+    text = timing_text(tmp_path, LONE.format("sf_cold"), set_figures({"access_ns": 4.14, "read1_wrong_bits": 1,
+                                                                      "read1_q1_failed": 1}), "read_after_read")
+    row = table_row(text, "Read after read", "sf_cold")
+    print(row)
+    assert row[4] == "4.140 (1 wrong bits)" and row[5].endswith("(1 wrong bits)")
+    assert "wrong" not in "".join(row[:4])
+
+
+@pytest.mark.parametrize("figure", ["access_ns", "margin_mv", "shortfall_mv", "read0_wrong_bits", "precharge_ns",
+                                    "read1_word"])
+@pytest.mark.parametrize("corner", ["ss_hot", LONE.format("ss_hot")])
+def test_missing_read_after_read_figure_fails(tmp_path, figure, corner):
     def change(path):
         path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
                                 if not line.startswith(f"{figure} ")))
 
     with pytest.raises(DatasheetError, match=f"0 values of {figure}, not one"):
-        timing_text(tmp_path, "ss_hot", change, "read_after_read")
+        timing_text(tmp_path, corner, change, "read_after_read")
 
 
 def test_missing_read_after_read_corner_fails(tmp_path):
     with pytest.raises(DatasheetError, match="no read-after-read figures at fs_hot"):
         timing_text(tmp_path, "fs_hot", lambda path: shutil.rmtree(path.parent), "read_after_read")
+
+
+def test_missing_read_of_the_lone_word_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="0 folders of fs_hot with read1_word, not one"):
+        timing_text(tmp_path, LONE.format("fs_hot"), lambda path: shutil.rmtree(path.parent), "read_after_read")
+
+
+def test_two_reads_of_the_lone_word_fail(tmp_path):
+    def change(path):
+        shutil.copytree(path.parent, path.parent.with_name(LONE.format("tt") + "_t_read_precharge_5e-09"))
+
+    with pytest.raises(DatasheetError, match="2 folders of tt with read1_word, not one"):
+        timing_text(tmp_path, LONE.format("tt"), change, "read_after_read")
+
+
+@pytest.mark.parametrize("corner, word, message", [
+    ("ff_cold", 2114, "read 0x0842, not 0xFFFF"),
+    (LONE.format("ff_cold"), 65535, "read 0xFFFF, not 0x0842"),
+])
+def test_run_of_the_other_word_fails(tmp_path, corner, word, message):
+    with pytest.raises(DatasheetError, match=message):
+        timing_text(tmp_path, corner, set_figures({"read1_word": word}), "read_after_read")
 
 
 def test_garbled_read_after_read_figure_fails(tmp_path):
@@ -663,12 +707,13 @@ def test_garbled_read_after_read_figure_fails(tmp_path):
 
 
 @pytest.mark.parametrize("step", [-0.02, 0.02])
-def test_run_with_another_precharge_time_fails(tmp_path, step):
+@pytest.mark.parametrize("corner", ["ff_cold", LONE.format("ff_cold")])
+def test_run_with_another_precharge_time_fails(tmp_path, step, corner):
     from vestile.cells import column
 
     design = column.READ_PRECHARGE_S * 1e9
     with pytest.raises(DatasheetError, match=f"not the design value of {design:g} ns"):
-        timing_text(tmp_path, "ff_cold", set_figures({"precharge_ns": design + step}), "read_after_read")
+        timing_text(tmp_path, corner, set_figures({"precharge_ns": design + step}), "read_after_read")
 
 
 def test_precharge_time_just_inside_the_tolerance_is_taken(tmp_path):

@@ -283,3 +283,14 @@ def test_fully_precharged_read_agrees_with_the_access_bench():
     assert after["shortfall_mv"] < 1
     assert after["margin_mv"] == pytest.approx(access["margin1_mv"], abs=5)
     assert after["access_ns"] == pytest.approx(max(access["nominal1_even_ns"], access["nominal1_odd_ns"]), abs=0.05)
+
+
+def test_fully_precharged_lone_read_agrees_with_the_access_bench():
+    # at tt the precharge time restores RBL fully, so the read of 0x0842 is the access bench's read of the word
+    after = logged("read_after_read", "tt_read1_word_2114")
+    access = logged("access", "tt")
+    lone = {column: (access[f"word0842_q{column}_ns"], access[f"word0842_margin_q{column}_mv"]) for column in (1, 6, 11)}
+    print(after, lone)
+    assert after["read1_word"] == 0x0842 and after["shortfall_mv"] < 1
+    assert after["margin_mv"] == pytest.approx(min(margin for _, margin in lone.values()), abs=5)
+    assert after["access_ns"] == pytest.approx(max(delay for delay, _ in lone.values()), abs=0.05)

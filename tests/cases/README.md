@@ -16,6 +16,6 @@
 | `offset_ramp.sp` | the second method for the offset, which ramps INP slowly through VREF and back while SAE fires once every 40 ns, and prints the mean and half difference of the two flips. It is the bench `offset_ramp` of `signoff/col16.toml`, whose samples share their seeds with those of `offset` | written for the tests |
 | `finger_vth.sp` | threshold (`@m...[vth]`) and drain current of one 0.42 by 0.15 um `nfet_01v8` finger of the read port, on in saturation, beside an idle `bitcell8t` because signoff runs only decks that place a project cell. With `--schematic --samples 40` at fs_hot its sigma must agree with the kit's mismatch model. It is the bench `finger_vth` of `signoff/col16.toml` | written for the tests |
 | `read_port_shifted.sp` | the second method for the weak read cell. RA and RD as two single fingers each with the threshold of every finger raised by a DC source in series with its gate, a nominal port and a `bitcell8t` at `weak_rwl`, each held at VDD for the current and floating on `rbl_cap + input_load` for the time of the read swing, and a bisection for the equal shift that reads `weak_read_current`. It is the bench `read_port_shifted` of `signoff/col16.toml` | written for the tests |
-| `access_run/` | the access and read-after-read figures of a run at the five corners (`spec/access/CORNER/post.log`, `spec/read_after_read/CORNER/post.log`), for the column timing section of the datasheet. The tests change, remove or garble lines in copies of them, and compare the read of 1 after a full precharge at tt with the access bench's read of 1 | the access logs copied from `build/signoff/col16/spec/access/CORNER/post.log` after `signoff run signoff/col16.toml --only spec -j 5` on the design values of the read timing, and the read-after-read logs from `build/signoff/col16/spec/read_after_read/CORNER/post.log` after `signoff run signoff/col16.toml -j 5` with the precharge time of 5 ns |
+| `access_run/` | the access and read-after-read figures of a run at the five corners (`spec/access/CORNER/post.log`, and `spec/read_after_read/CORNER/post.log` for 0xFFFF and `spec/read_after_read/CORNER_read1_word_2114/post.log` for 0x0842), for the column timing section of the datasheet. The tests change, remove or garble lines in copies of them, and compare each read after a full precharge at tt with the access bench's read of the same data | the access logs copied from `build/signoff/col16/spec/access/CORNER/post.log` after `signoff run signoff/col16.toml --only spec -j 5` on the design values of the read timing (the run at commit 9ac76ef printed the same logs), and the read-after-read logs from `build/signoff/col16/spec/read_after_read/` after `signoff run signoff/col16.toml -j 5` at commit 9ac76ef, with the precharge time of 5.6 ns |
 | `write_currents.sp` | the currents of the pass gate, pull-up and opposite pass gate of `bitcell8t` at the points of the hand estimate of the shortest write pulse, the trip point of the inverter that Q drives, the pass gate's mean current over a word-line edge, and the load of Q in the extracted cell. It is the bench `write_currents` of `signoff/col16.toml` | written for the tests |
 | `ideal_col16/col16.spice` | a `col16` of ideal cells and write bitlines for `benches/write_pulse.sp`. Each cell of row 15 is written by a pulse of at least `cell_tau` ln 2, and each write bitline reaches 10% of VDD 10 kohm x C x ln 10 after WE, with WBL3 and WBLB4 on capacitances of their own | written for the tests |
