@@ -165,15 +165,15 @@ Review of the read path and the sense amplifier's repair
    * - R24
      - a read of 1 right after a read of 0 reads as 0
      - the row ``read_after_read`` at every corner
-     - shown with the precharge time of 5.6 ns (R26)
+     - shown at every corner, with the precharge time of R26
    * - R25
      - the decision and access figures omit the load and edges they hold under
      - sections Decision, Read access and Margins at t_sae
      - shown: each states unloaded Q, its SAE edge (20 or 50 ps) and, for access, an ideal VREF
    * - R26
      - a lone 1 read right after a read of 0 reads as 0
-     - the row ``read_after_read_lone``, 0x0842 after 0x0000, at every corner
-     - shown: every bit of 0xFFFF and 0x0842 reads right at all five corners from 5.1 ns; the precharge time is 5.6 ns
+     - the row ``read_after_read_lone`` at every corner
+     - shown: both words read right at all five corners from 5.1 ns; the precharge time is 5.6 ns
 
 Bitcell write margin
 --------------------
