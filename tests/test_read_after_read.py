@@ -161,8 +161,8 @@ def test_read_of_one_that_fails_prints_the_window(tmp_path):
 
 
 def test_lone_ones_are_timed_and_their_margin_given(tmp_path):
-    # a slow 0 and a low RBL of a 0 are not the read of a 1
-    data = waves({(1, 6): 3.2e-9, (1, 7): 3.9e-9}, margins={11: 0.015, 0: -0.05}, word=LONE)
+    # column 7's delay and the RBL of every 0, 0.1 V under VREF, belong to no 1
+    data = waves({(1, 6): 3.2e-9, (1, 7): 3.9e-9}, margins={11: 0.015}, word=LONE)
     found = result(tmp_path, data, settings_text(word1=LONE))
     print(found)
     assert found["read1_word"] == LONE and found["read1_wrong_bits"] == 0
