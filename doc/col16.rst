@@ -131,6 +131,10 @@ The amplifier's seven metal 3 lines are numbered -3 to 3 from the left, with SAE
   strap low.
 * Where two amplifiers stand side by side, the top cell fills the gap between their n-wells and
   implants.
+* Each bitcell's substrate tap lies on its bottom edge and is shared with the mirrored row beyond it,
+  so the cell's p implant stops at that edge. At the two ends of the array the top cell runs the
+  implant 0.125 um past the edge (psd.5a). At the bottom it also fills the 0.33 um gap between that
+  implant and the precharge's, which psd.2 would need to be 0.38 um.
 
 .. image:: col16/precharge.png
    :alt: the bottom rows of the array, the precharge row and channel G1 above the first sense amplifier

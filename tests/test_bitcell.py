@@ -7,7 +7,7 @@ import pytest
 from klayout import db
 
 from vestile.cells import build
-from vestile.cells.bitcell8t import Sizes, bitcell8t
+from vestile.cells.bitcell8t import Sizes, bitcell8t, end_implant
 from vestile.netlist import Device, check
 from vestile.tech.sky130 import LAYERS, NFET
 
@@ -115,4 +115,6 @@ def test_tile_mirrors_alternate_rows():
     instances = re.findall(r"^X\d+_\d+ .* bitcell8t$", built.spice, flags=re.M)
     assert len(instances) == 4
     (x0, y0), (x1, y1) = built.cell.bounding_box()
-    assert (round(x1 - x0, 4), round(y1 - y0, 4)) == (2 * width, 2 * height)
+    reach = -end_implant().y0
+    print("bounding box", (x0, y0), (x1, y1), "end implant reach", reach)
+    assert (round(x1 - x0, 4), round(y0, 4), round(y1, 4)) == (2 * width, -reach, round(2 * height + reach, 4))

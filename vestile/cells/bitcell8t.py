@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from vestile.cells.base import Built
-from vestile.layout.shapes import Canvas, via1
+from vestile.layout.shapes import Canvas, Rect, rect, via1
 from vestile.layout.tile import tile
 from vestile.netlist import Device, subckt
 from vestile.tech.sky130 import MIN_FINGER_W, NFET, PFET, rule, snap, snap_up
@@ -165,7 +165,10 @@ def draw(sizes: Sizes = Sizes(), open_loop: bool = False) -> tuple[Canvas, float
 
     # implants and well
     sd = rule("nsd.5a")
-    c.add("psdm", ptap_x0 - sd, 0, ptap_x1 + sd, ptap_y1 + sd)
+    # The open cell is never tiled, so its tap implant runs past the bottom
+    # edge as it does at the ends of an array (end_implant)
+    tap_sd = rule("psd.5a")
+    c.add("psdm", ptap_x0 - tap_sd, -tap_sd if open_loop else 0, ptap_x1 + tap_sd, ptap_y1 + tap_sd)
     c.add("nsdm", 0, r0 - sd, width, n1 + sd)
     c.add("psdm", p_x0 - sd, p0 - sd, p_x1 + sd, p1 + sd)
     # The tap implant runs down into the row implant, closer than nsd.2 would allow apart
@@ -365,6 +368,20 @@ def met2_columns(sizes: Sizes = Sizes()) -> dict:
             if shape.y0 == 0 and shape.y1 == height}
 
 
+def end_implant(sizes: Sizes = Sizes()) -> Rect:
+    """The substrate tap's implant, run psd.5a past the cell's bottom edge.
+
+    The tap lies on that edge and is shared with the mirrored row beyond it,
+    so the implant stops at the edge. An array draws this shape at each end
+    where no row follows, and the lone cell keeps the implant at its edge to
+    stay inside its tiling pitch.
+    """
+    canvas, _, _ = draw(sizes)
+    tap = next(shape for shape in canvas.on("tap") if shape.y0 == 0)
+    sd = rule("psd.5a")
+    return rect("psdm", tap.x0 - sd, -sd, tap.x1 + sd, tap.y1 + sd)
+
+
 def bitcell8t(sizes: Sizes = Sizes(), open_loop: bool = False) -> Built:
     name = "bitcell8t_open" if open_loop else "bitcell8t"
     canvas, width, height = draw(sizes, open_loop)
@@ -395,4 +412,5 @@ def bitcell8t_array(rows: int, cols: int, sizes: Sizes = Sizes()) -> Built:
     width, height = cell.manifest["pitch_um"]
     return tile(cell.cell, cell.spice, PORTS, cell.pins, width, height, rows, cols,
                 name=f"bitcell8t_{rows}x{cols}", row_ports=["WWL", "RWL"],
-                column_ports=["WBL", "WBLB", "RBL"], node_ports=["Q", "QB"], manifest=cell.manifest)
+                column_ports=["WBL", "WBLB", "RBL"], node_ports=["Q", "QB"], manifest=cell.manifest,
+                ends=[end_implant(sizes)])

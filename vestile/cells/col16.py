@@ -3,10 +3,10 @@
 from dataclasses import dataclass
 
 from vestile.cells.base import Built
-from vestile.cells.bitcell8t import bitcell8t
+from vestile.cells.bitcell8t import bitcell8t, end_implant
 from vestile.layout.manifest import union
 from vestile.layout.shapes import Canvas, Rect, via2, via3
-from vestile.layout.tile import placed_span, row_origin
+from vestile.layout.tile import end_rows, placed_span, row_origin
 from vestile.tech.sky130 import rule, snap
 
 ARRAY_CELLS = ("bitcell8t",)
@@ -26,6 +26,9 @@ SPINE_GAP = 0.5
 # allows, in um. Over row A that strap is a shield the full height of the
 # amplifier, and the gap lowers the odd RBL's capacitance to it.
 THROUGH_OFFSET = 0.3
+
+# Spacing rules of the wells and implants that the top cell bridges
+SPACING = {"nwell": "nwell.2a", "psdm": "psd.2", "nsdm": "nsd.2"}
 
 
 @dataclass(frozen=True)
@@ -106,6 +109,24 @@ def _spans(amplifier: Built, geometry: Geometry, net: str, line: int) -> list:
     return spans
 
 
+def _end_fill(end: Rect, neighbour: Built, above: bool) -> list:
+    """Implant that joins an array end's implant to the same layer in the cell beyond that end.
+
+    Each piece is given as (x0, x1, depth0, depth1), with depths measured
+    outward from the array's edge, for a shape of the neighbour that faces the
+    end's shape closer than their spacing rule.
+    """
+    height = neighbour.manifest["pitch_um"][1]
+    reach = -end.y0
+    fills = []
+    for shape in neighbour.canvas.on(end.layer):
+        near = shape.y0 if above else snap(height - shape.y1)
+        x0, x1 = max(end.x0, shape.x0), min(end.x1, shape.x1)
+        if x1 - x0 > 1e-6 and 1e-6 < near - reach < rule(SPACING[end.layer]) - 1e-6:
+            fills.append((x0, x1, reach, near))
+    return fills
+
+
 def _edge_fill(amplifier: Built, width: float) -> list:
     """Wells and implants that must bridge the gap between two amplifiers side by side.
 
@@ -114,7 +135,7 @@ def _edge_fill(amplifier: Built, width: float) -> list:
     one of the same layer in the next copy, closer than their spacing rule.
     """
     fills = []
-    for layer, spacing in (("nwell", "nwell.2a"), ("psdm", "psd.2"), ("nsdm", "nsd.2")):
+    for layer, spacing in SPACING.items():
         shapes = [shape for shape in amplifier.canvas.rects if shape.layer == layer]
         for a in shapes:
             for b in shapes:
@@ -136,10 +157,11 @@ def column(cell: str = "bitcell8t", rows: int = 16, cols: int = 16, sense: str =
     pre = precharge()
     driver = write_driver()
     amplifier = sense_latch()
-    return assemble(bit, pre, driver, amplifier, rows, cols, name)
+    return assemble(bit, pre, driver, amplifier, rows, cols, name, ends=[end_implant()])
 
 
-def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int, cols: int, name: str) -> Built:
+def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int, cols: int, name: str,
+             ends=()) -> Built:
     pitch_x, pitch_y = bit.manifest["pitch_um"]
     pre_h = pre.manifest["pitch_um"][1]
     driver_h = driver.manifest["pitch_um"][1]
@@ -250,6 +272,18 @@ def assemble(bit: Built, pre: Built, driver: Built, amplifier: Built, rows: int,
         nets = {"INP": f"RBL{col}", "INN": "VREF", "SAE": "SAE", "Q": f"Q{col}", "VDD": "VDD", "VSS": "VSS"}
         placed.append((amplifier.manifest, f"SA{col}_", nets))
         instances.append(f"XSA{col} RBL{col} VREF SAE Q{col} SA{col}_QB VDD VSS {amplifier.name}")
+
+    # Close the bitcells' shared implants at the array's ends, and bridge them
+    # to the precharge below and the write drivers above
+    for y, mirrored in end_rows(rows, pitch_y, p1):
+        neighbour, outward = (driver, 1) if mirrored else (pre, -1)
+        for shape in ends:
+            pieces = [(shape.x0, shape.x1, *placed_span(shape, y, mirrored))]
+            for x0, x1, depth0, depth1 in _end_fill(shape, neighbour, above=mirrored):
+                pieces.append((x0, x1, *sorted((y + outward * depth0, y + outward * depth1))))
+            for col in range(cols):
+                for x0, x1, y0, y1 in pieces:
+                    canvas.add(shape.layer, column_x(col) + x0, y0, column_x(col) + x1, y1)
 
     # Bridge the wells and implants of neighbouring amplifiers
     fills = _edge_fill(amplifier, geometry.width)

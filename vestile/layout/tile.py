@@ -24,14 +24,29 @@ def row_origin(row: int, height: float, base: float = 0.0) -> tuple[float, bool]
     return (snap(base + (row + 1) * height) if mirrored else snap(base + row * height)), mirrored
 
 
+def end_rows(rows: int, height: float, base: float = 0.0) -> list[tuple[float, bool]]:
+    """Origin and flip of each end row whose bottom edge, in the cell's own frame, is an edge of the array."""
+    ends = [row_origin(0, height, base)]
+    last = row_origin(rows - 1, height, base)
+    if rows > 1 and last[1]:
+        ends.append(last)
+    return ends
+
+
 def placed_span(shape, y: float, mirrored: bool) -> tuple[float, float]:
     """The y span of a cell's shape once the cell is placed at y, mirrored or not."""
     return (snap(y - shape.y1), snap(y - shape.y0)) if mirrored else (snap(y + shape.y0), snap(y + shape.y1))
 
 
 def tile(cell: gdstk.Cell, spice: str, ports: list[str], pins: dict, width: float, height: float,
-         rows: int, cols: int, name: str, manifest: dict, row_ports=(), column_ports=(), node_ports=()) -> Built:
-    """Place rows x cols copies by abutment, mirroring alternate rows about their shared edge."""
+         rows: int, cols: int, name: str, manifest: dict, row_ports=(), column_ports=(), node_ports=(),
+         ends=()) -> Built:
+    """Place rows x cols copies by abutment, mirroring alternate rows about their shared edge.
+
+    `ends` are shapes of the cell's own frame that each column adds where a
+    row's bottom edge is an edge of the array, such as an implant that the
+    cell shares with the row beyond that edge.
+    """
     if rows < 1 or cols < 1:
         raise ValueError(f"an array needs at least one row and one column, not {rows} x {cols}")
     top = gdstk.Cell(name)
@@ -59,6 +74,15 @@ def tile(cell: gdstk.Cell, spice: str, ports: list[str], pins: dict, width: floa
                 top.add(gdstk.rectangle((x + shape.x0, y0), (x + shape.x1, y1), layer=layer, datatype=datatype))
                 number, texttype = sky130.LABELS[shape.layer]
                 top.add(gdstk.Label(net, (x + shape.cx, (y0 + y1) / 2), layer=number, texttype=texttype))
+
+    # close the shared shapes at the array's edges
+    for y, mirrored in end_rows(rows, height):
+        for col in range(cols):
+            x = snap(col * width)
+            for shape in ends:
+                y0, y1 = placed_span(shape, y, mirrored)
+                layer, datatype = sky130.LAYERS[shape.layer]
+                top.add(gdstk.rectangle((x + shape.x0, y0), (x + shape.x1, y1), layer=layer, datatype=datatype))
 
     top_ports = [f"{p}{r}" for p in row_ports for r in range(rows)]
     top_ports += [f"{p}{c}" for p in column_ports for c in range(cols)]

@@ -11,7 +11,7 @@ make signoff
 make test
 ```
 
-`make signoff` creates the virtual environment in `.venv`, builds every cell into `build/` and runs `signoff run signoff/col16.toml` with at most five jobs, because one simulation of the extracted col16 takes 3.8 GB. `make test` builds, runs the layout check on every built cell and runs the tests with pytest. Set `VENV` to keep the virtual environment in another folder.
+`make signoff` creates the virtual environment in `.venv`, builds every cell into `build/` and runs `signoff run signoff/col16.toml` with at most five jobs, because one simulation of the extracted col16 takes 3.8 GB. `make test` builds, runs the layout check on every built cell and runs the tests with pytest. The tests also check that the implants enclose every diffusion and tap of the column's cells by 0.125 um (psd.5a and nsd.5a), a rule that the kit's KLayout deck, which `signoff` runs, does not check. Set `VENV` to keep the virtual environment in another folder.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means the column is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the run still counts as open work.
 
@@ -77,3 +77,11 @@ Two scripts draw a cell at other sizes into `build/study/NAME`, check and extrac
 `.ci/run` installs what it needs, builds every cell from source, runs `make test`, and runs `signoff run signoff/col16.toml` and `signoff run signoff/primitives.toml` whole. It prints `signoff/pending` and the time of each stage. The run fails when the tests fail, when `signoff` exits non-zero, or when its last line is anything other than `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 GDS, extraction output and waveforms stay in `build/` and are never committed.
+
+## Known issues
+
+| name | what fails |
+|---|---|
+| `col16:drc:bitcell8t/psd.5a` | the lone `bitcell8t` breaks psd.5a once, at (1.182, 0), where its p implant encloses the substrate tap by 0 um against 0.125 um |
+
+The substrate tap lies on the cell's bottom edge, where the mirrored row of an array shares it, so the cell's p implant stops at that edge. `bitcell8t_open`, `bitcell8t_2x2`, `col4x2` and `col16` run the implant 0.125 um past the edge where no row follows, and meet the rule. The lone cell cannot do the same within its area limit, because signoff takes `bitcell8t.area_um2` from the drawn box. With the implant past the edge that box is 2.375 um by 3.905 um, or 9.2744 um2 (the figure that signoff gives for `bitcell8t_open`), over the 9 um2 of `bitcell_area`. A trial drawing that moved the tap 0.125 um in from the edge, with its contact still enclosed, met psd.5a but raised the read row and the cell by 0.08 um, to 9.1675 um2. The test `test_every_cell_encloses_its_diffusion_and_taps[bitcell8t]` is marked as an expected failure for this issue.
