@@ -64,7 +64,7 @@ def test_a_missing_layout_fails(tmp_path):
 def test_a_garbled_layout_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58not a stream")
-    with pytest.raises(CheckError, match="cannot read layout"):
+    with pytest.raises(CheckError, match="cannot read"):
         enclosure_faults(path)
 
 

@@ -1,10 +1,8 @@
 """Implant enclosure of diffusion and tap"""
 
-from pathlib import Path
-
 import klayout.db as db
 
-from vestile.check.layout import CheckError
+from vestile.check.layout import CheckError, read_layout
 from vestile.tech import sky130
 
 RULES = {"psdm": "psd.5a", "nsdm": "nsd.5a"}
@@ -17,14 +15,7 @@ def enclosure_faults(path) -> list[tuple[str, tuple[float, float, float, float]]
     deck has no such rule. A butted junction is not exempted, because no cell
     here has one, so its edge would be reported.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"cannot read layout {path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read layout {path}: {error}") from None
+    layout = read_layout(path)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise CheckError(f"layout {path} has {len(tops)} top cells, not one")

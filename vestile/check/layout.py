@@ -65,6 +65,18 @@ def read_layer_map(path=None) -> dict:
     return layers
 
 
+def read_layout(path) -> db.Layout:
+    """The GDS at `path`, or a CheckError that says why it cannot be read."""
+    if not Path(path).is_file():
+        raise CheckError(f"cannot read {path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"cannot read {path}: {error}") from None
+    return layout
+
+
 def read_manifest(path) -> dict:
     try:
         manifest = json.loads(Path(path).read_text())
@@ -250,13 +262,7 @@ def check(cell: str, root="build", layer_map=None) -> Report:
         layers = read_layer_map(layer_map)
         manifest = read_manifest(root / "manifest" / f"{cell}.json")
         gds = root / "gds" / f"{cell}.gds"
-        if not gds.is_file():
-            raise CheckError(f"cannot read {gds}: no such file")
-        layout = db.Layout()
-        try:
-            layout.read(str(gds))
-        except RuntimeError as error:
-            raise CheckError(f"cannot read {gds}: {error}") from None
+        layout = read_layout(gds)
         if not layout.has_cell(manifest["cell"]):
             raise CheckError(f"{gds} has no cell '{manifest['cell']}' that the manifest names")
         top = layout.cell(manifest["cell"])
