@@ -5,14 +5,14 @@ import pytest
 
 from vestile.cells import CELLS
 from vestile.cells.base import Built
-from vestile.cells.bitcell8t import end_implant
+from vestile.cells.bitcell8t import PORTS, bitcell8t, end_implant
 from vestile.cells.col16 import _end_fill
 from vestile.cells.precharge import precharge
 from vestile.cells.write_driver import write_driver
 from vestile.check.implants import enclosure_faults
 from vestile.check.layout import CheckError
 from vestile.layout.shapes import Canvas, Rect
-from vestile.layout.tile import end_rows
+from vestile.layout.tile import end_rows, tile
 from vestile.tech import sky130
 
 
@@ -90,6 +90,24 @@ def test_the_end_implant_is_bridged_to_the_precharge_and_not_to_the_write_driver
     assert depth1 - depth0 < sky130.rule("psd.2")
     assert end.x0 <= x0 < x1 <= end.x1
     assert _end_fill(end, write_driver(), above=True) == []
+
+
+def test_an_array_without_its_end_implants_shows_the_faults_of_the_report(tmp_path):
+    print("tiling 2 x 2 bitcells without end implants")
+    cell = bitcell8t()
+    width, height = cell.manifest["pitch_um"]
+    bare = tile(cell.cell, cell.spice, PORTS, cell.pins, width, height, 2, 2, name="bare_2x2",
+                row_ports=["WWL", "RWL"], column_ports=["WBL", "WBLB", "RBL"], node_ports=["Q", "QB"],
+                manifest=cell.manifest)
+    path = tmp_path / "bare_2x2.gds"
+    bare.library().write_gds(str(path))
+    faults = enclosure_faults(path)
+
+    # the four places that the KLayout report on 791f47e gave for bitcell8t_2x2
+    centres = sorted((round((x0 + x1) / 2, 4), y0) for _, (x0, y0, x1, y1) in faults)
+    print(faults)
+    assert {rule for rule, _ in faults} == {"psd.5a"}
+    assert centres == [(1.1825, 0.0), (1.1825, 7.56), (3.5575, 0.0), (3.5575, 7.56)]
 
 
 @pytest.mark.parametrize("gap, filled", [(0.375, True), (0.38, False)])
