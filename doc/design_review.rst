@@ -241,7 +241,7 @@ The goal of 0.85 V is therefore not met. On the cell as drawn the nominal trip i
 Hold bench
 ----------
 
-The first butterfly bench forced one storage node of a closed cell and read the other. The inverter whose output was forced fought the source through the cell's rail and contact resistance, so the curves were shifted and the noise margin read high. The bench now takes both curves from ``bitcell8t_open``, the same drawing with the two local wires that close the loop left out and the inverter gates brought out as ports, so one source drives the gate of each inverter. The forced-port figure is still printed as ``hold_snm_forced_mv`` and judged by no row.
+The first butterfly bench forced one storage node of a closed cell and read the other. The inverter whose output was forced fought the source through the cell's rail and contact resistance, so the curves were shifted and the noise margin read high. The bench now takes both curves from ``bitcell8t_open``, the same drawing with the two local wires that close the loop left out and the inverter gates brought out as ports, so one source drives the gate of each inverter. Because it is never tiled, its tap implant also runs past the bottom edge, as at the end of an array. The forced-port figure is still printed as ``hold_snm_forced_mv`` and judged by no row.
 
 Seevinck's method is the second method. It closes the loop of ``bitcell8t_open`` through two series noise sources poled to push the cell towards the other value, and finds the largest source at which the cell keeps its value (``tests/cases/seevinck_bitcell8t.sp``). Both methods are checked against an ideal-inverter case whose margin is known by hand. On the extracted cell they agree, and the forced port reads 8 to 12 mV high:
 
