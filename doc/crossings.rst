@@ -20,7 +20,7 @@ Figures at each crossing
 ------------------------
 
 Every figure comes from the extracted cells (Magic, R and C) simulated by the project's benches
-in the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict PASS, 2026-12-27 07:36 UTC, commit 9ac76ef).
+in the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict PASS, 2026-12-27 20:50 UTC, commit 8f6a7ee).
 You make the run and this page with ``make crossings``, which runs ``signoff run signoff/crossings.toml -j 2``
 and then ``vestile crossings`` on its folder.
 

@@ -6,7 +6,7 @@ bitcell8t datasheet
 ``bitcell8t`` is an 8T cell: a 6T storage latch with a two-transistor read port (RA on RWL in series
 with RD on QB), drawn under the kit's logic rules. Reading never disturbs the storage nodes. Every
 figure below comes from the extracted cell (Magic, R and C) simulated by the project's benches in
-the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 07:48 UTC, commit 9ac76ef, sources 043ef0ac1e28).
+the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 21:25 UTC, commit 8f6a7ee, sources 22141521fe99).
 
 Size
 ----
@@ -16,6 +16,11 @@ The cell holds its own n-well tap and substrate tap. Rows are mirrored about the
 VDD on metal 1 at the top edge and VSS on metal 3 at the bottom, and the word lines WWL and RWL run
 across on metal 1. WBL, WBLB and RBL run along the column on metal 2, beside a VSS and a VDD strap
 that join the rails of every row pair.
+
+The substrate tap lies on the bottom edge and is shared with the mirrored row beyond it, so the
+p implant stops at that edge. The lone cell therefore breaks psd.5a there, which is the known
+issue ``col16:drc:bitcell8t/psd.5a``. An array must run the tap implant 0.125 um past each of
+its end edges, as ``col16`` does.
 
 .. image:: bitcell/bitcell8t.png
    :width: 320
@@ -376,7 +381,7 @@ Low supply
 ----------
 
 The specification fixes the supply at 1.2 V, so the figures at 1.08 V bind nothing. They come from
-the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict PASS, 2026-12-27 07:36 UTC), made by ``make crossings``, on the extracted cell with
+the run ``signoff run signoff/crossings.toml`` (signoff 1.6c, verdict PASS, 2026-12-27 20:50 UTC), made by ``make crossings``, on the extracted cell with
 nominal wires at 85 C.
 
 .. list-table::
@@ -398,6 +403,8 @@ Butterfly curves
 The hold butterflies of the same run, word lines low and bitlines at VDD, one pair of curves for
 each corner. They are taken from ``bitcell8t_open``, the same drawing with its storage loop cut
 inside the cell, so that one source drives both gates of an inverter and no inverter fights it.
+It is never tiled, so its tap implant runs past the bottom edge as at the end of an array, which
+changes no extracted device or capacitance.
 The project's tests check the smaller lobe against Seevinck's series-source method on the same
 cell to 3 mV at tt and sf_cold. The plot is drawn by ``doc/butterfly.py``.
 
@@ -418,7 +425,7 @@ The offset is the input, INP less INN with INN at VREF, above which Q resolves h
 ``offset`` finds it by bisection, once with Q held low and once with Q held high before SAE
 rises, and gives the mean of the two thresholds. A positive offset means that INP must exceed
 INN by that much. The figures come from 40 mismatch samples at each corner of the run
-``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 07:48 UTC, commit 9ac76ef, sources 043ef0ac1e28).
+``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 21:25 UTC, commit 8f6a7ee, sources 22141521fe99).
 The sigma is the sample standard deviation (n - 1), and the worst sample is the one of
 greatest absolute value, with its sign. The row ``sense_offset`` holds abs(mean) + 3 sigma to
 at most 30 mV at every corner.
@@ -658,7 +665,7 @@ Every other Q must stay at 0. The weak cell is the cell of row 15 read with RWL 
 given and held to the limit at that corner only. The row ``read_access`` holds every figure in
 the table to the limit.
 A read that failed is given as the bench's whole window, with a note. The figures come
-from the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 07:48 UTC, commit 9ac76ef, sources 043ef0ac1e28).
+from the run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 21:25 UTC, commit 8f6a7ee, sources 22141521fe99).
 
 .. list-table::
    :header-rows: 1
@@ -708,7 +715,7 @@ instant SAE starts to rise (5 % of VDD). It must exceed V_od (13 mV),
 so that an amplifier at the offset limit still resolves within its decision window. Each margin is the
 lesser of the even and odd column, that of the lone 1s the least of columns 1, 6 and 11, and the
 swing is the fall of the odd RBL from its precharged level at the same instant in the read of 0.
-The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 07:48 UTC, commit 9ac76ef, sources 043ef0ac1e28), with Q unloaded, 50 ps edges and
+The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 21:25 UTC, commit 8f6a7ee, sources 22141521fe99), with Q unloaded, 50 ps edges and
 VREF from an ideal source.
 
 .. list-table::
@@ -777,7 +784,7 @@ their bitlines up while every other bitline falls (row ``read_after_read_lone``)
 the table gives the slowest access of a 1, the least margin of a 1 at the instant SAE starts to
 rise, and the largest fall of an RBL below VDD as PCHB rises, negative where every RBL stands above
 VDD. Both rows hold the access to the limit. A wrong bit in either read is noted, and the access is
-then given as the window. The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 07:48 UTC, commit 9ac76ef, sources 043ef0ac1e28).
+then given as the window. The figures come from the same run ``signoff run signoff/col16.toml`` (signoff 1.6c, verdict OPEN, 2026-12-27 21:25 UTC, commit 8f6a7ee, sources 22141521fe99).
 
 .. list-table::
    :header-rows: 1
