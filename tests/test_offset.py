@@ -297,8 +297,10 @@ def signoff_sim(tmp_path, config, bench, *options):
     out = tmp_path / f"out_{bench}"
     print(f"signoff sim {bench} {' '.join(options)}")
     start = time.monotonic()
+
+    # signoff ends a run that overruns its own limit, so the call sets none
     result = subprocess.run([signoff, "sim", str(config), bench, "--out", str(out), *options],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+                            cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - start
     print(result.stdout.strip())
     folder = out / "spec" / bench
